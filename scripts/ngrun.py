@@ -96,8 +96,10 @@ def main():
     (out / ".spiceinit").write_text(spiceinit())
 
     title, body = resolve(deck)
+    # Overrides go last, since ngspice keeps the last definition of a .param
     params = "".join(f".param {p}\n" for p in args.param)
-    (out / "run.sp").write_text(title + "\n" + header(table[args.corner], args.mismatch, args.seed) + params + body)
+    body = re.sub(r"^\.end\s*$", lambda _: params + ".end", body, flags=re.MULTILINE | re.IGNORECASE)
+    (out / "run.sp").write_text(title + "\n" + header(table[args.corner], args.mismatch, args.seed) + body)
 
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, capture_output=True, text=True)
     (out / "run.log").write_text(run.stdout + run.stderr)

@@ -1,0 +1,22 @@
+* Texvell distortion: 0.5 Vpp at 1 MHz, code 8
+.include ../spice/lowpass.spice
+.include ../spice/cvcii.spice
+.include ../spice/tuning_dac.spice
+.include ../spice/bias_distribution.spice
+.include fixture.spice
+
+VDD vdd 0 {vdd}
+VS src 0 sin({vdd/2} 0.25 1meg)
+RS src in 50
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save out
+tran 0.5n 6u 0 0.5n
+wrdata distortion.txt v(out)
+.endc
+.end

@@ -1,0 +1,21 @@
+* Texvell noise: input-referred noise at code 8
+.include ../spice/lowpass.spice
+.include ../spice/cvcii.spice
+.include ../spice/tuning_dac.spice
+.include ../spice/bias_distribution.spice
+.include fixture.spice
+
+VDD vdd 0 {vdd}
+VS src 0 dc {vdd/2} ac 1
+RS src in 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+noise v(out) VS dec 40 10k 10meg
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end

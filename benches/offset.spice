@@ -1,0 +1,22 @@
+* Texvell offset: settled output against input at code 8
+.include ../spice/lowpass.spice
+.include ../spice/cvcii.spice
+.include ../spice/tuning_dac.spice
+.include ../spice/bias_distribution.spice
+.include fixture.spice
+
+VDD vdd 0 {vdd}
+VS src 0 dc {vdd/2}
+RS src in 50
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save out in
+tran 2n 2u 0 2n
+wrdata offset.txt v(out) v(in)
+.endc
+.end

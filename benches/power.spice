@@ -1,0 +1,22 @@
+* Texvell power: supply power at code 8
+.include ../spice/lowpass.spice
+.include ../spice/cvcii.spice
+.include ../spice/tuning_dac.spice
+.include ../spice/bias_distribution.spice
+.include fixture.spice
+
+VDD vdd 0 {vdd}
+VS src 0 dc {vdd/2}
+RS src in 50
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save vdd vdd#branch
+tran 2n 2u 0 2n
+meas tran idd avg vdd#branch from=1.5u to=2u
+meas tran vsupply avg v(vdd) from=1.5u to=2u
+let supply_mw = -idd*vsupply*1000
+print supply_mw
+.endc
+.end

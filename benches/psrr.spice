@@ -1,0 +1,25 @@
+* Texvell psrr: supply to output at 100 kHz, code 8
+.include ../spice/lowpass.spice
+.include ../spice/cvcii.spice
+.include ../spice/tuning_dac.spice
+.include ../spice/bias_distribution.spice
+.include fixture.spice
+
+VDD vdd 0 dc {vdd} ac 0
+VS src 0 dc {vdd/2} ac 1
+RS src in 50
+
+.control
+set num_threads=1
+save out
+ac dec 10 10k 1meg
+meas ac signal_db find vdb(out) at=100k
+set signal = "$&signal_db"
+alter VS ac = 0
+alter VDD ac = 1
+ac dec 10 10k 1meg
+meas ac supply_db find vdb(out) at=100k
+let psrr_db = $signal - supply_db
+print psrr_db
+.endc
+.end

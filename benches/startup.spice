@@ -1,0 +1,22 @@
+* Texvell startup: output against input 20 us after a 1 us supply ramp, code 8
+.include ../spice/lowpass.spice
+.include ../spice/cvcii.spice
+.include ../spice/tuning_dac.spice
+.include ../spice/bias_distribution.spice
+.include fixture.spice
+
+VDD vdd 0 pwl(0 0 1u {vdd})
+ES src 0 vdd 0 0.5
+RS src in 50
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save out in
+tran 5n 21u 0 5n
+meas tran vout find v(out) at=21u
+meas tran vin find v(in) at=21u
+let error_mv = abs(vout - vin)*1000
+print error_mv
+.endc
+.end

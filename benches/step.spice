@@ -1,0 +1,23 @@
+* Texvell step: 100 mV input step at code 15
+.include ../spice/lowpass.spice
+.include ../spice/cvcii.spice
+.include ../spice/tuning_dac.spice
+.include ../spice/bias_distribution.spice
+.include fixture.spice
+
+.param code=15
+VDD vdd 0 {vdd}
+VS src 0 pulse({vdd/2} {vdd/2+0.1} 1u 1n 1n 10u 20u)
+RS src in 50
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save out
+tran 0.2n 3u 0 0.2n
+wrdata step.txt v(out)
+.endc
+.end

@@ -1,0 +1,31 @@
+* Texvell sweep: -3 dB corner, gain and peaking at every code
+.include ../spice/lowpass.spice
+.include ../spice/cvcii.spice
+.include ../spice/tuning_dac.spice
+.include ../spice/bias_distribution.spice
+.include fixture.spice
+
+VDD vdd 0 {vdd}
+VS src 0 dc {vdd/2} ac 1
+RS src in 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save out
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $code
+  reset
+  ac dec 40 10k 1g
+  let c = $code
+  if c < 10
+    wrdata sweep_code0{$code}.txt vdb(out)
+  else
+    wrdata sweep_code{$code}.txt vdb(out)
+  end
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,23 @@
+* Texvell two_tone: 100 MHz rejected against 1 MHz, code 8
+.include ../spice/lowpass.spice
+.include ../spice/cvcii.spice
+.include ../spice/tuning_dac.spice
+.include ../spice/bias_distribution.spice
+.include fixture.spice
+
+VDD vdd 0 {vdd}
+VS1 src1 0 sin({vdd/2} 0.1 1meg)
+VS2 src src1 sin(0 0.1 100meg)
+RS src in 50
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save out
+tran 0.1n 3u 0 0.1n
+wrdata two_tone.txt v(out)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Texvell tunable continuous-time low-pass filter."""
