@@ -11,11 +11,17 @@ RS src in 50
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-noise v(out) VS dec 40 10k 10meg
-setplot noise1
-wrdata noise.txt inoise_spectrum
+op
+let settle = abs(v(out) - v(in))
+if settle > 0.1
+  echo operating point rejected: the output sits $&settle V from the input
+else
+  set wr_singlescale
+  set wr_vecnames
+  set numdgt=12
+  noise v(out) VS dec 40 10k 10meg
+  setplot noise1
+  wrdata noise.txt inoise_spectrum
+end
 .endc
 .end

@@ -12,11 +12,17 @@ RS src in 50
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save vdd vdd#branch
-tran 2n 2u 0 2n
-meas tran idd avg vdd#branch from=1.5u to=2u
-meas tran vsupply avg v(vdd) from=1.5u to=2u
-let supply_mw = -idd*vsupply*1000
-print supply_mw
+op
+let settle = abs(v(out) - v(in))
+if settle > 0.1
+  echo operating point rejected: the output sits $&settle V from the input
+else
+  save vdd vdd#branch
+  tran 2n 2u 0 2n
+  meas tran idd avg vdd#branch from=1.5u to=2u
+  meas tran vsupply avg v(vdd) from=1.5u to=2u
+  let supply_mw = -idd*vsupply*1000
+  print supply_mw
+end
 .endc
 .end

@@ -11,15 +11,21 @@ RS src in 50
 
 .control
 set num_threads=1
-save out
-ac dec 10 10k 1meg
-meas ac signal_db find vdb(out) at=100k
-set signal = "$&signal_db"
-alter VS ac = 0
-alter VDD ac = 1
-ac dec 10 10k 1meg
-meas ac supply_db find vdb(out) at=100k
-let psrr_db = $signal - supply_db
-print psrr_db
+op
+let settle = abs(v(out) - v(in))
+if settle > 0.1
+  echo operating point rejected: the output sits $&settle V from the input
+else
+  save out
+  ac dec 10 10k 1meg
+  meas ac signal_db find vdb(out) at=100k
+  set signal = "$&signal_db"
+  alter VS ac = 0
+  alter VDD ac = 1
+  ac dec 10 10k 1meg
+  meas ac supply_db find vdb(out) at=100k
+  let psrr_db = $signal - supply_db
+  print psrr_db
+end
 .endc
 .end

@@ -13,11 +13,17 @@ RS src in 50
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-save out
-tran 0.2n 3u 0 0.2n
-wrdata step.txt v(out)
+op
+let settle = abs(v(out) - v(in))
+if settle > 0.1
+  echo operating point rejected: the output sits $&settle V from the input
+else
+  set wr_singlescale
+  set wr_vecnames
+  set numdgt=12
+  save out
+  tran 0.2n 3u 0 0.2n
+  wrdata step.txt v(out)
+end
 .endc
 .end

@@ -14,16 +14,22 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save out
+save out in
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset
-  ac dec 40 10k 1g
-  let c = $code
-  if c < 10
-    wrdata sweep_code0{$code}.txt vdb(out)
+  op
+  let settle = abs(v(out) - v(in))
+  if settle > 0.1
+    echo code $code: operating point rejected, the output sits $&settle V from the input
   else
-    wrdata sweep_code{$code}.txt vdb(out)
+    ac dec 40 10k 1g
+    let c = $code
+    if c < 10
+      wrdata sweep_code0{$code}.txt vdb(out)
+    else
+      wrdata sweep_code{$code}.txt vdb(out)
+    end
   end
   destroy all
 end

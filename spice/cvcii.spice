@@ -6,16 +6,16 @@
 .subckt cvcii Y YREF X Z IB1 IB2 VDD VSS
 
 * IB1 bias: sink into the PMOS diode branch, source for M1
-XMB1A nb1m IB1 VSS VSS sg13_hv_nmos w=2u l=2u ng=1      ; long driver, sets the copy accuracy
-XMB1B IB1 IB1 nb1m VSS sg13_hv_nmos w=8u l=0.45u ng=2   ; cascode, W/L 9x the driver
-XMS1A ns1m IB1 VSS VSS sg13_hv_nmos w=2u l=2u ng=1      ; M3 sink, 1:1 with IB1
-XMS1B B IB1 ns1m VSS sg13_hv_nmos w=8u l=0.45u ng=2
-XMC1A nc1m IB1 VSS VSS sg13_hv_nmos w=2u l=2u ng=1      ; copy into the PMOS diode
-XMC1B pb1 IB1 nc1m VSS sg13_hv_nmos w=8u l=0.45u ng=2
-XMP1A pp1m pb1 VDD VDD sg13_hv_pmos w=4u l=2u ng=1      ; PMOS diode, 2x NMOS width for mobility
-XMP1B pb1 pb1 pp1m VDD sg13_hv_pmos w=16u l=0.4u ng=4
-XMQ1A pq1m pb1 VDD VDD sg13_hv_pmos w=4u l=2u ng=1      ; M1 source, 1:1
-XMQ1B A pb1 pq1m VDD sg13_hv_pmos w=16u l=0.4u ng=4
+XMB1A nb1m IB1 VSS VSS sg13_hv_nmos w=4u l=2u ng=2      ; long driver for copy accuracy, wide for headroom at ss_cold
+XMB1B IB1 IB1 nb1m VSS sg13_hv_nmos w=16u l=0.45u ng=4   ; cascode, W/L 18x the driver
+XMS1A ns1m IB1 VSS VSS sg13_hv_nmos w=4u l=2u ng=2      ; M3 sink, 1:1 with IB1
+XMS1B B IB1 ns1m VSS sg13_hv_nmos w=16u l=0.45u ng=4
+XMC1A nc1m IB1 VSS VSS sg13_hv_nmos w=4u l=2u ng=2      ; copy into the PMOS diode
+XMC1B pb1 IB1 nc1m VSS sg13_hv_nmos w=16u l=0.45u ng=4
+XMP1A pp1m pb1 VDD VDD sg13_hv_pmos w=8u l=2u ng=2      ; PMOS diode, 2x NMOS width for mobility, W/L 20x in the cascode
+XMP1B pb1 pb1 pp1m VDD sg13_hv_pmos w=32u l=0.4u ng=8
+XMQ1A pq1m pb1 VDD VDD sg13_hv_pmos w=8u l=2u ng=2      ; M1 source, 1:1
+XMQ1B A pb1 pq1m VDD sg13_hv_pmos w=32u l=0.4u ng=8
 
 * Class-AB current follower, translinear loop M1 M3 M2 M4
 XM1 A A YREF YREF sg13_hv_nmos w=8u l=0.45u ng=2        ; isolated well on its source
@@ -46,29 +46,32 @@ XMPDA ppdm gd VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 XMPDB X gd ppdm VDD sg13_hv_pmos w=6u l=0.4u ng=1       ; sources I_D4 into X
 
 * IB2 bias at a quarter, for the voltage follower's diodes
-XMB2A nb2m IB2 VSS VSS sg13_hv_nmos w=8u l=2u ng=2      ; 4 units of the quarter copies below
-XMB2B IB2 IB2 nb2m VSS sg13_hv_nmos w=32u l=0.45u ng=8
-XMS2A ns2m IB2 VSS VSS sg13_hv_nmos w=2u l=2u ng=1      ; M7 sink, IB2/4
-XMS2B D IB2 ns2m VSS sg13_hv_nmos w=8u l=0.45u ng=2
-XMC2A nc2m IB2 VSS VSS sg13_hv_nmos w=2u l=2u ng=1      ; IB2/4 into the PMOS diode
-XMC2B pb2 IB2 nc2m VSS sg13_hv_nmos w=8u l=0.45u ng=2
-XMP2A pp2m pb2 VDD VDD sg13_hv_pmos w=4u l=2u ng=1
-XMP2B pb2 pb2 pp2m VDD sg13_hv_pmos w=16u l=0.4u ng=4
-XMQ2A pq2m pb2 VDD VDD sg13_hv_pmos w=4u l=2u ng=1      ; M5 source, IB2/4
-XMQ2B C pb2 pq2m VDD sg13_hv_pmos w=16u l=0.4u ng=4
+XMB2A nb2m IB2 VSS VSS sg13_hv_nmos w=16u l=2u ng=8     ; 4 units of the quarter copies below
+XMB2B IB2 IB2 nb2m VSS sg13_hv_nmos w=64u l=0.45u ng=16
+XMS2A ns2m IB2 VSS VSS sg13_hv_nmos w=4u l=2u ng=2      ; M7 sink, IB2/4
+XMS2B D IB2 ns2m VSS sg13_hv_nmos w=16u l=0.45u ng=4
+XMC2A nc2m IB2 VSS VSS sg13_hv_nmos w=4u l=2u ng=2      ; IB2/4 into the PMOS diode
+XMC2B pb2 IB2 nc2m VSS sg13_hv_nmos w=16u l=0.45u ng=4
+XMP2A pp2m pb2 VDD VDD sg13_hv_pmos w=8u l=2u ng=2
+XMP2B pb2 pb2 pp2m VDD sg13_hv_pmos w=32u l=0.4u ng=8
+XMQ2A pq2m pb2 VDD VDD sg13_hv_pmos w=8u l=2u ng=2      ; M5 source, IB2/4
+XMQ2B C pb2 pq2m VDD sg13_hv_pmos w=32u l=0.4u ng=8
 
 * Class-AB voltage follower, output pair at 4x the diodes
 XM5 C C X X sg13_hv_nmos w=8u l=0.9u ng=2               ; isolated well on X, long L halves the follower's offset
 XM7 D D X X sg13_hv_pmos w=12u l=0.6u ng=3              ; well on X, shorter than M5 to balance the two sides' CLM
 XM6 VDD C Z Z sg13_hv_nmos w=32u l=0.9u ng=8            ; 4x M5, R_Z with M8
-XM8 VSS D Z Z sg13_hv_pmos w=48u l=0.6u ng=12           ; 4x M7
+XM8 VSS D Z Z sg13_hv_pmos w=52u l=0.6u ng=13           ; 4.33x M7, cancels about 4 mV of the NMOS side's stronger CLM
 XISO5 X VDD VSS isolbox w=9u l=6u                       ; M5 well
 XISO6 Z VDD VSS isolbox w=18u l=8u                      ; M6 well
 
-* N-well to substrate of the class-AB PMOS, whose wells sit on signal nodes
-XWN3 YREF VSS cparasitic c=12f                          ; M3 well, about 70 um2
-XWN4 Y VSS cparasitic c=12f                             ; M4 well
-XWN7 X VSS cparasitic c=10f                             ; M7 well
-XWN8 Z VSS cparasitic c=30f                             ; M8 well, about 200 um2
+* N-well to substrate junctions of the class-AB PMOS, whose wells sit on signal nodes
+* The kit has no plain n-well diode. An isolbox with its p-well tied to its n-well
+* leaves only the n-well to substrate diode, which stands in. Without these
+* junctions the operating point can settle with YREF or X below ground.
+XWN3 YREF YREF VSS isolbox w=10u l=7u                   ; M3 well, about 17 fF
+XWN4 Y Y VSS isolbox w=10u l=7u                         ; M4 well
+XWN7 X X VSS isolbox w=8u l=6u                          ; M7 well
+XWN8 Z Z VSS isolbox w=20u l=10u                        ; M8 well, about 30 fF
 
 .ends cvcii

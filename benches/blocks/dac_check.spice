@@ -1,6 +1,6 @@
 Tuning DAC output current at every code
 .option method=gear reltol=1e-4
-.include ../spice/tuning_dac.spice
+.include ../../spice/tuning_dac.spice
 
 * Output hold, moved with --param vout=...
 .param vout={vdd-1.0}
