@@ -62,7 +62,7 @@ dac-check:
 signoff: netlists
 	mkdir -p build
 	signoff run signoff/texvell.toml | tee build/signoff.log
-	{ echo "<!-- written by make signoff on $$(date -u +%F) from signoff's spec table -->"; \
+	{ echo "<!-- copied by make signoff from the spec table of signoff run signoff/texvell.toml on $$(date -u +%F), schematic netlists -->"; \
 	  cat build/signoff/texvell/spec/table.md; } > $(RUNS)/signoff.md
 
 clean:

@@ -9,11 +9,12 @@ VDD vdd 0 pwl(0 0 1u {vdd})
 ES src 0 vdd 0 0.5
 RS src in 50
 
+* Start from a dead chip, every node at ground
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save out in
-tran 5n 21u 0 5n
+tran 5n 21u 0 5n uic
 meas tran vout find v(out) at=21u
 meas tran vin find v(in) at=21u
 let error_mv = abs(vout - vin)*1000

@@ -1,4 +1,4 @@
-<!-- written by make signoff on 2026-12-24 from signoff's spec table -->
+<!-- copied from the spec table of signoff run signoff/texvell.toml on 2026-12-24, schematic netlists -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | -3 dB corner at code 0 | at most 6 | 3.1819 | MHz | ff_cold | 1.4824 | 3.1819 | met on the schematic |
