@@ -1,7 +1,8 @@
 * cvcii: class-AB current-controlled second-generation voltage conveyor, VCII+
 *
-* Every mirror and bias copy is a self-cascode composite: a long driver at the
-* rail (a) in triode under a wider cascode (b) sharing its gate.
+* Every mirror and bias copy is a self-cascode composite, a driver at the rail
+* (a) in triode under a wider cascode (b) sharing its gate. Bias copies carry
+* no signal and get long drivers, the signal mirrors short ones for speed.
 
 .subckt cvcii Y YREF X Z IB1 IB2 VDD VSS
 
@@ -18,9 +19,9 @@ XMQ1A pq1m pb1 VDD VDD sg13_hv_pmos w=8u l=2u ng=2      ; M1 source, 1:1
 XMQ1B A pb1 pq1m VDD sg13_hv_pmos w=32u l=0.4u ng=8
 
 * Class-AB current follower, translinear loop M1 M3 M2 M4
-XM1 A A YREF YREF sg13_hv_nmos w=8u l=0.45u ng=2        ; isolated well on its source
-XM3 B B YREF YREF sg13_hv_pmos w=16u l=0.4u ng=4        ; well on its source
-XM2 ga A Y Y sg13_hv_nmos w=8u l=0.45u ng=2             ; matched to M1, R_Y sets with M4
+XM1 A A YREF YREF sg13_hv_nmos w=8u l=0.45u ng=2        ; isolated well on its source, moderate inversion at 10 uA
+XM3 B B YREF YREF sg13_hv_pmos w=16u l=0.4u ng=4        ; well on its source, 2x M1 for mobility
+XM2 ga A Y Y sg13_hv_nmos w=8u l=0.45u ng=2             ; matched to M1, R_Y about 3.4 kohm with M4 at code 8
 XM4 gb B Y Y sg13_hv_pmos w=16u l=0.4u ng=4             ; matched to M3
 XISO1 YREF VDD VSS isolbox w=8u l=7u                    ; M1 well
 XISO2 Y VDD VSS isolbox w=8u l=7u                       ; M2 well
@@ -67,8 +68,9 @@ XISO6 Z VDD VSS isolbox w=18u l=8u                      ; M6 well
 
 * N-well to substrate junctions of the class-AB PMOS, whose wells sit on signal nodes
 * The kit has no plain n-well diode. An isolbox with its p-well tied to its n-well
-* leaves only the n-well to substrate diode, which stands in. Without these
-* junctions the operating point can settle with YREF or X below ground.
+* leaves only the n-well to substrate diode, which stands in. The junctions
+* also clamp the nodes against the far-below-ground states that an operating
+* point search can otherwise find.
 XWN3 YREF YREF VSS isolbox w=10u l=7u                   ; M3 well, about 17 fF
 XWN4 Y Y VSS isolbox w=10u l=7u                         ; M4 well
 XWN7 X X VSS isolbox w=8u l=6u                          ; M7 well
