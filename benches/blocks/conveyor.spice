@@ -31,7 +31,6 @@ let ry_kohm = 1e-3/mag(admittance[0])
 let beta_low = mag(beta[0])
 let beta_phase = 180/pi*cph(beta)
 meas ac beta_phase_deg find beta_phase at=$&corner
-let beta_gain = vdb(beta) - db(beta_low)
 echo r_y_kohm = $&ry_kohm
 echo beta_low = $&beta_low
 let beta_pole_mhz = corner/tan(-beta_phase_deg*pi/180)/1e6

@@ -30,24 +30,23 @@ end
 dc VSWING -0.3 0.3 0.01
 
 * Least margin over the signal swing of +-0.25 V
-let worst = 1
+let worst_mv = 1e6
 foreach device $nmos
   let margin = 1000*(@n.xc.{$device}.nsg13_hv_nmos[vds] - @n.xc.{$device}.nsg13_hv_nmos[vdss])
   meas dc least min margin from=-0.25 to=0.25
   echo margin_{$device}_mv = $&least
-  if least < worst*1000
-    let worst = least/1000
+  if least < worst_mv
+    let worst_mv = least
   end
 end
 foreach device $pmos
   let margin = 1000*(abs(@n.xc.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xc.{$device}.nsg13_hv_pmos[vdss]))
   meas dc least min margin from=-0.25 to=0.25
   echo margin_{$device}_mv = $&least
-  if least < worst*1000
-    let worst = least/1000
+  if least < worst_mv
+    let worst_mv = least
   end
 end
-let worst_mv = worst*1000
 echo worst_margin_mv = $&worst_mv
 
 * Each source and sink needs 50 mV over the swing
