@@ -1,6 +1,8 @@
 * Texvell psrr: supply to output at 100 kHz, code 8
 .include ../spice/lowpass.spice
+.include ../spice/cvcii_core.spice
 .include ../spice/cvcii.spice
+.include ../spice/cvcii_wells.spice
 .include ../spice/tuning_dac.spice
 .include ../spice/bias_distribution.spice
 .include fixture.spice

@@ -1,6 +1,8 @@
 * Texvell sweep: -3 dB corner, gain and peaking at every code
 .include ../spice/lowpass.spice
+.include ../spice/cvcii_core.spice
 .include ../spice/cvcii.spice
+.include ../spice/cvcii_wells.spice
 .include ../spice/tuning_dac.spice
 .include ../spice/bias_distribution.spice
 .include fixture.spice

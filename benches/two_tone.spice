@@ -1,6 +1,8 @@
 * Texvell two_tone: 100 MHz rejected against 1 MHz, code 8
 .include ../spice/lowpass.spice
+.include ../spice/cvcii_core.spice
 .include ../spice/cvcii.spice
+.include ../spice/cvcii_wells.spice
 .include ../spice/tuning_dac.spice
 .include ../spice/bias_distribution.spice
 .include fixture.spice

@@ -23,8 +23,6 @@ XM1 A A YREF YREF sg13_hv_nmos w=8u l=0.45u ng=2        ; isolated well on its s
 XM3 B B YREF YREF sg13_hv_pmos w=16u l=0.4u ng=4        ; well on its source, 2x M1 for mobility
 XM2 ga A Y Y sg13_hv_nmos w=8u l=0.45u ng=2             ; matched to M1, R_Y about 3.4 kohm with M4 at code 8
 XM4 gb B Y Y sg13_hv_pmos w=16u l=0.4u ng=4             ; matched to M3
-XISO1 YREF VDD VSS isolbox w=8u l=7u                    ; M1 well
-XISO2 Y VDD VSS isolbox w=8u l=7u                       ; M2 well
 
 * First mirror level, I_D2 down and I_D4 up
 XMPAA ppam ga VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1      ; short, the mirror pole must clear 15x the corner
@@ -63,17 +61,10 @@ XM5 C C X X sg13_hv_nmos w=8u l=0.9u ng=2               ; isolated well on X, lo
 XM7 D D X X sg13_hv_pmos w=12u l=0.6u ng=3              ; well on X, shorter than M5 to balance the two sides' CLM
 XM6 VDD C Z Z sg13_hv_nmos w=32u l=0.9u ng=8            ; 4x M5, R_Z with M8
 XM8 VSS D Z Z sg13_hv_pmos w=52u l=0.6u ng=13           ; 4.33x M7, cancels about 4 mV of the NMOS side's stronger CLM
-XISO5 X VDD VSS isolbox w=9u l=6u                       ; M5 well
-XISO6 Z VDD VSS isolbox w=18u l=8u                      ; M6 well
 
-* N-well to substrate junctions of the class-AB PMOS, whose wells sit on signal nodes
-* The kit has no plain n-well diode. An isolbox with its p-well tied to its n-well
-* leaves only the n-well to substrate diode, which stands in. The junctions
-* also clamp the nodes against the far-below-ground states that an operating
-* point search can otherwise find.
-XWN3 YREF YREF VSS isolbox w=10u l=7u                   ; M3 well, about 17 fF
-XWN4 Y Y VSS isolbox w=10u l=7u                         ; M4 well
-XWN7 X X VSS isolbox w=8u l=6u                          ; M7 well
-XWN8 Z Z VSS isolbox w=20u l=10u                        ; M8 well, about 30 fF
+* Estimated wire loads, until drawn
+* GC and GD cross the middle band, about 20 to 25 um of Metal2.
+XWGC gc VSS cparasitic c=3f
+XWGD gd VSS cparasitic c=3f
 
 .ends cvcii

@@ -8,8 +8,8 @@ XBIAS iout ib1a ib2a ib1b ib2b VDD VSS bias_distribution
 
 * Loop
 * X2 feeds both YREF pins, so Z2 stays outside the loop and drives only the load.
-XCV1 IN x2 x1 z1 ib1a ib2a VDD VSS cvcii
-XCV2 z1 x2 x2 OUT ib1b ib2b VDD VSS cvcii
+XCV1 IN x2 x1 z1 ib1a ib2a VDD VSS cvcii_core
+XCV2 z1 x2 x2 OUT ib1b ib2b VDD VSS cvcii_core
 
 * Integrating capacitors, 2.5:1, the conveyors add Q
 XC1 x1 VSS cap_cmim w=54.8u l=54.8u                     ; 4.5 pF

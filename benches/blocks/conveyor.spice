@@ -1,5 +1,7 @@
 * cvcii small signal: R_Y, R_Z, R_X, and the phase of beta and alpha at the corner
+.include ../../spice/cvcii_core.spice
 .include ../../spice/cvcii.spice
+.include ../../spice/cvcii_wells.spice
 
 * Bias as the DAC and bias block give it at this code
 .param code=8 corner=16meg
@@ -13,7 +15,7 @@ IB2 vdd ib2 {2*iout}
 VREF yref 0 {vdd/2}
 VY y 0 dc {vdd/2} ac 1
 VX x 0 dc {vdd/2} ac 0
-XC y yref x z ib1 ib2 vdd 0 cvcii
+XC y yref x z ib1 ib2 vdd 0 cvcii_core
 CZ z 0 50f
 IZ 0 z dc 0 ac 0
 
