@@ -4,15 +4,17 @@ SHELL := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
 
 PYTHON ?= python3
-NGRUN = $(PYTHON) scripts/ngrun.py
+SIM = signoff sim
+BLOCKS = sims/blocks.toml
 RUNS = doc/runs
+CORNERS = tt,ss_hot,ss_cold,ff_cold
 
 .PHONY: run test netlists check-netlists headroom conveyor dac-check signoff clean
 
 # Code sweep at typical
 run: netlists
-	$(NGRUN) benches/sweep.spice --corner tt --out build/run/sweep/tt > /dev/null
-	$(PYTHON) -m texvell.measure sweep build/run/sweep/tt
+	rm -rf build/run/sweep
+	$(SIM) signoff/texvell.toml sweep --corner tt --out build/run/sweep
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -30,40 +32,141 @@ check-netlists:
 	$(PYTHON) scripts/gen_tuning_dac.py
 	git diff --exit-code -- spice/tuning_dac.spice
 
-# Review runs, recorded under doc/runs
-STAMP = echo "\# written by make $@ on $$(date -u +%F), schematic netlists"
+# Block runs and crossings through signoff sim, recorded under doc/runs
+# The first line of a record names the target, the time and the netlists that signoff sim reports.
+STAMP = echo "\# written by make $@ on $$(date -u '+%F %H:%M') UTC from signoff sim ($$(sed -n 's/^Not a sign-off\. \(.*\); runs in .*/\1/p' $(1) | sort -u | paste -sd ';'))"
 
+# One figure a line from each run's summary, and signoff's verdict on any row
+FIGURES = awk '/^row /{print; next} /^[a-z_]+ [^:]+: [a-z_0-9]+=/{split($$0, part, ": "); sub(/^[a-z_]+ /, "", part[1]); print "\# " part[1]; n = split(part[2], figure, ", "); for (i = 1; i <= n; i++) {sub(/=/, " = ", figure[i]); print figure[i]}}'
+
+comma = ,
+empty =
+space = $(empty) $(empty)
+
+.PHONY: op-check op-kick startup-cases crossings
+
+# Headroom reads device parameters by instance name, which holds on the schematic alone
 headroom:
-	{ $(STAMP); \
-	  $(NGRUN) benches/blocks/headroom.spice --corner ss_cold --out build/run/headroom/ss_cold \
-	    | grep -E '^[a-z_0-9]+ = '; } | tee $(RUNS)/headroom_ss_cold.txt
+	rm -rf build/run/headroom && mkdir -p build/run/headroom
+	$(SIM) $(BLOCKS) headroom --corner ss_cold --schematic --out build/run/headroom/sim | tee build/run/headroom/sim.log
+	{ $(call STAMP,build/run/headroom/sim.log); $(FIGURES) build/run/headroom/sim.log; } > $(RUNS)/headroom_ss_cold.txt
 
 # Phases are read at the filter's corner for that code and process corner,
-# taken from the sign-off sweep (tt and ff_cold, codes 8 and 15)
+# taken from the sign-off sweep (tt and ff_cold, codes 8 and 15).
+# The last run holds the conveyor_function row at code 8 and every corner.
 CONVEYOR_CASES = tt:8:16meg tt:15:22meg ff_cold:8:22meg ff_cold:15:30meg
 
 conveyor:
-	{ $(STAMP); \
-	for case in $(CONVEYOR_CASES); do \
-	  set -- $$(echo $$case | tr ':' ' '); \
-	  echo "# $$1, code $$2, corner $$3"; \
-	  $(NGRUN) benches/blocks/conveyor.spice --corner $$1 --param code=$$2 --param corner=$$3 \
-	    --out build/run/conveyor/$$1-$$2 | grep -E '^[a-z_0-9]+ = ' || exit 1; \
-	done; } | tee $(RUNS)/conveyor.txt
+	rm -rf build/run/conveyor && mkdir -p build/run/conveyor
+	{ for case in $(CONVEYOR_CASES); do \
+	    set -- $$(echo $$case | tr ':' ' '); \
+	    $(SIM) signoff/cvcii.toml conveyor --corner $$1 --at code=$$2 --at corner=$$3 --out build/run/conveyor/$$1-$$2; \
+	  done; \
+	  $(SIM) signoff/cvcii.toml conveyor --out build/run/conveyor/code8; } | tee build/run/conveyor/sim.log
+	{ $(call STAMP,build/run/conveyor/sim.log); $(FIGURES) build/run/conveyor/sim.log; } > $(RUNS)/conveyor.txt
 
 dac-check:
-	{ $(STAMP); \
-	for corner in tt ss_hot ss_cold ff_cold; do \
-	  echo "# $$corner"; \
-	  $(NGRUN) benches/blocks/dac_check.spice --corner $$corner --out build/run/dac_check/$$corner \
-	    | grep -E '^(iout_code|worst|smallest)' || exit 1; \
-	done; } | tee $(RUNS)/dac_check.txt
+	rm -rf build/run/dac_check && mkdir -p build/run/dac_check
+	$(SIM) $(BLOCKS) dac_check --corner $(CORNERS) -j 2 --out build/run/dac_check/sim | tee build/run/dac_check/sim.log
+	{ $(call STAMP,build/run/dac_check/sim.log); $(FIGURES) build/run/dac_check/sim.log; } > $(RUNS)/dac_check.txt
+
+# Plain .op at every code and corner, one ngspice run a case.
+# Only the log tells how ngspice found the .op, so the verdict is drawn here.
+# A case passes where Newton, gmin or source stepping found it (not the
+# transient fallback) and the deck's settled flag says OUT is within 25 mV of IN.
+OP_CODES = 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+OP_ROW = printf '%-8s %4s %7s %7s %7s %7s %9s  %-15s %s\n'
+
+op-check:
+	rm -rf build/run/op_check && mkdir -p build/run/op_check
+	$(SIM) $(BLOCKS) op_check --corner $(CORNERS) --at code=$(subst $(space),$(comma),$(OP_CODES)) -j 2 \
+	  --out build/run/op_check/sim > build/run/op_check/sim.log 2>&1 || true
+	{ $(call STAMP,build/run/op_check/sim.log); \
+	  $(OP_ROW) corner code 'V(IN)' 'V(OUT)' 'V(X1)' 'V(X2)' 'error_mv' 'op found by' verdict; \
+	  for corner in $(subst $(comma),$(space),$(CORNERS)); do for code in $(OP_CODES); do \
+	    log=build/run/op_check/sim/spec/op_check/$${corner}_code_$$code.0/run.log; \
+	    value() { local found=$$(sed -n "s/^$$1 = //p" $$log 2>/dev/null | tail -1); echo $${found:--}; }; \
+	    if [ ! -f $$log ]; then found='no run'; \
+	    elif grep -q 'Transient op started' $$log; then found='transient op'; \
+	    elif grep -qi 'source stepping completed' $$log; then found='source stepping'; \
+	    elif grep -qi 'gmin stepping completed' $$log; then found='gmin stepping'; \
+	    elif [ "$$(value settled)" = - ]; then found='no result'; \
+	    elif grep -qi 'stepping' $$log; then found='unknown'; \
+	    else found='Newton'; fi; \
+	    verdict=fail; \
+	    case "$$found" in Newton|'gmin stepping'|'source stepping') [ "$$(value settled)" = 1 ] && verdict=pass;; esac; \
+	    $(OP_ROW) $$corner $$code $$(value in_v) $$(value out_v) $$(value x1_v) $$(value x2_v) $$(value error_mv) "$$found" $$verdict; \
+	  done; done; } > build/run/op_check/table.txt
+	passed=$$(grep -c ' pass$$' build/run/op_check/table.txt || true); \
+	  echo "$$passed of 64 cases pass" >> build/run/op_check/table.txt; \
+	  cp build/run/op_check/table.txt $(RUNS)/op_check.txt; \
+	  cat $(RUNS)/op_check.txt; \
+	  [ "$$passed" = 64 ]
+
+# Transient from the plain .op with a 10 mV, 20 ns kick at IN:
+# make op-kick KICK_CORNER=ss_cold KICK_CODE=1
+KICK_CORNER = tt
+KICK_CODE = 0
+
+op-kick:
+	rm -rf build/run/op_kick
+	$(SIM) $(BLOCKS) op_kick --corner $(KICK_CORNER) --at code=$(KICK_CODE) --out build/run/op_kick
+
+# Start-up from a dead chip at codes 0, 8 and 15: 1 us and 100 us supply ramps,
+# and IREF switched on 10 us after a 1 us ramp. Each case is judged 20 us after
+# the supply is up, or after IREF is switched on, against the startup row's 25 mV.
+STARTUP_CODES = 0 8 15
+STARTUP_CASES = ramp=1u ramp=100u delay=10u
+STARTUP_ROW = printf '%-8s %4s %-10s %9s  %s\n'
+
+startup-cases:
+	rm -rf build/run/startup_cases && mkdir -p build/run/startup_cases
+	{ $(SIM) $(BLOCKS) startup_cases --corner $(CORNERS) --at code=$(subst $(space),$(comma),$(STARTUP_CODES)) \
+	    --at ramp=1u,100u -j 2 --out build/run/startup_cases/ramp || true; \
+	  $(SIM) $(BLOCKS) startup_cases --corner $(CORNERS) --at code=$(subst $(space),$(comma),$(STARTUP_CODES)) \
+	    --at delay=10u -j 2 --out build/run/startup_cases/late || true; } > build/run/startup_cases/sim.log 2>&1
+	{ $(call STAMP,build/run/startup_cases/sim.log); \
+	  $(STARTUP_ROW) corner code case error_mv verdict; \
+	  for corner in $(subst $(comma),$(space),$(CORNERS)); do for code in $(STARTUP_CODES); do for case in $(STARTUP_CASES); do \
+	    error=$$(sed -n "s/^startup_cases $$corner code=$$code\.0 $$case: .*error_mv=\([^,]*\).*/\1/p" build/run/startup_cases/sim.log); \
+	    verdict=fail; \
+	    [ -n "$$error" ] && awk "BEGIN {exit !($$error <= 25)}" && verdict=pass; \
+	    $(STARTUP_ROW) $$corner $$code $$case $${error:--} $$verdict; \
+	  done; done; done; } > build/run/startup_cases/table.txt
+	passed=$$(grep -c ' pass$$' build/run/startup_cases/table.txt || true); \
+	  echo "$$passed of 36 cases pass" >> build/run/startup_cases/table.txt; \
+	  cp build/run/startup_cases/table.txt $(RUNS)/startup_cases.txt; \
+	  cat $(RUNS)/startup_cases.txt; \
+	  [ "$$passed" = 36 ]
+
+# Crossings of the specification's ranges, outside CI (sims/crossings.toml).
+# signoff sim judges every row at each crossing it runs. The offset runs with
+# nominal devices, which leaves its sampled row out, so its limit is stated here.
+CROSSINGS = ff_hot_low,ff_slow_passives,ss_fast_passives,sf_cold,sf_hot,fs_cold,fs_hot
+SKEWED = sf_cold,sf_hot,fs_cold,fs_hot
+
+crossings: netlists
+	rm -rf build/run/crossings && mkdir -p build/run/crossings
+	{ $(SIM) sims/crossings.toml sweep --corner $(CROSSINGS) -j 2 --out build/run/crossings/sweep || true; \
+	  $(SIM) sims/crossings.toml two_tone step --corner ff_hot_low -j 2 --out build/run/crossings/fast_hot || true; \
+	  $(SIM) sims/crossings.toml offset distortion --corner $(SKEWED) --samples 0 -j 2 \
+	    --out build/run/crossings/skewed || true; } 2>&1 | tee build/run/crossings/sim.log
+	{ $(call STAMP,build/run/crossings/sim.log); \
+	  echo "\# offset with nominal devices is held to -25 to 25 mV, the offset row's limit"; \
+	  $(FIGURES) build/run/crossings/sim.log; \
+	  grep -E '^[a-z_]+ [^:]+: ngspice' build/run/crossings/sim.log || true; } > $(RUNS)/crossings.txt
+	! grep -q -E 'MISSED|not measured|ngspice: Error' $(RUNS)/crossings.txt
 
 signoff: netlists
 	mkdir -p build
 	signoff run signoff/texvell.toml | tee build/signoff.log
 	{ echo "<!-- copied by make signoff from the spec table of signoff run signoff/texvell.toml on $$(date -u +%F), schematic netlists -->"; \
 	  cat build/signoff/texvell/spec/table.md; } > $(RUNS)/signoff.md
+
+# Conveyor layout, also writes spice/cvcii_wells.spice
+.PHONY: layout
+layout:
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cvcii.py
 
 clean:
 	rm -rf build

@@ -25,24 +25,24 @@ XM2 ga A Y Y sg13_hv_nmos w=8u l=0.45u ng=2             ; matched to M1, R_Y abo
 XM4 gb B Y Y sg13_hv_pmos w=16u l=0.4u ng=4             ; matched to M3
 
 * First mirror level, I_D2 down and I_D4 up
-XMPAA ppam ga VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1      ; short, the mirror pole must clear 15x the corner
-XMPAB ga ga ppam VDD sg13_hv_pmos w=6u l=0.4u ng=1      ; diode for I_D2, W/L 3x the driver
-XMPCA ppcm ga VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-XMPCB gc ga ppcm VDD sg13_hv_pmos w=6u l=0.4u ng=1      ; I_D2 into the NMOS diode
-XMNAA nnam gb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1     ; short, as the PMOS side
-XMNAB gb gb nnam VSS sg13_hv_nmos w=3u l=0.45u ng=1      ; diode for I_D4, W/L 3x the driver
-XMNCA nncm gb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMNCB gd gb nncm VSS sg13_hv_nmos w=3u l=0.45u ng=1      ; I_D4 out of the PMOS diode
+XMPAA ppam ga VDD VDD sg13_hv_pmos w=2u l=0.4u ng=2      ; short, the mirror pole must clear 15x the corner
+XMPAB ga ga ppam VDD sg13_hv_pmos w=6u l=0.4u ng=2      ; diode for I_D2, W/L 3x the driver
+XMPCA ppcm ga VDD VDD sg13_hv_pmos w=2u l=0.4u ng=2
+XMPCB gc ga ppcm VDD sg13_hv_pmos w=6u l=0.4u ng=2      ; I_D2 into the NMOS diode
+XMNAA nnam gb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=2     ; short, as the PMOS side
+XMNAB gb gb nnam VSS sg13_hv_nmos w=3u l=0.45u ng=2      ; diode for I_D4, W/L 3x the driver
+XMNCA nncm gb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=2
+XMNCB gd gb nncm VSS sg13_hv_nmos w=3u l=0.45u ng=2      ; I_D4 out of the PMOS diode
 
 * Second mirror level, X sources I_D4 and sinks I_D2
-XMNBA nnbm gc VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMNBB gc gc nnbm VSS sg13_hv_nmos w=3u l=0.45u ng=1
-XMNDA nndm gc VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMNDB X gc nndm VSS sg13_hv_nmos w=3u l=0.45u ng=1       ; sinks I_D2 from X
-XMPBA ppbm gd VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-XMPBB gd gd ppbm VDD sg13_hv_pmos w=6u l=0.4u ng=1
-XMPDA ppdm gd VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-XMPDB X gd ppdm VDD sg13_hv_pmos w=6u l=0.4u ng=1       ; sources I_D4 into X
+XMNBA nnbm gc VSS VSS sg13_hv_nmos w=1u l=0.45u ng=2
+XMNBB gc gc nnbm VSS sg13_hv_nmos w=3u l=0.45u ng=2
+XMNDA nndm gc VSS VSS sg13_hv_nmos w=1u l=0.45u ng=2
+XMNDB X gc nndm VSS sg13_hv_nmos w=3u l=0.45u ng=2       ; sinks I_D2 from X
+XMPBA ppbm gd VDD VDD sg13_hv_pmos w=2u l=0.4u ng=2
+XMPBB gd gd ppbm VDD sg13_hv_pmos w=6u l=0.4u ng=2
+XMPDA ppdm gd VDD VDD sg13_hv_pmos w=2u l=0.4u ng=2
+XMPDB X gd ppdm VDD sg13_hv_pmos w=6u l=0.4u ng=2       ; sources I_D4 into X
 
 * IB2 bias at a quarter, for the voltage follower's diodes
 XMB2A nb2m IB2 VSS VSS sg13_hv_nmos w=16u l=2u ng=8     ; 4 units of the quarter copies below
@@ -61,10 +61,5 @@ XM5 C C X X sg13_hv_nmos w=8u l=0.9u ng=2               ; isolated well on X, lo
 XM7 D D X X sg13_hv_pmos w=12u l=0.6u ng=3              ; well on X, shorter than M5 to balance the two sides' CLM
 XM6 VDD C Z Z sg13_hv_nmos w=32u l=0.9u ng=8            ; 4x M5, R_Z with M8
 XM8 VSS D Z Z sg13_hv_pmos w=52u l=0.6u ng=13           ; 4.33x M7, cancels about 4 mV of the NMOS side's stronger CLM
-
-* Estimated wire loads, until drawn
-* GC and GD cross the middle band, about 20 to 25 um of Metal2.
-XWGC gc VSS cparasitic c=3f
-XWGD gd VSS cparasitic c=3f
 
 .ends cvcii

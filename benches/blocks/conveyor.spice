@@ -1,4 +1,4 @@
-* cvcii small signal: R_Y, R_Z, R_X, and the phase of beta and alpha at the corner
+* cvcii small signal: R_Y, R_Z, R_X, transfer error at 1 MHz, and the phase of beta and alpha at the corner
 .include ../../spice/cvcii_core.spice
 .include ../../spice/cvcii.spice
 .include ../../spice/cvcii_wells.spice
@@ -7,6 +7,8 @@
 .param code=8 corner=16meg
 .param iout={(1 + 2*code)*1u}
 .csparam corner={corner}
+* signoff sets a parameter only in a deck that names it in braces
+.csparam code={code}
 VDD vdd 0 {vdd}
 IB1 vdd ib1 {iout*5/8}
 IB2 vdd ib2 {2*iout}
@@ -39,6 +41,11 @@ let beta_pole_mhz = corner/tan(-beta_phase_deg*pi/180)/1e6
 echo beta_equivalent_pole_mhz = $&beta_pole_mhz
 echo beta_phase_at_corner_deg = $&beta_phase_deg
 
+* Error of beta, taken as the complex distance from 1 of the X current over the Y current
+let beta_error = 100*mag(i(vx)/admittance - 1)
+meas ac beta_error_pct find beta_error at=1meg
+set beta_error_value = $&beta_error_pct
+
 * Voltage follower and R_X
 alter VY ac = 0
 alter VX ac = 1
@@ -57,6 +64,15 @@ echo alpha_equivalent_pole_mhz = $&alpha_pole_mhz
 let alpha_f3db_mhz = alpha_f3db/1e6
 echo alpha_f3db_mhz = $&alpha_f3db_mhz
 echo alpha_phase_at_corner_deg = $&alpha_phase_deg
+
+* Error of alpha, the complex distance from 1, and the larger of the two
+let alpha_error = 100*mag(alpha - 1)
+meas ac alpha_error_pct find alpha_error at=1meg
+let transfer_error = $beta_error_value
+if alpha_error_pct > transfer_error
+  let transfer_error = alpha_error_pct
+end
+echo transfer_error_pct = $&transfer_error
 
 * Z output resistance
 alter VX ac = 0

@@ -1,0 +1,53 @@
+* Texvell start-up cases: supply ramp and late reference, output against input at the end
+.include ../../spice/lowpass.spice
+.include ../../spice/cvcii_core.spice
+.include ../../spice/cvcii.spice
+.include ../../spice/cvcii_wells.spice
+.include ../../spice/tuning_dac.spice
+.include ../../spice/bias_distribution.spice
+
+* Tuning code, supply ramp and the reference's delay after the ramp
+.param code=8 ramp=1u delay=0
+.csparam code={code}
+.csparam ramp={ramp}
+.csparam delay={delay}
+.csparam stop={ramp + delay + 20u}
+.param bit0={code - 2*floor(code/2)}
+.param bit1={floor(code/2) - 2*floor(code/4)}
+.param bit2={floor(code/4) - 2*floor(code/8)}
+.param bit3={floor(code/8) - 2*floor(code/16)}
+EB0 d0s 0 vdd 0 {bit0}
+EB1 d1s 0 vdd 0 {bit1}
+EB2 d2s 0 vdd 0 {bit2}
+EB3 d3s 0 vdd 0 {bit3}
+RB0 d0s d0 10k
+RB1 d1s d1 10k
+RB2 d2s d2 10k
+RB3 d3s d3 10k
+
+* Supply and reference
+* With no delay IREF is there from the start, as in the startup row;
+* otherwise it rises over 100 ns once the delay has passed.
+.param iref_start={delay > 0 ? 0 : 10u}
+VDD vdd 0 pwl(0 0 {ramp} {vdd})
+IREF vdd iref pwl(0 {iref_start} {ramp + delay} {iref_start} {ramp + delay + 100n} 10u)
+
+* Input at half the supply, filter and load
+ES src 0 vdd 0 0.5
+RS src in 50
+XF in out iref d0 d1 d2 d3 vdd 0 lowpass
+CL out 0 2p
+
+* Start from a dead chip, every node at ground
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save out in
+tran 5n $&stop 0 5n uic
+meas tran vout find v(out) at=$&stop
+meas tran vin find v(in) at=$&stop
+let error_mv = abs(vout - vin)*1000
+echo code = $&code
+echo error_mv = $&error_mv
+.endc
+.end
