@@ -160,7 +160,7 @@ crossings: netlists
 signoff: netlists
 	mkdir -p build
 	signoff run signoff/texvell.toml | tee build/signoff.log
-	{ echo "<!-- copied by make signoff from the spec table of signoff run signoff/texvell.toml on $$(date -u +%F), schematic netlists -->"; \
+	{ echo "<!-- copied by make signoff from the spec table of signoff run signoff/texvell.toml on $$(date -u +%F), extracted conveyor and schematic netlists of the other blocks -->"; \
 	  cat build/signoff/texvell/spec/table.md; } > $(RUNS)/signoff.md
 
 # Conveyor layout, also writes spice/cvcii_wells.spice

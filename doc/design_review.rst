@@ -1,8 +1,9 @@
 Design review
 =============
 
-The findings of the Design review of the architecture, and the cases found
-while building the first circuit. Each row names the failing case, its severity, what was done
+The findings of the Design review (its parts Review of the architecture,
+Review of the first circuit and Review of the layout plan), and the cases
+found while building the circuit and drawing the conveyor. Each row names the failing case, its severity, what was done
 and the test or run that covers it. Run records are kept in ``doc/runs``.
 
 .. list-table::
@@ -65,3 +66,78 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
        operating point, and every deck rejects an operating point whose
        output sits more than 100 mV from its input.
      - startup row at every corner, sweep rows at every corner
+   * - No live operating point from a plain .op without the benches'
+       nodeset (review finding 8, Operating point)
+     - serious
+     - ``make op-check`` runs a plain .op at 16 codes and four corners. 62 of
+       64 cases pass on the extracted conveyor; two fail by non-convergence
+       at ff_cold, traced to the breakdown model of the kit's isolbox (see
+       Design failures, Plain operating point at two fast-corner codes).
+       Three circuit changes were tried and none went in. A supply ramp
+       reaches the live state in every start-up case.
+     - ``make op-check`` (``doc/runs/op_check.txt``, open in the pending
+       list), ``make startup-cases`` (``doc/runs/startup_cases.txt``),
+       startup row
+   * - Margins thin where extraction bites (review finding 9, Margins)
+     - serious
+     - See Design failures, Design margins, for what was tried and what
+       each run gave.
+     - sweep, peaking and offset rows on the extracted conveyor in
+       ``signoff run signoff/texvell.toml``
+   * - A second corner runner beside signoff (review finding 10, One runner)
+     - minor
+     - scripts/ngrun.py is gone. Every block deck runs through ``signoff
+       sim`` on ``sims/blocks.toml`` or ``signoff/cvcii.toml``, and ``make
+       run`` uses ``signoff sim``.
+     - the Makefile's targets
+   * - The crossings were never run (review finding 11, Crossings)
+     - minor
+     - Seven crossings run through ``signoff sim`` on
+       ``sims/crossings.toml``, kept outside ``signoff/``. No binding
+       crossing was added to CI.
+     - ``make crossings`` (``doc/runs/crossings.txt``)
+   * - The offset row judged at typical alone (review finding 12, Offset at
+       every corner)
+     - serious
+     - The locked limits were copied again; the offset row runs 30
+       fixed-seed samples at each of the four corners.
+     - offset row
+   * - No LVS that signoff runs can compare the isolation rings (review
+       finding 13, Isolation rings)
+     - serious
+     - ``layout/rings.py`` requires every ring and its nBuLay on VDD and every
+       isolated p-well's tap on its NMOS source's label, runs in CI and fails
+       on a miss. The README says that signoff's LVS cannot see the rings.
+     - ``layout/rings.py`` in CI, its cases in ``tests/cases/layout``, the
+       layout fault
+   * - The companion well cell sized wrong, or lost by a bench (review
+       finding 14, Companion well cell)
+     - moderate
+     - ``layout/cvcii.py`` writes ``spice/cvcii_wells.spice`` with each
+       isolbox's w and l as the outside of its ring. The wrapper
+       ``spice/cvcii_core.spice`` is what lowpass.spice and every block deck
+       instantiate. CI checks that the committed well netlist matches the
+       drawn one.
+     - ``tests/test_wells.py``, conveyor_function row
+   * - The operating-point test not repeatable (review finding 15,
+       Operating-point test)
+     - moderate
+     - A case passes only with a converged .op (no transient operating
+       point) and OUT within 25 mV of IN; ``make op-kick`` starts a
+       transient with a 10 mV, 20 ns kick at IN.
+     - ``make op-check``, ``make op-kick``
+   * - Matching patterns that cannot be drawn as worded, and dummies that
+       fail LVS (review finding 16, Matching patterns)
+     - moderate
+     - A letter is one unit on its own active, dummies are wholly on one
+       net, class-AB pairs share finger width and orientation. The signal
+       mirrors moved to two fingers a device before drawing, and the
+       conveyor deck was run again.
+     - DRC and LVS of cvcii in ``signoff run signoff/cvcii.toml``,
+       conveyor_function row
+   * - A layout fault that could never be caught (review finding 17, Layout
+       fault)
+     - moderate
+     - The planted fault leaves an isolated well's p-tap off its NMOS
+       source; it aims at the LVS of cvcii.
+     - the ``untied_isolated_well`` fault in ``signoff/cvcii.toml``

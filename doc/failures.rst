@@ -68,3 +68,78 @@ than 100 mV from the input, so a dead state fails its row rather than
 passing it. ngspice's optran was tried first and dropped, because ac and
 noise analyses recompute their own operating point without it, and its
 supply ramp left the reference current short.
+
+What the probe cell showed
+--------------------------
+
+Before the conveyor was drawn, a probe cell (``layout/probe.py``: one
+sg13_hv_nmos in an isolated p-well, one sg13_hv_pmos in an n-well on its
+source) went through ``signoff extract``. Four things differed from the
+plan. Magic gives the isolated NMOS the net of its p-well tap as body, so an
+untied tap shows as a body on its own net and LVS can catch it. It takes the
+ring with its nBuLay for a net with no device, so no LVS that signoff runs
+compares the rings (``layout/rings.py`` checks them). It extracts no well
+capacitance, so ``spice/cvcii_wells.spice`` carries the junctions. The
+kit's ntap1 PCell draws nBuLay of its own, so the ring's taps are drawn by
+hand. The kit's isolbox takes l along x and w along y. The conveyor's netlist
+was split from this: ``spice/cvcii.spice`` holds what Magic extracts, and
+the wrapper ``spice/cvcii_core.spice`` adds the wells.
+
+Probe bodies on a floating net
+------------------------------
+
+The first probe drew its p-tap's Metal1 0.02 um short of the source strap,
+and the extraction gave the NMOS a body net with no other connection. The
+strap now overlaps the tap. Caught by reading the probe's extracted netlist.
+
+Supply short through the substrate ring
+---------------------------------------
+
+The first conveyor layout put a Via1 of the VDD rail on top of the
+substrate ring's Metal1 at the cell's sides, which shorted VDD to VSS; LVS
+showed one merged supply net. The VDD rail's vias now stop short of the
+side rings. Covered by the LVS of ``signoff run signoff/cvcii.toml``.
+
+Via spacing between neighbouring fingers
+----------------------------------------
+
+DRC gave 56 V1.b violations where the Metal1 stubs of neighbouring fingers
+on one net each landed on their channel track with their own Via1, closer
+than the via spacing. A stub within 0.45 um of the last one on its net now
+joins that stub's via on Metal1. Covered by the DRC of ``signoff run
+signoff/cvcii.toml``.
+
+Latch-up distance on the Z well's ring
+--------------------------------------
+
+The ring of M6's isolated well (the longest, 17.5 um) had N+ tap contacts
+only on its sides, so its top and bottom ran further from a contact than
+LU.d allows. Contacts now sit every 4 um along the top and bottom, clear
+of the Metal1 stubs that cross the ring. Covered by the DRC of ``signoff run
+signoff/cvcii.toml``.
+
+Plain operating point at two fast-corner codes
+----------------------------------------------
+
+``make op-check`` runs a plain .op with no nodeset at 16 codes and four
+corners. With the extracted conveyor, 62 of 64 cases pass
+(``doc/runs/op_check.txt``); at ff_cold, codes 11 and 15, Newton, gmin
+stepping and source stepping fail and the transient operating point stops
+with 'timestep too small'. The schematic gave 62 of 64 as well, failing
+elsewhere (ss_cold, codes 9 and 10). Cause: the kit's isolbox models the
+isolated p-well to n-well junction with a breakdown at 9.7 V and a
+breakdown ideality (nbv) of 0.1, an exponential with a 2 mV slope. The
+n-well of every isolated well is on VDD, so a Newton step that carries a
+loop node below VDD - 9.7 V enters it. In a scratch run (not kept), the
+same 64 decks with a copy of the kit's diode library whose nbv was 1 all
+converged without a transient operating point; removing the wells of X or
+of Y alone also made ff_cold code 15 converge. Three circuit changes were
+tried, each with a whole ``make op-check`` (``doc/runs/op_check_attempts.txt``):
+MOS rail clamps on X1 and X2 (59 of 64), a 1 Mohm rhigh from X1 to X2 (60
+of 64, and a dead state at ss_hot, code 1, with X1 at -1.21 V), and MOS
+rail clamps on X1, X2, Z1 and OUT (62 of 64, other cases). Each moved which
+cases fail rather than the mechanism, and none went in. A nodeset on OUT
+alone at VDD/2, the only net an integrator can name, passed 63 of 64 in a
+scratch run. The check stays open in the pending list with its best figure.
+A supply ramp does reach the live state at every case of ``make
+startup-cases``, which the README gives as the portable start.

@@ -11,9 +11,9 @@ XBIAS iout ib1a ib2a ib1b ib2b VDD VSS bias_distribution
 XCV1 IN x2 x1 z1 ib1a ib2a VDD VSS cvcii_core
 XCV2 z1 x2 x2 OUT ib1b ib2b VDD VSS cvcii_core
 
-* Integrating capacitors, 2.5:1, the conveyors add Q
-XC1 x1 VSS cap_cmim w=54.8u l=54.8u                     ; 4.5 pF
-XC2 x2 VSS cap_cmim w=34.6u l=34.6u                     ; 1.8 pF
+* Integrating capacitors, 2.6:1, the conveyors add Q
+XC1 x1 VSS cap_cmim w=55.3u l=55.3u                     ; 4.59 pF
+XC2 x2 VSS cap_cmim w=34.3u l=34.3u                     ; 1.76 pF
 
 * Estimated wire loads
 XW1 IN VSS cparasitic c=15f                             ; pin to Y1

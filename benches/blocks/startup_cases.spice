@@ -11,7 +11,8 @@
 .csparam code={code}
 .csparam ramp={ramp}
 .csparam delay={delay}
-.csparam stop={ramp + delay + 20u}
+.csparam judged={ramp + delay + 20u}
+.csparam stop={ramp + delay + 20.2u}
 .param bit0={code - 2*floor(code/2)}
 .param bit1={floor(code/2) - 2*floor(code/4)}
 .param bit2={floor(code/4) - 2*floor(code/8)}
@@ -43,9 +44,9 @@ CL out 0 2p
 .control
 set num_threads=1
 save out in
-tran 5n $&stop 0 5n uic
-meas tran vout find v(out) at=$&stop
-meas tran vin find v(in) at=$&stop
+tran 10n $&stop 0 50n uic
+meas tran vout find v(out) at=$&judged
+meas tran vin find v(in) at=$&judged
 let error_mv = abs(vout - vin)*1000
 echo code = $&code
 echo error_mv = $&error_mv
