@@ -12,11 +12,11 @@ CORNERS = tt,ss_hot,ss_cold,ff_cold
 .PHONY: run test netlists check-netlists headroom conveyor dac-check signoff clean
 
 # Code sweep at typical
-run: netlists
+run: netlists layout
 	rm -rf build/run/sweep
 	$(SIM) signoff/texvell.toml sweep --corner tt --out build/run/sweep
 
-test:
+test: layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || exit 1; \
@@ -157,7 +157,7 @@ crossings: netlists
 	  grep -E '^[a-z_]+ [^:]+: ngspice' build/run/crossings/sim.log || true; } > $(RUNS)/crossings.txt
 	! grep -q -E 'MISSED|not measured|ngspice: Error' $(RUNS)/crossings.txt
 
-signoff: netlists
+signoff: netlists layout
 	mkdir -p build
 	signoff run signoff/texvell.toml | tee build/signoff.log
 	{ echo "<!-- copied by make signoff from the spec table of signoff run signoff/texvell.toml on $$(date -u +%F), extracted conveyor and schematic netlists of the other blocks -->"; \

@@ -23,7 +23,7 @@ else
   set wr_vecnames
   set numdgt=12
   save out in
-  tran 2n 2u 0 2n
+  tran 10n 2u 0 50n
   wrdata offset.txt v(out) v(in)
 end
 .endc

@@ -118,28 +118,64 @@ LU.d allows. Contacts now sit every 4 um along the top and bottom, clear
 of the Metal1 stubs that cross the ring. Covered by the DRC of ``signoff run
 signoff/cvcii.toml``.
 
-Plain operating point at two fast-corner codes
-----------------------------------------------
+Plain operating point without convergence
+-----------------------------------------
 
 ``make op-check`` runs a plain .op with no nodeset at 16 codes and four
-corners. With the extracted conveyor, 62 of 64 cases pass
-(``doc/runs/op_check.txt``); at ff_cold, codes 11 and 15, Newton, gmin
-stepping and source stepping fail and the transient operating point stops
-with 'timestep too small'. The schematic gave 62 of 64 as well, failing
-elsewhere (ss_cold, codes 9 and 10). Cause: the kit's isolbox models the
-isolated p-well to n-well junction with a breakdown at 9.7 V and a
-breakdown ideality (nbv) of 0.1, an exponential with a 2 mV slope. The
-n-well of every isolated well is on VDD, so a Newton step that carries a
-loop node below VDD - 9.7 V enters it. In a scratch run (not kept), the
-same 64 decks with a copy of the kit's diode library whose nbv was 1 all
-converged without a transient operating point; removing the wells of X or
-of Y alone also made ff_cold code 15 converge. Three circuit changes were
-tried, each with a whole ``make op-check`` (``doc/runs/op_check_attempts.txt``):
-MOS rail clamps on X1 and X2 (59 of 64), a 1 Mohm rhigh from X1 to X2 (60
-of 64, and a dead state at ss_hot, code 1, with X1 at -1.21 V), and MOS
-rail clamps on X1, X2, Z1 and OUT (62 of 64, other cases). Each moved which
-cases fail rather than the mechanism, and none went in. A nodeset on OUT
-alone at VDD/2, the only net an integrator can name, passed 63 of 64 in a
-scratch run. The check stays open in the pending list with its best figure.
-A supply ramp does reach the live state at every case of ``make
-startup-cases``, which the README gives as the portable start.
+corners. With the extracted conveyor as first drawn (base current half an
+LSB, C1:C2 = 2.5:1), 62 of 64 cases passed; at ff_cold, codes 11 and 15,
+Newton, gmin stepping and source stepping failed and the transient
+operating point stopped with 'timestep too small'. The schematic had given
+62 of 64 as well, failing elsewhere (ss_cold, codes 9 and 10). Cause: the
+kit's isolbox models the isolated p-well to n-well junction with a
+breakdown at 9.7 V and a breakdown ideality (nbv) of 0.1, an exponential
+with a 2 mV slope. The n-well of every isolated well is on VDD, so a Newton
+step that carries a loop node below VDD - 9.7 V enters it. In a scratch run
+(not kept), the same 64 decks with a copy of the kit's diode library whose
+nbv was 1 all converged without a transient operating point; removing the
+wells of X or of Y alone also made ff_cold code 15 converge. Three circuit
+changes were tried, each with a whole ``make op-check``
+(``doc/runs/op_check_attempts.txt``): MOS rail clamps on X1 and X2 (59 of
+64), a 1 Mohm rhigh from X1 to X2 (60 of 64, and a dead state at ss_hot,
+code 1, with X1 at -1.21 V), and MOS rail clamps on X1, X2, Z1 and OUT (62
+of 64, other cases). Each moved which cases fail rather than the mechanism,
+and none went in. After the margin changes (base current a quarter of an
+LSB at IREF/17 a unit, C1:C2 = 2.6:1, see Design margins) all 64 cases pass
+(``doc/runs/op_check.txt``), and the bench fixture's nodeset was dropped.
+The mechanism is still there: a deck that differs from ours can still
+meet it, which is why the README gives a supply ramp as the portable start
+and ``make startup-cases`` shows it at every case.
+
+Design margins
+--------------
+
+Before the rows were judged on the extracted conveyor, the design aimed at
+margins beyond the locked limits at every corner: code 15 at or above
+16.5 MHz, a coverage gap at or below 15%, peaking at or below 0.8 dB and an
+offset within +-20 mV (3 sigma). Each attempt below is a sweep at ss_hot and
+ff_cold on the extracted conveyor (``signoff sim signoff/texvell.toml sweep
+--corner ss_hot,ff_cold``, run on 2026-12-24; the records were read from
+the console and not kept).
+
+- As drawn (base current half an LSB, IREF/10 a unit, C1:C2 = 2.5:1):
+  code 15 at ss_hot 16.13 MHz, coverage 18.3% at ff_cold, peaking 0.83 dB
+  at ff_cold. Three targets missed.
+- Attempt 1, base current a quarter of an LSB with the LSB 11% larger
+  (IREF/18 a unit, one unit of base, four a step): code 15 at 16.68 MHz,
+  coverage 19.7%, peaking 0.83 dB.
+- Attempt 2, attempt 1 with C1:C2 = 2.6:1 at the same product (4.59 and
+  1.76 pF): code 15 at 16.45 MHz, coverage 19.7%, peaking 0.72 dB.
+- Attempt 3, attempt 2 with IREF/17 a unit: code 15 at 16.73 MHz, coverage
+  19.6%, peaking 0.72 dB. This went in.
+
+The coverage gap stays missed, and the analysis says why. The DAC's current
+is linear in the code, and the corner rises about as I^0.68 at ff_cold
+(from codes 1 and 2 of attempt 1). Between codes 1 and 2 the gap is
+(r - 1)/(r + 1) with r = ((b + 2)/(b + 1))^0.68 for a base of b LSB, so
+15% needs b of 0.79 or more. The low end needs code 1 at or below 7.06 MHz
+at ff_cold, and with that base the current must fall to about 0.7 of
+attempt 1's, which puts code 15 at ss_hot near 14.2 MHz, below the locked
+15 MHz. So a base below one LSB cannot hold both; only a code-to-current law
+that is not linear (smaller steps at the low codes) would. The locked
+coverage limit of 25% holds with about 5 points to spare. The offset target
+is read from the sign-off run's offset row.

@@ -7,17 +7,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TARGET = ROOT / "spice" / "tuning_dac.spice"
 
-# IREF/17 a unit: the base branch is a quarter of an LSB, which keeps code 1
-# near 7 MHz at ff_cold, and the LSB of four units lifts code 15 at ss_hot
-REFERENCE_UNITS = 17
+REFERENCE_UNITS = 10
 
 # Branch name, units, switch gate
 BRANCHES = [
     ("base", 1, "VDD"),
-    ("bit0", 4, "D0"),
-    ("bit1", 8, "D1"),
-    ("bit2", 16, "D2"),
-    ("bit3", 32, "D3"),
+    ("bit0", 2, "D0"),
+    ("bit1", 4, "D1"),
+    ("bit2", 8, "D2"),
+    ("bit3", 16, "D3"),
 ]
 
 # Switch sizing
@@ -27,7 +25,7 @@ SWITCH_LENGTH = 0.45  # kit minimum, the switch only has to conduct
 
 UNIT = """\
 .subckt dac_unit drain gate vss
-XDRIVER middle gate vss vss sg13_hv_nmos w=1u l=8u ng=1       ; 8 um2 for about 1% unit sigma at 0.59 uA
+XDRIVER middle gate vss vss sg13_hv_nmos w=1u l=8u ng=1       ; 8 um2 for about 1% unit sigma at 1 uA
 XCASCODE drain gate middle vss sg13_hv_nmos w=3u l=4u ng=1    ; W/L 6x the driver, long for output resistance
 .ends dac_unit
 """
@@ -54,7 +52,7 @@ def netlist():
         UNIT,
         ".subckt tuning_dac IREF D0 D1 D2 D3 IOUT VDD VSS",
         "",
-        f"* Reference diode, IREF/{REFERENCE_UNITS} per unit",
+        "* Reference diode, IREF/10 per unit",
     ]
     lines += [f"XREF{k} IREF IREF VSS dac_unit" for k in range(REFERENCE_UNITS)]
 

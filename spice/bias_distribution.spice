@@ -9,13 +9,13 @@ XMINA pin IIN VDD VDD sg13_hv_pmos w=16u l=2u ng=8       ; long driver for match
 XMINB IIN IIN pin VDD sg13_hv_pmos w=64u l=0.4u ng=16
 
 * IB1 copies, 5/8 of IIN
-XM1AA p1a IIN VDD VDD sg13_hv_pmos w=10u l=2u ng=5       ; 12.1 uA at code 8 sets the 16 MHz corner
+XM1AA p1a IIN VDD VDD sg13_hv_pmos w=10u l=2u ng=5       ; 10.6 uA at code 8 sets the 16 MHz corner
 XM1AB IB1A IIN p1a VDD sg13_hv_pmos w=40u l=0.4u ng=10
 XM1BA p1b IIN VDD VDD sg13_hv_pmos w=10u l=2u ng=5
 XM1BB IB1B IIN p1b VDD sg13_hv_pmos w=40u l=0.4u ng=10
 
 * IB2 copies, 2x IIN
-XM2AA p2a IIN VDD VDD sg13_hv_pmos w=32u l=2u ng=16      ; 39 uA at code 8 sets R_Z
+XM2AA p2a IIN VDD VDD sg13_hv_pmos w=32u l=2u ng=16      ; 34 uA at code 8 sets R_Z
 XM2AB IB2A IIN p2a VDD sg13_hv_pmos w=128u l=0.4u ng=32
 XM2BA p2b IIN VDD VDD sg13_hv_pmos w=32u l=2u ng=16
 XM2BB IB2B IIN p2b VDD sg13_hv_pmos w=128u l=0.4u ng=32

@@ -40,8 +40,7 @@ while code < 16
   * A failed meas keeps its old value, so we reset it first
   let level = -1
   meas tran level find iout at=$&sample
-  * IREF/17 a unit, one unit of base and four a step
-  let target = (10/17)*(1 + 4*code)
+  let target = 1 + 2*code
   let error = abs(level - target)/target
   if error > worst
     let worst = error

@@ -26,7 +26,7 @@ into the four bias pins.
                |    +-------+-----+ | +-------+----+
                |            |       |         |
                |       X1  C1       |    X2  C2
-               |        4.5 pF      |     1.8 pF
+               |       4.59 pF      |    1.76 pF
                |                    |         |
                +--------------------+---------+
                      X2 drives both YREF pins
@@ -35,7 +35,7 @@ into the four bias pins.
 The first conveyor is a lossless integrator whose current is
 (V_IN - V_X2)/R_Y1. The second integrates (V_Z1 - V_X2)/(R_Z1 + R_Y2) and
 is made lossy by its own YREF. Z2 sits outside the loop and only drives the
-load. DC gain is set by integral action, and Q by the C1:C2 ratio of 2.5:1.
+load. DC gain is set by integral action, and Q by the C1:C2 ratio of 2.6:1.
 
 ## Results
 
@@ -66,6 +66,31 @@ loads, in the sign-off run `make signoff` of 2026-12-24 (also kept as
 At typical the corner runs from 2.13 MHz at code 0 through 15.8 MHz at
 code 8 to 22.1 MHz at code 15 (same run).
 
+## Layout
+
+![The drawn conveyor](doc/cvcii_layout.png)
+
+One conveyor is drawn, by `layout/cvcii.py` with klayout.db and the kit's
+PCells, in three bands of device rows; both instances in the filter use its
+extraction. It measures 102.8 x 65.5 um (6733.4 um2, the area figure of
+`signoff run signoff/cvcii.toml`), and Magic extracts 361.3 fF of wiring
+capacitance and no wire resistance (same run). M1, M2, M5 and M6 sit in
+isolated p-wells on their sources, each in an n-well ring with nBuLay on
+VDD; M3, M4, M7 and M8 sit in n-wells on their sources. The mirror groups
+are in common centroid with dummies wholly on one net. C1, C2, the DAC and
+the bias block are not drawn; their netlists carry estimated wire loads.
+
+DRC and LVS of the conveyor come from signoff. Two own checks run in CI
+beside them and fail on a miss: `layout/rules.py` measures LU.b (substrate
+ties on VSS) and the wide-metal spacing, and `layout/rings.py` requires every
+ring and its nBuLay on the VDD label and every isolated p-well's tap on its
+NMOS source's label. signoff's LVS cannot see the rings: Magic takes a ring
+with its nBuLay for a net with no device, so a floating ring would pass it,
+and `layout/rings.py` is the only check of them. Magic extracts no well
+junctions either; `spice/cvcii_wells.spice`, written by `layout/cvcii.py`
+from the drawn wells, carries them, and `spice/cvcii_core.spice` joins it
+to the extracted conveyor.
+
 ## Use
 
 | Pin | Use |
@@ -76,28 +101,53 @@ code 8 to 22.1 MHz at code 15 (same run).
 | IREF | 10 uA sourced into the pin |
 | D0 to D3 | static tuning code at VDD or VSS levels, mid code is 8 |
 
+## Starting a simulation
+
+Two integrators in a loop leave X1 and X2 defined only by the loop, so a DC
+search has to find them. A plain `.op` with no nodeset, with the bits
+driven through 10 kohm, finds the live state at all 16 codes and four
+corners of `make op-check` (`doc/runs/op_check.txt`), and the benches use
+no nodeset. The search is fragile all the same: the kit's model of the
+isolated p-well junction breaks down sharply at 9.7 V, and a Newton step
+that carries a loop node there fails the search (see doc/failures.rst,
+Plain operating point without convergence). An earlier version of the
+circuit failed 2 of the 64 cases this way. Where a top-level `.op` fails,
+the portable start, which uses no net inside the IP, is a transient from a
+dead chip: ramp VDD from 0 V with every node at ground (`uic` in ngspice)
+and take the state 20 us after the ramp. `make startup-cases`
+(`doc/runs/startup_cases.txt`) shows it at codes 0, 8 and 15, with a 1 us
+and a 100 us ramp and with IREF 10 us late, at all four corners.
+
 ## Commands
 
 ```
 make run      # the code sweep at typical, printing each code's corner
-make test     # the measurement code's tests, then the whole sign-off
+make layout   # draws the conveyor into build/gds/cvcii.gds and writes spice/cvcii_wells.spice
+make test     # the pytest tests, then signoff run on each configuration in signoff/
 ```
 
-`make test` runs the pytest tests and then `signoff run
-signoff/texvell.toml`. The block runs `make headroom`, `make conveyor` and
-`make dac-check` print the review figures and record them under `doc/runs`.
+`make test` runs the pytest tests and then `signoff run` on
+`signoff/cvcii.toml` (the drawn conveyor: DRC, LVS, extraction, its
+conveyor_function row and the layout fault) and `signoff/texvell.toml` (the
+filter's rows with the extracted conveyor in both instances). The block
+runs `make headroom`, `make conveyor`, `make dac-check`, `make op-check`,
+`make op-kick`, `make startup-cases` and `make crossings` go through
+`signoff sim` and record their figures under `doc/runs`.
 
-The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3.11 with NumPy and pytest, and `signoff`, the sign-off tool
-installed on the machine. Only a last line of `SIGNOFF PASS` from `signoff
-run` means signed off. `SIGNOFF OPEN` means that every failure is still on
-the pending list, `signoff/pending`, which CI prints.
+The project needs ngspice (45), KLayout with its Python module, the IHP
+SG13G2 kit under `$PDK_ROOT`, Python 3.11 with NumPy and pytest, and
+`signoff`, the sign-off tool installed on the machine. Only a last line of
+`SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
+that every failure is still on the pending list, `signoff/pending`, which
+CI prints.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file: cvcii, tuning_dac (generated by scripts/gen_tuning_dac.py), bias_distribution, lowpass |
+| spice/ | one block a file: cvcii (what Magic extracts of the drawn conveyor), cvcii_wells (generated by layout/cvcii.py), cvcii_core (the conveyor with its wells), tuning_dac (generated by scripts/gen_tuning_dac.py), bias_distribution, lowpass, and probe (the probe cell) |
+| layout/ | cvcii.py, which draws the conveyor; probe.py; rules.py and rings.py, the own layout checks; picture.py, which draws doc/cvcii_layout.png |
+| sims/ | configurations for block runs and crossings, kept outside signoff/ so that CI does not run them |
 | benches/ | one ngspice deck per row, the shared fixture, and block decks under blocks/ |
 | texvell/ | measure.py, which turns ngspice output into figures |
 | tests/ | pytest tests, their inputs in cases/, planted faults in faults/ |
