@@ -16,6 +16,13 @@ RS src in 50
 set num_threads=1
 op
 let settle = abs(v(out) - v(in))
+* A dead state: search again from a 20 us power-up transient, which
+* the analysis below then starts from as well
+if settle > 0.1
+  optran 0 0 0 50n 20u 0
+  op
+  let settle = abs(v(out) - v(in))
+end
 if settle > 0.1
   echo operating point rejected: the output sits $&settle V from the input
 else

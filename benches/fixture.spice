@@ -24,8 +24,10 @@ XF in out iref d0 d1 d2 d3 vdd 0 lowpass
 CL out 0 2p
 
 * Operating point
-* A plain .op fails at two fast-corner codes (see the design failures), so
-* the search starts from the loop nets of lowpass at half the supply. These
-* are nets of the filter's own netlist, none inside the conveyor, so an
-* extracted or faulted conveyor leaves them in place.
+* A plain .op fails at two codes of the four corners and lands dead at some
+* crossings (see the design failures), so the search starts from the loop
+* nets of lowpass at half the supply. These are nets of the filter's own
+* netlist, none inside the conveyor, so an extracted or faulted conveyor
+* leaves them in place. Each deck searches again from a power-up transient
+* when the output still sits away from the input.
 .nodeset v(xf.x1)={vdd/2} v(xf.x2)={vdd/2} v(xf.z1)={vdd/2} v(out)={vdd/2}

@@ -20,8 +20,17 @@ save out in
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset
+  * ngspice's default search, each code afresh
+  optran 1 1 1 100n 10u 0
   op
   let settle = abs(v(out) - v(in))
+  * A dead state: search again from a 20 us power-up transient, which
+  * the analysis below then starts from as well
+  if settle > 0.1
+    optran 0 0 0 50n 20u 0
+    op
+    let settle = abs(v(out) - v(in))
+  end
   if settle > 0.1
     echo code $code: operating point rejected, the output sits $&settle V from the input
   else

@@ -72,16 +72,20 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
      - ``make op-check`` runs a plain .op at 16 codes and four corners. 62 of
        64 cases pass on the extracted conveyor; two fail by non-convergence
        at ff_cold, traced to the breakdown model of the kit's isolbox (see
-       Design failures, Plain operating point at two fast-corner codes).
-       Three circuit changes were tried and none went in. A supply ramp
-       reaches the live state in every start-up case.
-     - ``make op-check`` (``doc/runs/op_check.txt``, open in the pending
-       list), ``make startup-cases`` (``doc/runs/startup_cases.txt``),
-       startup row
+       Design failures, Plain operating point without convergence). Three
+       circuit changes were tried and none went in; the check stays open in
+       the pending list. The fixture's nodeset is cut to the four loop nets
+       of lowpass. A supply ramp reaches the live state in every start-up
+       case, and the README gives it as the portable start.
+     - ``make op-check`` (``doc/runs/op_check.txt``, pending),
+       ``make startup-cases`` (``doc/runs/startup_cases.txt``), startup row
    * - Margins thin where extraction bites (review finding 9, Margins)
      - serious
-     - See Design failures, Design margins, for what was tried and what
-       each run gave.
+     - C1:C2 moved to 2.6:1, which met the peaking target. Code 15 at
+       ss_hot (15.9 MHz) and the coverage gap (17.4%) stay short of their
+       targets of 16.5 MHz and 15%, within the locked limits; the analysis
+       in Design failures, Design margins, shows that a DAC linear in the
+       code with a base below one LSB cannot meet both.
      - sweep, peaking and offset rows on the extracted conveyor in
        ``signoff run signoff/texvell.toml``
    * - A second corner runner beside signoff (review finding 10, One runner)
@@ -141,3 +145,10 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
      - The planted fault leaves an isolated well's p-tap off its NMOS
        source; it aims at the LVS of cvcii.
      - the ``untied_isolated_well`` fault in ``signoff/cvcii.toml``
+   * - Less base current sends code 0 into a slow limit cycle after a fast
+       power-up (found while closing the margins)
+     - serious
+     - A DAC at 0.59 uA of base current failed 4 of 36 start-up cases at
+       code 0; the DAC went back to 1 uA of base, and every start-up case is
+       run at code 0 as well as 8 and 15.
+     - ``make startup-cases`` (``doc/runs/startup_cases.txt``)

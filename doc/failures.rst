@@ -122,25 +122,35 @@ Plain operating point without convergence
 -----------------------------------------
 
 ``make op-check`` runs a plain .op with no nodeset at 16 codes and four
-corners. With the extracted conveyor as first drawn (base current half an
-LSB, C1:C2 = 2.5:1), 62 of 64 cases passed; at ff_cold, codes 11 and 15,
-Newton, gmin stepping and source stepping failed and the transient
-operating point stopped with 'timestep too small'. The schematic had given
-62 of 64 as well, failing elsewhere (ss_cold, codes 9 and 10). Cause: the
-kit's isolbox models the isolated p-well to n-well junction with a
-breakdown at 9.7 V and a breakdown ideality (nbv) of 0.1, an exponential
-with a 2 mV slope. The n-well of every isolated well is on VDD, so a Newton
-step that carries a loop node below VDD - 9.7 V enters it. In a scratch run
-(not kept), the same 64 decks with a copy of the kit's diode library whose
-nbv was 1 all converged without a transient operating point; removing the
-wells of X or of Y alone also made ff_cold code 15 converge. Three circuit
-changes were tried, each with a whole ``make op-check``
+corners. On the extracted conveyor 62 of 64 cases pass
+(``doc/runs/op_check.txt``); at ff_cold, codes 11 and 15, Newton, gmin
+stepping and source stepping fail and the transient operating point stops
+with 'timestep too small'. The schematic had given 62 of 64 as well,
+failing elsewhere (ss_cold, codes 9 and 10). Cause: the kit's isolbox
+models the isolated p-well to n-well junction with a breakdown at 9.7 V and
+a breakdown ideality (nbv) of 0.1, an exponential with a 2 mV slope. The
+n-well of every isolated well is on VDD, so a Newton step that carries a
+loop node below VDD - 9.7 V enters it. In a scratch run (not kept), the same
+64 decks with a copy of the kit's diode library whose nbv was 1 all
+converged without a transient operating point; removing the wells of X or
+of Y alone also made ff_cold code 15 converge. Three circuit changes were
+tried, each with a whole ``make op-check``
 (``doc/runs/op_check_attempts.txt``): MOS rail clamps on X1 and X2 (59 of
 64), a 1 Mohm rhigh from X1 to X2 (60 of 64, and a dead state at ss_hot,
 code 1, with X1 at -1.21 V), and MOS rail clamps on X1, X2, Z1 and OUT (62
 of 64, other cases). Each moved which cases fail rather than the mechanism,
-and none went in. After the margin changes (base current a quarter of an
-LSB at IREF/17 a unit, C1:C2 = 2.6:1, see Design margins) all 64 cases pass
+and none went in. The DAC of margin attempt 3 (see Design margins) gave 64
+of 64, but it went out again for its start-up at code 0. The check stays
+open in the pending list with its best figure, 62 of 64.
+
+The benches keep a nodeset, cut from 67 nets to the four loop nets of
+lowpass (X1, X2, Z1 and OUT at VDD/2), none inside the conveyor. With it, the
+64 op-check decks all converged with OUT within 25 mV of IN in a scratch run
+(not kept), and every bench of the sign-off run starts from it. The README
+gives a supply ramp as the portable start, which ``make startup-cases``
+shows at every case.
+
+Design margins) all 64 cases pass
 (``doc/runs/op_check.txt``), and the bench fixture's nodeset was dropped.
 The mechanism is still there: a deck that differs from ours can still
 meet it, which is why the README gives a supply ramp as the portable start
@@ -166,7 +176,21 @@ the console and not kept).
 - Attempt 2, attempt 1 with C1:C2 = 2.6:1 at the same product (4.59 and
   1.76 pF): code 15 at 16.45 MHz, coverage 19.7%, peaking 0.72 dB.
 - Attempt 3, attempt 2 with IREF/17 a unit: code 15 at 16.73 MHz, coverage
-  19.6%, peaking 0.72 dB. This went in.
+  19.6%, peaking 0.72 dB. It then failed 4 of the 36 start-up cases
+  (``make startup-cases`` on that circuit, its table overwritten since): at
+  code 0, tt and ff_cold, after a 1 us ramp and with IREF 10 us late, the
+  output sat 350 to 470 mV off 20 us after start-up. A longer scratch run
+  at tt (not kept) showed a slow limit cycle, X1 swinging between 0.4 and
+  2.8 V and OUT between 1.2 and 2.2 V with a period near 90 us: at 0.59 uA
+  of base current the integrators slew far slower than the loop asks. With
+  the first DAC (1 uA of base) the same deck settled in 1.2 us.
+
+What went in is the first DAC with attempt 2's capacitors. Its sweep at the
+four corners on the extracted conveyor (``signoff sim signoff/texvell.toml
+sweep``, run on 2026-12-24 from the console, not kept) gave code 15 at
+15.92 MHz at ss_hot (target missed, 6% above the locked 15 MHz), a coverage
+gap of 17.4% at tt and 17.3% at ff_cold (target missed, locked limit 25%),
+and peaking of at most 0.72 dB at ff_cold (target met).
 
 The coverage gap stays missed, and the analysis says why. The DAC's current
 is linear in the code, and the corner rises about as I^0.68 at ff_cold
@@ -176,6 +200,9 @@ is linear in the code, and the corner rises about as I^0.68 at ff_cold
 at ff_cold, and with that base the current must fall to about 0.7 of
 attempt 1's, which puts code 15 at ss_hot near 14.2 MHz, below the locked
 15 MHz. So a base below one LSB cannot hold both; only a code-to-current law
-that is not linear (smaller steps at the low codes) would. The locked
-coverage limit of 25% holds with about 5 points to spare. The offset target
-is read from the sign-off run's offset row.
+that is not linear (smaller steps at the low codes) would, and attempt 3
+shows that less base current also costs start-up at code 0. The locked
+coverage limit of 25% holds with about 8 points to spare. Code 15 stays
+below its target too: more current at every code raises code 1 at ff_cold
+and the gap with it. The offset target is read from the sign-off run's
+offset row.

@@ -14,10 +14,10 @@ XM1AB IB1A IIN p1a VDD sg13_hv_pmos w=40u l=0.4u ng=10
 XM1BA p1b IIN VDD VDD sg13_hv_pmos w=10u l=2u ng=5
 XM1BB IB1B IIN p1b VDD sg13_hv_pmos w=40u l=0.4u ng=10
 
-* IB2 copies, 2x IIN
-XM2AA p2a IIN VDD VDD sg13_hv_pmos w=32u l=2u ng=16      ; 34 uA at code 8 sets R_Z
-XM2AB IB2A IIN p2a VDD sg13_hv_pmos w=128u l=0.4u ng=32
-XM2BA p2b IIN VDD VDD sg13_hv_pmos w=32u l=2u ng=16
-XM2BB IB2B IIN p2b VDD sg13_hv_pmos w=128u l=0.4u ng=32
+* IB2 copies, 3x IIN
+XM2AA p2a IIN VDD VDD sg13_hv_pmos w=48u l=2u ng=24      ; 51 uA at code 8 sets R_Z; 3 uA at code 0 keeps the followers out of a slewing limit cycle
+XM2AB IB2A IIN p2a VDD sg13_hv_pmos w=192u l=0.4u ng=48
+XM2BA p2b IIN VDD VDD sg13_hv_pmos w=48u l=2u ng=24
+XM2BB IB2B IIN p2b VDD sg13_hv_pmos w=192u l=0.4u ng=48
 
 .ends bias_distribution
