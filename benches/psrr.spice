@@ -15,10 +15,10 @@ RS src in 50
 set num_threads=1
 op
 let settle = abs(v(out) - v(in))
-* A dead state: search again from a 20 us power-up transient, which
-* the analysis below then starts from as well
-if settle > 0.1
-  optran 0 0 0 50n 20u 0
+* A dead or unsettled state: search again from a 100 us power-up
+* transient, which the analysis below then starts from as well
+if settle > 0.025
+  optran 0 0 0 100n 100u 0
   op
   let settle = abs(v(out) - v(in))
 end

@@ -75,7 +75,8 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
        Design failures, Plain operating point without convergence). Three
        circuit changes were tried and none went in; the check stays open in
        the pending list. The fixture's nodeset is cut to the four loop nets
-       of lowpass. A supply ramp reaches the live state in every start-up
+       of lowpass, and every bench searches again from a power-up transient
+       after a dead state. A supply ramp reaches the live state in every start-up
        case, and the README gives it as the portable start.
      - ``make op-check`` (``doc/runs/op_check.txt``, pending),
        ``make startup-cases`` (``doc/runs/startup_cases.txt``), startup row
@@ -145,10 +146,11 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
      - The planted fault leaves an isolated well's p-tap off its NMOS
        source; it aims at the LVS of cvcii.
      - the ``untied_isolated_well`` fault in ``signoff/cvcii.toml``
-   * - Less base current sends code 0 into a slow limit cycle after a fast
-       power-up (found while closing the margins)
+   * - Code 0 can settle into a slewing limit cycle after a late IREF or a
+       fast power-up (found while closing the margins)
      - serious
      - A DAC at 0.59 uA of base current failed 4 of 36 start-up cases at
-       code 0; the DAC went back to 1 uA of base, and every start-up case is
-       run at code 0 as well as 8 and 15.
+       code 0 and went back to 1 uA; with it, ff_cold with a late IREF still
+       failed. IB2 went to three times the DAC current. Every start-up case
+       runs at code 0 as well as 8 and 15.
      - ``make startup-cases`` (``doc/runs/startup_cases.txt``)

@@ -144,6 +144,23 @@ of 64, but it went out again for its start-up at code 0. The check stays
 open in the pending list with its best figure, 62 of 64.
 
 The benches keep a nodeset, cut from 67 nets to the four loop nets of
+lowpass (X1, X2, Z1 and OUT at VDD/2), none inside the conveyor. Over the
+four corners and the seven crossings at all 16 codes (176 op-check decks
+run with that nodeset in a scratch run, not kept) 172 converged live and 4
+landed dead, with OUT 1.1 to 1.6 V from IN; the whole 67-net nodeset left
+3 cases dead or unconverged, so it was no better. The first crossing run
+lost codes to such dead states. Each bench deck now searches again from a
+20 us power-up transient (ngspice's optran with no Newton, gmin or source
+stepping) when its output sits more than 100 mV from its input, and the
+analysis that follows starts from the same transient search; in a scratch
+run this brought each of the 4 dead cases live within 2 mV. A deck whose
+second search is still dead prints no figure, so its row fails.
+
+Design margins) gave 64
+of 64, but it went out again for its start-up at code 0. The check stays
+open in the pending list with its best figure, 62 of 64.
+
+The benches keep a nodeset, cut from 67 nets to the four loop nets of
 lowpass (X1, X2, Z1 and OUT at VDD/2), none inside the conveyor. With it, the
 64 op-check decks all converged with OUT within 25 mV of IN in a scratch run
 (not kept), and every bench of the sign-off run starts from it. The README
@@ -206,3 +223,22 @@ coverage limit of 25% holds with about 8 points to spare. Code 15 stays
 below its target too: more current at every code raises code 1 at ff_cold
 and the gap with it. The offset target is read from the sign-off run's
 offset row.
+
+Slewing limit cycle at code 0
+-----------------------------
+
+``make startup-cases`` on the circuit with the first DAC and IB2 at twice
+the DAC current failed 1 of 36 cases: at ff_cold, code 0, with IREF 10 us
+after VDD, the output sat 481 mV from the input 20 us after IREF arrived.
+A 150 us scratch run of that case (not kept) showed a sustained
+oscillation, X1 swinging between 0.3 and 3.5 V and X2 between 1.4 and
+2.4 V, near 100 kHz against a small-signal corner of 3.2 MHz: at code 0 the
+followers run on 2 uA of IB2 and slew far slower than the loop asks, so the
+loop holds a large-signal limit cycle beside its operating point. MOS
+diodes from X1 to IN, which bound X1 to IN +- a threshold, did not stop it.
+With IB2 at 2.5 or 3 times the DAC current, or with IB1 1.6 times larger,
+the same case settled within 2 mV. IB2 went to three times the DAC current
+(3 uA at code 0, 51 uA at code 8), which leaves IB1 and the tuning law
+alone; ``make headroom`` at ss_cold still gives 70 mV of worst margin, and
+peaking at ff_cold fell from 0.72 to 0.51 dB in a sweep at ss_hot and
+ff_cold (console, not kept). Covered by ``make startup-cases``.
