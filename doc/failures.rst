@@ -122,10 +122,13 @@ Plain operating point without convergence
 -----------------------------------------
 
 ``make op-check`` runs a plain .op with no nodeset at 16 codes and four
-corners. On the extracted conveyor 62 of 64 cases pass
-(``doc/runs/op_check.txt``); at ff_cold, codes 11 and 15, Newton, gmin
-stepping and source stepping fail and the transient operating point stops
-with 'timestep too small'. The schematic had given 62 of 64 as well,
+corners. On the extracted conveyor as first drawn 62 of 64 cases passed;
+at ff_cold, codes 11 and 15, Newton, gmin stepping and source stepping
+failed and the transient operating point stopped with 'timestep too small'.
+The circuit that went in (IB2 at three times the DAC current, see Slewing
+limit cycle at code 0) also passes 62 of 64 (``doc/runs/op_check.txt``):
+at ss_cold, code 10, and ff_cold, code 13, the .op falls back to a
+transient operating point. The schematic had given 62 of 64 as well,
 failing elsewhere (ss_cold, codes 9 and 10). Cause: the kit's isolbox
 models the isolated p-well to n-well junction with a breakdown at 9.7 V and
 a breakdown ideality (nbv) of 0.1, an exponential with a 2 mV slope. The
@@ -153,25 +156,14 @@ lost codes to such dead states. Each bench deck now searches again from a
 20 us power-up transient (ngspice's optran with no Newton, gmin or source
 stepping) when its output sits more than 100 mV from its input, and the
 analysis that follows starts from the same transient search; in a scratch
-run this brought each of the 4 dead cases live within 2 mV. A deck whose
-second search is still dead prints no figure, so its row fails.
-
-Design margins) gave 64
-of 64, but it went out again for its start-up at code 0. The check stays
-open in the pending list with its best figure, 62 of 64.
-
-The benches keep a nodeset, cut from 67 nets to the four loop nets of
-lowpass (X1, X2, Z1 and OUT at VDD/2), none inside the conveyor. With it, the
-64 op-check decks all converged with OUT within 25 mV of IN in a scratch run
-(not kept), and every bench of the sign-off run starts from it. The README
-gives a supply ramp as the portable start, which ``make startup-cases``
-shows at every case.
-
-Design margins) all 64 cases pass
-(``doc/runs/op_check.txt``), and the bench fixture's nodeset was dropped.
-The mechanism is still there: a deck that differs from ours can still
-meet it, which is why the README gives a supply ramp as the portable start
-and ``make startup-cases`` shows it at every case.
+run this brought each of the 4 dead cases live within 2 mV. The second
+crossing run with it still read code 8 at fs_hot 10% low with -0.5 dB of
+passband gain, from a 20 us search that had not settled; the search now runs
+for 100 us and starts whenever the output sits more than 25 mV from the
+input, and the same sweep gave code 8 at 13.7 MHz. A deck whose second
+search is still more than 100 mV off prints no figure, so its row fails.
+The README gives a supply ramp as the portable start, which ``make
+startup-cases`` shows at every case.
 
 Design margins
 --------------

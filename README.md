@@ -106,14 +106,14 @@ to the extracted conveyor.
 Two integrators in a loop leave X1 and X2 defined only by the loop, so a DC
 search has to find them. A plain `.op` with no nodeset, with the bits
 driven through 10 kohm, finds the live state at 62 of the 64 codes and
-corners of `make op-check` (`doc/runs/op_check.txt`); at ff_cold, codes 13
-and 14... see the record for the cases that fail. The kit's model of the
+corners of `make op-check` (`doc/runs/op_check.txt`); at ss_cold, code 10,
+and ff_cold, code 13, it needs a transient operating point. The kit's model of the
 isolated p-well junction breaks down sharply at 9.7 V, and a Newton step
 that carries a loop node there fails the search (see doc/failures.rst,
 Plain operating point without convergence). The benches set a nodeset on
 the loop nets X1, X2, Z1 and OUT of the lowpass instance at VDD/2, and
-search again from a power-up transient (`optran 0 0 0 50n 20u 0` in
-ngspice) when the output still sits away from the input. Where a top-level
+search again from a power-up transient (`optran 0 0 0 100n 100u 0` in
+ngspice) when the output sits more than 25 mV from the input. Where a top-level
 `.op` fails,
 the portable start, which uses no net inside the IP, is a transient from a
 dead chip: ramp VDD from 0 V with every node at ground (`uic` in ngspice)
