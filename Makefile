@@ -152,7 +152,7 @@ crossings: netlists
 	  $(SIM) sims/crossings.toml offset distortion --corner $(SKEWED) --samples 0 -j 2 \
 	    --out build/run/crossings/skewed || true; } 2>&1 | tee build/run/crossings/sim.log
 	{ $(call STAMP,build/run/crossings/sim.log); \
-	  echo "\# offset with nominal devices is held to -25 to 25 mV, the offset row's limit"; \
+	  echo "# offset with nominal devices is held to -25 to 25 mV, the offset row's limit"; \
 	  $(FIGURES) build/run/crossings/sim.log; \
 	  grep -E '^[a-z_]+ [^:]+: ngspice' build/run/crossings/sim.log || true; } > $(RUNS)/crossings.txt
 	! grep -q -E 'MISSED|not measured|ngspice: Error' $(RUNS)/crossings.txt

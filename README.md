@@ -39,32 +39,37 @@ load. DC gain is set by integral action, and Q by the C1:C2 ratio of 2.6:1.
 
 ## Results
 
-All figures below come from the schematic netlists with estimated wire
-loads, in the sign-off run `make signoff` of 2026-12-24 (also kept as
-`doc/runs/signoff.md`). Nothing has been drawn or extracted yet.
+Every row below comes from `signoff run signoff/texvell.toml` in the CI run
+(.ci/run on a clean clone) of 2026-12-24, with the extracted conveyor in
+both instances and the schematic netlists of the DAC, the bias block and
+the capacitors; its spec table is kept as `doc/runs/signoff.md`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| -3 dB corner at code 0 | at most 6 MHz | 3.18 MHz | ff_cold | met |
-| -3 dB corner at code 15 | at least 15 MHz | 15.91 MHz | ss_hot | met |
-| smallest rise between codes | at least 1 % | 2.97 % | ss_hot | met |
-| coverage gap, 6 to 15 MHz | at most 25 % | 17.5 % | ff_cold | met |
-| gain at 100 kHz, every code | 0 +- 0.5 dB | +0.155 dB | ss_hot | met |
-| peaking, every code | at most 1 dB | 0.64 dB | ff_cold | met |
-| input noise, 10 kHz to 10 MHz, code 8 | at most 200 uVrms | 119.6 uVrms | ss_hot | met |
-| input noise (stretch) | at most 100 uVrms | 119.6 uVrms | ss_hot | missed |
-| THD, 0.5 Vpp at 1 MHz, code 8 | at most -40 dBc | -50.4 dBc | ss_cold | met |
-| output offset, 3 sigma of 30 samples | +-25 mV | -15.1 to +20.4 mV | tt | met |
-| supply power, code 8 | at most 3.6 mW | 1.19 mW | tt | met |
-| PSRR at 100 kHz (stretch) | at least 40 dB | 42.8 dB | ss_cold | met |
-| 100 MHz rejected against 1 MHz, typical | at least 20 dB | 41.3 dB | tt | met |
-| 100 MHz rejected against 1 MHz | at least 20 dB | 37.9 dB | ff_cold | met |
-| step overshoot, code 15 | at most 15 % | 11.7 % | ff_cold | met |
-| output error after start-up | at most 25 mV | 4.9 mV | ss_cold | met |
+| -3 dB corner at code 0 | at most 6 MHz | 3.19 MHz | ff_cold | met |
+| -3 dB corner at code 15 | at least 15 MHz | 15.93 MHz | ss_hot | met |
+| smallest rise between codes | at least 1 % | 2.78 % | ss_hot | met |
+| coverage gap, 6 to 15 MHz | at most 25 % | 18.2 % | ff_cold | met |
+| gain at 100 kHz, every code | 0 +- 0.5 dB | +0.115 dB | ss_hot | met |
+| peaking, every code | at most 1 dB | 0.51 dB | ff_cold | met |
+| input noise, 10 kHz to 10 MHz, code 8 | at most 200 uVrms | 116.8 uVrms | ss_hot | met |
+| input noise (stretch) | at most 100 uVrms | 116.8 uVrms | ss_hot | missed |
+| THD, 0.5 Vpp at 1 MHz, code 8 | at most -40 dBc | -50.3 dBc | ss_cold | met |
+| output offset, 3 sigma of 30 samples, each corner | +-25 mV | -16.9 to +22.0 mV | ss_cold | met |
+| supply power, code 8 | at most 3.6 mW | 1.48 mW | tt | met |
+| PSRR at 100 kHz (stretch) | at least 40 dB | 43.2 dB | ss_cold | met |
+| 100 MHz rejected against 1 MHz, typical | at least 20 dB | 39.2 dB | tt | met |
+| 100 MHz rejected against 1 MHz | at least 20 dB | 35.4 dB | ff_cold | met |
+| step overshoot, code 15 | at most 15 % | 10.7 % | ff_cold | met |
+| output error after start-up | at most 25 mV | 4.2 mV | ss_cold | met |
 | model against transistors | at most 5 % | | | not built |
 
-At typical the corner runs from 2.13 MHz at code 0 through 15.8 MHz at
-code 8 to 22.1 MHz at code 15 (same run).
+The conveyor alone (`signoff run signoff/cvcii.toml`, same CI run): DRC
+clean, LVS 44 devices and 8 ports matched, conveyor_function 4.9 % at most
+(ff_cold) against 10 %, area 6733.4 um2, extracted wiring 361.3 fF; the
+layout fault is caught by LVS. Both circuit faults planted so far are
+caught. The design targets that stay missed, with their attempts, are in
+doc/failures.rst.
 
 ## Layout
 
