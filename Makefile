@@ -155,7 +155,7 @@ crossings: netlists
 	  echo "# offset with nominal devices is held to -25 to 25 mV, the offset row's limit"; \
 	  $(FIGURES) build/run/crossings/sim.log; \
 	  grep -E '^[a-z_]+ [^:]+: ngspice' build/run/crossings/sim.log || true; } > $(RUNS)/crossings.txt
-	! grep -q -E 'MISSED|not measured|ngspice: Error' $(RUNS)/crossings.txt
+	! grep -q -i -E 'missed|not measured|ngspice: Error' $(RUNS)/crossings.txt
 
 signoff: netlists layout
 	mkdir -p build

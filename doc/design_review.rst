@@ -82,11 +82,13 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
        ``make startup-cases`` (``doc/runs/startup_cases.txt``), startup row
    * - Margins thin where extraction bites (review finding 9, Margins)
      - serious
-     - C1:C2 moved to 2.6:1, which met the peaking target. Code 15 at
-       ss_hot (15.9 MHz) and the coverage gap (17.4%) stay short of their
-       targets of 16.5 MHz and 15%, within the locked limits; the analysis
-       in Design failures, Design margins, shows that a DAC linear in the
-       code with a base below one LSB cannot meet both.
+     - C1:C2 moved to 2.6:1 and IB2 to three times the DAC current, which
+       met the peaking target (0.51 dB in the CI sign-off run of
+       2026-12-24). Code 15 at ss_hot (15.9 MHz), the coverage gap (18.2%)
+       and the offset (+22.0 mV at ss_cold) stay short of their targets of
+       16.5 MHz, 15% and +-20 mV, within the locked limits; the analysis in
+       Design failures, Design margins, shows that a DAC linear in the code
+       with a base below one LSB cannot meet the first two together.
      - sweep, peaking and offset rows on the extracted conveyor in
        ``signoff run signoff/texvell.toml``
    * - A second corner runner beside signoff (review finding 10, One runner)

@@ -199,7 +199,12 @@ four corners on the extracted conveyor (``signoff sim signoff/texvell.toml
 sweep``, run on 2026-12-24 from the console, not kept) gave code 15 at
 15.92 MHz at ss_hot (target missed, 6% above the locked 15 MHz), a coverage
 gap of 17.4% at tt and 17.3% at ff_cold (target missed, locked limit 25%),
-and peaking of at most 0.72 dB at ff_cold (target met).
+and peaking of at most 0.72 dB at ff_cold (target met). After IB2 went
+to three times the DAC current (see Slewing limit cycle at code 0), the
+CI sign-off run of 2026-12-24 on the extracted conveyor gave code 15 at
+15.93 MHz at ss_hot, a coverage gap of 18.2% at ff_cold and peaking of
+0.51 dB at ff_cold, and an offset of -16.9 to +22.0 mV (3 sigma) at
+ss_cold, so the offset target of +-20 mV is missed as well.
 
 The coverage gap stays missed, and the analysis says why. The DAC's current
 is linear in the code, and the corner rises about as I^0.68 at ff_cold

@@ -11,7 +11,7 @@
 .csparam code={code}
 VDD vdd 0 {vdd}
 IB1 vdd ib1 {iout*5/8}
-IB2 vdd ib2 {2*iout}
+IB2 vdd ib2 {3*iout}                    ; as bias_distribution: IB2 at 3x the DAC current
 
 * Y driven as the loop drives it, X held, Z into the next Y's node
 VREF yref 0 {vdd/2}

@@ -67,8 +67,8 @@ the capacitors; its spec table is kept as `doc/runs/signoff.md`.
 The conveyor alone (`signoff run signoff/cvcii.toml`, same CI run): DRC
 clean, LVS 44 devices and 8 ports matched, conveyor_function 4.9 % at most
 (ff_cold) against 10 %, area 6733.4 um2, extracted wiring 361.3 fF; the
-layout fault is caught by LVS. Both circuit faults planted so far are
-caught. The design targets that stay missed, with their attempts, are in
+layout fault is caught by LVS. The one circuit fault planted so far,
+the swapped integrating capacitors, is caught by the peaking row. The design targets that stay missed, with their attempts, are in
 doc/failures.rst.
 
 ## Layout
