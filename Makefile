@@ -154,7 +154,9 @@ crossings: netlists
 	{ $(call STAMP,build/run/crossings/sim.log); \
 	  echo "# offset with nominal devices is held to -25 to 25 mV, the offset row's limit"; \
 	  $(FIGURES) build/run/crossings/sim.log; \
-	  grep -E '^[a-z_]+ [^:]+: ngspice' build/run/crossings/sim.log || true; } > $(RUNS)/crossings.txt
+	  grep -E '^[a-z_]+ [^:]+: ngspice' build/run/crossings/sim.log || true; \
+	  echo "# small-signal analyses from a transient operating point (approximate, see scripts/approximate.awk):"; \
+	  awk -f scripts/approximate.awk build/run/crossings/*/spec/*/*/run.log | sed 's|^build/run/crossings/[a-z_]*/spec/|# |'; } > $(RUNS)/crossings.txt
 	! grep -q -i -E 'missed|not measured|ngspice: Error' $(RUNS)/crossings.txt
 
 signoff: netlists layout

@@ -28,7 +28,13 @@ else
   set wr_singlescale
   set wr_vecnames
   set numdgt=12
+  * Markers for scripts/approximate.awk: an analysis whose own operating
+  * point falls back to a transient keeps that transient's last step h in
+  * the small-signal matrix, which loads every capacitance by about C/h
+  * (see the design failures), so the log shows where that happened.
+  echo small-signal analysis begins
   noise v(out) VS dec 40 10k 10meg
+  echo small-signal analysis ends
   setplot noise1
   wrdata noise.txt inoise_spectrum
 end

@@ -70,13 +70,18 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
        nodeset (review finding 8, Operating point)
      - serious
      - ``make op-check`` runs a plain .op at 16 codes and four corners. 62 of
-       64 cases pass on the extracted conveyor; two fail by non-convergence
-       at ff_cold, traced to the breakdown model of the kit's isolbox (see
+       64 cases pass on the extracted conveyor; two (ss_cold, code 10, and
+       ff_cold, code 13) fall back to a transient operating point, traced
+       to the breakdown model of the kit's isolbox (see
        Design failures, Plain operating point without convergence). Three
        circuit changes were tried and none went in; the check stays open in
        the pending list. The fixture's nodeset is cut to the four loop nets
        of lowpass, and every bench searches again from a power-up transient
-       after a dead state. A supply ramp reaches the live state in every start-up
+       after a dead state. An .ac or .noise that starts from such a
+       transient reads low (Design failures, Small-signal runs after a
+       transient search); the decks mark their analyses and
+       ``scripts/approximate.awk`` lists those. A supply ramp reaches
+       the live state in every start-up
        case, and the README gives it as the portable start.
      - ``make op-check`` (``doc/runs/op_check.txt``, pending),
        ``make startup-cases`` (``doc/runs/startup_cases.txt``), startup row
@@ -101,7 +106,12 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
      - minor
      - Seven crossings run through ``signoff sim`` on
        ``sims/crossings.toml``, kept outside ``signoff/``. No binding
-       crossing was added to CI.
+       crossing was added to CI. The one miss (passband gain at
+       ff_hot_low, code 1) comes from ngspice's .ac after a transient
+       operating point; a DC operating point of the same case meets the row
+       (Design failures, Small-signal runs after a transient search). It
+       stays in the pending list as a tool limit, and the record lists every
+       analysis that started from a transient.
      - ``make crossings`` (``doc/runs/crossings.txt``)
    * - The offset row judged at typical alone (review finding 12, Offset at
        every corner)

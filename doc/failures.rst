@@ -165,6 +165,64 @@ search is still more than 100 mV off prints no figure, so its row fails.
 The README gives a supply ramp as the portable start, which ``make
 startup-cases`` shows at every case.
 
+Small-signal runs after a transient search
+------------------------------------------
+
+The first recorded crossing run (``make crossings``) missed one row: at
+ff_hot_low, code 1, the sweep read a flat -0.68 dB of passband gain, where
+codes 0 and 2 read +0.05 dB. The record put it down to an unsettled
+operating point; scratch runs of that deck (not kept) showed otherwise.
+At code 0 of the same corner, the operating point that Newton found and
+the one that a 1 ms transient search left differ by at most 30 uV on every
+one of 4007 nodes, yet the .ac that follows gave OUT/IN at 10 kHz of
+1.0059 after Newton and 0.958 after the transient search. With the
+search's step at 10 ns, 100 ns, 1 us and 10 us the same .ac gave 0.438,
+0.958, 0.991 and 1.0051. Cause: after a transient operating point, ngspice
+keeps the last time step h in the small-signal matrix of the analysis that
+follows, so every capacitance loads its node by about C/h, and at the
+integrating nodes X1 and X2 that is integral action lost. An .ac or .noise
+reruns its own operating point, and where Newton, gmin and source stepping
+fail or the deck's check sends it to the 100 ns transient search, it
+starts from a transient one. At ff_hot_low, code 1, a DC search from a
+nodeset on the live state's nets of lowpass converged by gmin stepping,
+and the .ac from it gave OUT/IN of 1.0060 (+0.05 dB), so the circuit meets
+the row there and the figure of -0.68 dB is the simulator's. The code 8
+reading 10% low at fs_hot in the second crossing run of Plain operating
+point without convergence was probably the same error rather than an
+unsettled search; that run was not repeated as it was.
+
+Four ways round it were tried in scratch runs and sweeps, none kept:
+
+1. Longer search steps (10 us over 1 ms, then 5 us, 2 us and 1 us): the
+   error falls with the step (under 0.01 dB at 10 us), but each length
+   stopped with 'timestep too small' in the reverse breakdown of an
+   isolated p-well junction at some crossing code (10 us at fs_hot, code
+   8, even with a 100 us supply ramp or gear integration; 5 us at sf_cold,
+   code 1; 2 us at ff_hot_low, code 1, and sf_cold, code 14; 1 us at
+   sf_cold, code 14), and signoff counts every ngspice error in a deck's
+   log against its rows. Only the 100 ns search has never stopped short.
+2. Source stepping alone: it found the live state at fs_hot, code 8, but
+   not at sf_cold, code 1.
+3. A DC search from the live state: the deck moves the nodeset of the loop
+   nets (X1, X2, Z1, OUT) and the bias nets (the DAC output and the four
+   conveyor bias pins) to the state that the transient found, resets, and
+   searches again. It converged at ff_hot_low, code 1, and sf_cold, code 14
+   (the loop nets alone did not), but not at sf_cold, code 1, where the
+   transient fallback after the failed DC methods then stopped short or,
+   with a supply ramp, landed in a dead state whose .ac read -89 dB.
+4. Telling a DC operating point from a transient one inside the deck, by
+   running the search twice with different transient lengths and
+   comparing X1: with a threshold of 1 nV every code of two corners was
+   marked, so the two could not be told apart that way.
+
+What went in: the searches are as before, and the three small-signal decks
+(sweep, noise, PSRR) mark the start and end of their analysis in the log.
+``scripts/approximate.awk`` lists each analysis whose own operating point
+fell back to a transient; ``make crossings`` writes that list into its
+record, and CI prints it for the sign-off run. A listed figure is
+approximate and reads low. The crossing miss stays open in the pending list
+as a tool limit.
+
 Design margins
 --------------
 

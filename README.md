@@ -118,8 +118,17 @@ that carries a loop node there fails the search (see doc/failures.rst,
 Plain operating point without convergence). The benches set a nodeset on
 the loop nets X1, X2, Z1 and OUT of the lowpass instance at VDD/2, and
 search again from a power-up transient (`optran 0 0 0 100n 100u 0` in
-ngspice) when the output sits more than 25 mV from the input. Where a top-level
-`.op` fails,
+ngspice) when the output sits more than 25 mV from the input. An .ac or
+.noise is exact only from a DC operating point: after a transient one, ngspice keeps
+its last time step h in the small-signal matrix, which loads every
+capacitance by about C/h and read the passband 0.7 dB low at ff_hot_low,
+code 1 (doc/failures.rst, Small-signal runs after a transient search). A
+DC search from a nodeset on the live state's nets of lowpass (x1, x2, z1,
+out, iout, ib1a, ib2a, ib1b, ib2b) converged at two of the three cases
+tried. `scripts/approximate.awk` lists the benches' analyses that started
+from a transient operating point; their figures read low.
+
+Where a top-level `.op` fails,
 the portable start, which uses no net inside the IP, is a transient from a
 dead chip: ramp VDD from 0 V with every node at ground (`uic` in ngspice)
 and take the state 20 us after the ramp. `make startup-cases`
