@@ -64,6 +64,11 @@ the capacitors; its spec table is kept as `doc/runs/signoff.md`.
 | output error after start-up | at most 25 mV | 4.2 mV | ss_cold | met |
 | model against transistors | at most 5 % | | | not built |
 
+None of the 72 small-signal analyses of that sign-off (the sweep at 16
+codes, noise and PSRR, at four corners) started from a transient operating
+point, by `scripts/approximate.awk` in the CI run of 2026-12-24 18:02 UTC,
+which gave the same spec table.
+
 The conveyor alone (`signoff run signoff/cvcii.toml`, same CI run): DRC
 clean, LVS 44 devices and 8 ports matched, conveyor_function 4.9 % at most
 (ff_cold) against 10 %, area 6733.4 um2, extracted wiring 361.3 fF; the
