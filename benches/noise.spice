@@ -28,10 +28,7 @@ else
   set wr_singlescale
   set wr_vecnames
   set numdgt=12
-  * Markers for scripts/approximate.awk: an analysis whose own operating
-  * point falls back to a transient keeps that transient's last step h in
-  * the small-signal matrix, which loads every capacitance by about C/h
-  * (see the design failures), so the log shows where that happened.
+  * Markers for scripts/approximate.awk, whose header says why
   echo small-signal analysis begins
   noise v(out) VS dec 40 10k 10meg
   echo small-signal analysis ends

@@ -26,10 +26,7 @@ if settle > 0.1
   echo operating point rejected: the output sits $&settle V from the input
 else
   save out
-  * Markers for scripts/approximate.awk: an analysis whose own operating
-  * point falls back to a transient keeps that transient's last step h in
-  * the small-signal matrix, which loads every capacitance by about C/h
-  * (see the design failures), so the log shows where that happened.
+  * Markers for scripts/approximate.awk, whose header says why
   echo small-signal analysis begins
   ac dec 10 10k 1meg
   meas ac signal_db find vdb(out) at=100k

@@ -34,10 +34,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if settle > 0.1
     echo code $code: operating point rejected, the output sits $&settle V from the input
   else
-    * Markers for scripts/approximate.awk: an analysis whose own operating
-    * point falls back to a transient keeps that transient's last step h in
-    * the small-signal matrix, which loads every capacitance by about C/h
-    * (see the design failures), so the log shows where that happened.
+    * Markers for scripts/approximate.awk, whose header says why
     echo code $code: small-signal analysis begins
     ac dec 40 10k 1g
     echo code $code: small-signal analysis ends
