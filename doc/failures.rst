@@ -172,6 +172,9 @@ The first recorded crossing run (``make crossings``) missed one row: at
 ff_hot_low, code 1, the sweep read a flat -0.68 dB of passband gain, where
 codes 0 and 2 read +0.05 dB. The record put it down to an unsettled
 operating point; scratch runs of that deck (not kept) showed otherwise.
+Every run in this section simulated the extracted conveyor with the
+schematic netlists of the DAC, the bias block and the capacitors, as
+``signoff sim`` on the crossings configuration builds them.
 At code 0 of the same corner, the operating point that Newton found and
 the one that a 1 ms transient search left differ by at most 30 uV on every
 one of 4007 nodes, yet the .ac that follows gave OUT/IN at 10 kHz of
