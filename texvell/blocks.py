@@ -1,0 +1,144 @@
+"""Block runs of one conveyor and of the filter, written from the decks in benches/model."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+LOWPASS = ROOT / "spice" / "lowpass.spice"
+
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
+CAPACITOR = re.compile(r"^(X\w+)\s+(\S+)\s+(\S+)\s+(cap_cmim|cparasitic)\s+(.*?)\s*(;.*)?$", re.IGNORECASE)
+
+# One ngspice run may take this long before it counts as hung
+RUN_SECONDS = 900
+
+
+class BlockError(Exception):
+    """A block run failed or left no usable output."""
+
+
+class Corner:
+    """The corner of one sign-off run, from signoff's environment."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
+                   if not environ.get(name)]
+        if missing:
+            raise BlockError(f"{', '.join(missing)} not set; run through signoff")
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.name = environ.get("SIGNOFF_CORNER", "")
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BlockError(f"{path}: no such file")
+        self.cells = {match.group(1).lower() for line in self.netlist.read_text().splitlines()
+                      if (match := SUBCKT.match(line.strip()))}
+
+
+def write_deck(corner, template, code, folder):
+    """Copy a deck into the run folder on the corner's header and cells, at a tuning code.
+
+    Includes of cells that the netlist holds are dropped, other includes are
+    made absolute, and the code is set last, which ngspice takes over the
+    fixtures' own value.
+    """
+    template = Path(template)
+    lines = template.read_text().splitlines()
+    if not lines:
+        raise BlockError(f"{template}: empty deck")
+
+    body = []
+    for line in lines[1:]:
+        match = INCLUDE.match(line.strip())
+        if match:
+            path = (template.parent / match.group(1)).resolve()
+            if path.parent == ROOT / "spice" and path.stem.lower() in corner.cells:
+                continue
+            if not path.is_file():
+                raise BlockError(f"{template}: included {path} does not exist")
+            line = f".include {path}"
+        elif line.strip().lower() == ".control":
+            body.append(f".param code={code}")
+        body.append(line)
+    if not any(line.strip().lower() == ".control" for line in lines):
+        raise BlockError(f"{template}: no .control section")
+
+    deck = [lines[0], f".include {corner.header}", f".include {corner.netlist}"] + body
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / f"{template.stem}.sp"
+    target.write_text("\n".join(deck) + "\n")
+    return target
+
+
+def capacitor_deck(corner, lowpass=LOWPASS):
+    """A deck that reads, at this corner, every kit capacitor of the filter's netlist."""
+    instances = []
+    for line in Path(lowpass).read_text().splitlines():
+        match = CAPACITOR.match(line.strip())
+        if match:
+            name, plus, minus, model, parameters = match.group(1, 2, 3, 4, 5)
+            instances.append((name, plus, minus, model, parameters))
+    if not instances:
+        raise BlockError(f"{lowpass}: no kit capacitors found")
+
+    deck = ["* The filter's capacitors at this corner, typed out by texvell/blocks.py",
+            f".include {corner.header}"]
+    for name, _, _, model, parameters in instances:
+        deck.append(f"V{name} n{name} 0 dc 0 ac 1")
+        deck.append(f"{name} n{name} 0 {model} {parameters}")
+    deck += [".control", "set num_threads=1", "ac lin 1 1meg 1meg"]
+    for name, *_ in instances:
+        deck.append(f"let c_{name.lower()} = -imag(i(V{name}))/(2*pi*1meg)")
+        deck.append(f"echo capacitor {name} = $&c_{name.lower()}")
+    deck += [".endc", ".end"]
+    target = corner.folder / "capacitors.sp"
+    target.write_text("\n".join(deck) + "\n")
+    return target, [(name, plus, minus) for name, plus, minus, *_ in instances]
+
+
+def run(deck):
+    """Run one deck in its folder and return its log; any ngspice error fails."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
+                                text=True, timeout=RUN_SECONDS)
+    except FileNotFoundError:
+        raise BlockError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BlockError(f"{deck}: ngspice ran past {RUN_SECONDS} s") from None
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise BlockError(f"{deck}: ngspice exited with {result.returncode}, see {log}")
+    errors = [line.strip() for line in text.splitlines() if re.match(r"\s*(Error|error)\b", line)]
+    if errors:
+        raise BlockError(f"{deck}: {errors[0]}")
+    if "rejected" in text:
+        raise BlockError(f"{deck}: operating point rejected, see {log}")
+    return text
+
+
+def capacitors(corner):
+    """Capacitance at each net of the filter, summed over its kit capacitors."""
+    deck, instances = capacitor_deck(corner)
+    text = run(deck)
+    values = {}
+    for name, value in re.findall(r"^capacitor (\S+) = (\S+)\s*$", text, re.MULTILINE):
+        values[name] = float(value)
+    nets = {}
+    for name, plus, minus in instances:
+        if name not in values:
+            raise BlockError(f"{deck}: no value for capacitor {name}")
+        if minus.upper() != "VSS":
+            raise BlockError(f"{deck}: {name} is not grounded")
+        nets[plus.lower()] = nets.get(plus.lower(), 0.0) + values[name]
+    return nets, values
