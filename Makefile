@@ -43,7 +43,7 @@ comma = ,
 empty =
 space = $(empty) $(empty)
 
-.PHONY: op-check op-kick startup-cases crossings
+.PHONY: op-check op-kick startup-cases crossings model model-tuning datasheet
 
 # Headroom reads device parameters by instance name, which holds on the schematic alone
 headroom:
@@ -166,6 +166,23 @@ signoff: netlists layout
 	  cat build/signoff/texvell/spec/table.md; } > $(RUNS)/signoff.md
 
 # Conveyor layout, also writes spice/cvcii_wells.spice
+# The model against the filter on the sign-off corners: parameters and predictions
+# at codes 0, 8 and 15, then the corner alone at every code
+model:
+	rm -rf build/run/model && mkdir -p build/run/model
+	$(SIM) $(BLOCKS) model_codes --corner $(CORNERS) -j 2 --out build/run/model/sim | tee build/run/model/sim.log
+	{ $(call STAMP,build/run/model/sim.log); $(FIGURES) build/run/model/sim.log; } > $(RUNS)/model.txt
+
+model-tuning:
+	rm -rf build/run/model_tuning && mkdir -p build/run/model_tuning
+	$(SIM) $(BLOCKS) model_tuning --corner $(CORNERS) -j 2 --out build/run/model_tuning/sim | tee build/run/model_tuning/sim.log
+	{ $(call STAMP,build/run/model_tuning/sim.log); $(FIGURES) build/run/model_tuning/sim.log; } > $(RUNS)/model_tuning.txt
+
+# Datasheet plots from the model runs above and a sign-off run of the filter
+datasheet:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) scripts/datasheet_plots.py
+
 .PHONY: layout
 layout:
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cvcii.py

@@ -36,6 +36,9 @@ FIT_TOLERANCE = 0.05
 # A transfer curve's fit may miss by this share of its swing
 CURVE_TOLERANCE = 0.01
 
+# Harmonics below this share of the tone are taken as rounding
+ROUNDOFF = 1e-12
+
 # Loop nodes
 IN, X1, Z1, X2, OUT = range(5)
 NODES = ("in", "x1", "z1", "x2", "out")
@@ -149,7 +152,7 @@ def thd_dbc_of_curve(coefficients, amplitude, count=9):
     """THD of a static curve driven by a pure tone, in dBc."""
     phasors = harmonics(coefficients, amplitude, 0.0, count)
     power = float(np.sum(np.abs(phasors[2:]) ** 2))
-    if power <= 0:
+    if power <= (ROUNDOFF * abs(phasors[1])) ** 2:
         raise ModelError("the curve makes no harmonics")
     return 10 * math.log10(power / abs(phasors[1]) ** 2)
 
@@ -383,7 +386,7 @@ def thd_dbc(loop, amplitude, f, count=9):
             currents[z] += at_z[order] / conveyor.z_out(harmonic)
             output[order] += loop.solve(harmonic, 0.0, currents)[OUT]
     power = float(np.sum(np.abs(output[2:]) ** 2))
-    if power <= 0:
+    if power <= (ROUNDOFF * abs(nodes[OUT])) ** 2:
         raise ModelError("the loop makes no harmonics")
     return 10 * math.log10(power / abs(nodes[OUT]) ** 2)
 
@@ -409,18 +412,21 @@ def _at(freq, values, f):
     return np.interp(np.log10(f), np.log10(freq), values.real) + 1j * np.interp(np.log10(f), np.log10(freq), values.imag)
 
 
-def conveyor_from_runs(folder):
-    """The conveyor's parameters from the block runs of one code in folder."""
+def conveyor_from_runs(folder, response_only=False):
+    """The conveyor's parameters from the block runs of one code in folder.
+
+    With response_only, the noise and transfer-curve runs are not read.
+    """
     folder = Path(folder)
     try:
-        return _conveyor_from_runs(folder)
+        return _conveyor_from_runs(folder, response_only)
     except measure.MeasureError as error:
         raise ModelError(str(error)) from None
     except KeyError as error:
         raise ModelError(f"{folder}: block run lacks column {error}") from None
 
 
-def _conveyor_from_runs(folder):
+def _conveyor_from_runs(folder, response_only):
     drives = {}
     freq = None
     for port in ("VY", "VR", "VX", "VZ", "IIN1", "IIN2"):
@@ -457,6 +463,8 @@ def _conveyor_from_runs(folder):
 
     conveyor = Conveyor(r_y=r_y, gamma=gamma, beta=beta, r_x=r_x, c_y=c_y, c_yref=c_yref, c_x=c_x,
                         c_xz=c_xz, alpha=alpha, r_z=r_z, l_z=l_z)
+    if response_only:
+        return conveyor
 
     # Noise densities, input-referred where the equations put them
     noise = {}
@@ -554,17 +562,12 @@ def _code_label(code):
     return f"code{code:02d}"
 
 
-def bench(codes, keep=None):
+def bench(codes, keep=False, response_only=False):
     """Run the block decks and the filter at each code, fit, predict and print; returns an exit status."""
     from texvell import blocks
 
     try:
         corner = blocks.Corner()
-    except blocks.BlockError as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    status = 0
-    try:
         nets, values = blocks.capacitors(corner)
     except blocks.BlockError as error:
         print(f"model: {error}", file=sys.stderr)
@@ -572,17 +575,23 @@ def bench(codes, keep=None):
     print(f"c1_pf = {values.get('XC1', math.nan) * 1e12:.6g}")
     print(f"c2_pf = {values.get('XC2', math.nan) * 1e12:.6g}")
 
+    decks = ("small_signal", "filter") if response_only else ("small_signal", "noise", "transfer", "filter")
+    status = 0
     for code in codes:
         label = "" if codes == [8] else f"_{_code_label(code)}"
+        folder = corner.folder / _code_label(code)
         try:
-            folder = corner.folder / _code_label(code)
-            for deck in ("small_signal", "noise", "transfer", "filter"):
+            for deck in decks:
                 blocks.run(blocks.write_deck(corner, blocks.DECKS / f"{deck}.spice", code, folder))
-            conveyor = conveyor_from_runs(folder)
+            conveyor = conveyor_from_runs(folder, response_only)
             loop = loop_of(conveyor, nets, values, corner.temp)
             corner_hz, peaking = corner_and_peaking(loop)
-            noise = integrated_noise_uvrms(loop)
-            thd = thd_dbc(loop, 0.25, 1e6)
+            figures = {} if response_only else summary(conveyor)
+            figures["model_corner_mhz"] = corner_hz / 1e6
+            figures["model_peaking_db"] = peaking
+            if not response_only:
+                figures["model_noise_uvrms"] = integrated_noise_uvrms(loop)
+                figures["model_thd_dbc"] = thd_dbc(loop, 0.25, 1e6)
             table = measure.read_table(folder / "filter_ac.txt", ("frequency", "vdb(out)"))
             transistors = measure.corner_frequency(table["frequency"], table["vdb(out)"])
         except (blocks.BlockError, ModelError, measure.MeasureError) as error:
@@ -590,14 +599,12 @@ def bench(codes, keep=None):
             status = 1
             continue
 
-        for name, value in summary(conveyor).items():
-            print(f"{name}{label} = {value:.6g}")
-        print(f"model_corner{label}_mhz = {corner_hz / 1e6:.6g}")
-        print(f"model_peaking{label}_db = {peaking:.6g}")
-        print(f"model_noise{label}_uvrms = {noise:.6g}")
-        print(f"model_thd{label}_dbc = {thd:.6g}")
-        print(f"transistor_corner{label}_mhz = {transistors / 1e6:.6g}")
-        print(f"corner_error{label}_pct = {abs(corner_hz / transistors - 1) * 100:.6g}")
+        figures["transistor_corner_mhz"] = transistors / 1e6
+        figures["corner_error_pct"] = abs(corner_hz / transistors - 1) * 100
+        for name, value in figures.items():
+            unit = name.rsplit("_", 1)
+            name = f"{unit[0]}{label}_{unit[1]}" if len(unit) == 2 and label else f"{name}{label}"
+            print(f"{name} = {value:.6g}")
         if keep:
             save(loop, folder / "model.json")
     return status
@@ -634,7 +641,8 @@ def load(path):
                 item[name] = Rational(item[name]["gain"], tuple(item[name]["numerator"]),
                                       tuple(item[name]["denominator"]))
             for name in ("follower_input", "follower_output", "voltage_follower"):
-                item[name] = Curve(tuple(item[name]["coefficients"]), item[name]["span"])
+                if item[name] is not None:
+                    item[name] = Curve(tuple(item[name]["coefficients"]), item[name]["span"])
             item["noise"] = {name: np.asarray(value) for name, value in item["noise"].items()}
             conveyors.append(Conveyor(**item))
         data["first"], data["second"] = conveyors
@@ -649,10 +657,11 @@ def main(argv=None):
     parser.add_argument("command", choices=["bench"])
     parser.add_argument("--codes", type=int, nargs="+", default=[8])
     parser.add_argument("--keep", action="store_true", help="save each code's fitted loop as JSON in the run folder")
+    parser.add_argument("--response-only", action="store_true", help="fit and compare the magnitude response alone")
     args = parser.parse_args(argv)
     if any(not 0 <= code <= 15 for code in args.codes):
         parser.error("codes run from 0 to 15")
-    return bench(args.codes, args.keep)
+    return bench(args.codes, args.keep, args.response_only)
 
 
 if __name__ == "__main__":

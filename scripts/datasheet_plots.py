@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""Plots of the datasheet, from the runs of make model, make model-tuning and signoff run signoff/texvell.toml.
+
+Writes doc/plots/*.png and doc/plots/runs.txt, which names the runs that were read.
+"""
+
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from texvell import measure, model  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
+MODEL_RUN = ROOT / "build/run/model/sim/spec/model_codes"
+TUNING_RUN = ROOT / "build/run/model_tuning/sim/spec/model_tuning"
+SIGNOFF_RUN = ROOT / "build/signoff/texvell"
+PLOTS = ROOT / "doc/plots"
+
+
+def stamp(record):
+    """The first line of a record under doc/runs, which names the run."""
+    path = ROOT / "doc/runs" / record
+    if not path.is_file():
+        sys.exit(f"datasheet_plots: {path} is missing; run the make target that writes it")
+    return path.read_text().splitlines()[0].lstrip("# ")
+
+
+def need(path):
+    if not path.exists():
+        sys.exit(f"datasheet_plots: {path} is missing")
+    return path
+
+
+def figure(caption):
+    fig, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    fig.text(0.01, 0.01, caption, fontsize=6, color="dimgray")
+    return fig, axes
+
+
+def save(fig, name):
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(PLOTS / name)
+    plt.close(fig)
+
+
+def response(model_stamp):
+    fig, axes = figure(f"Transistors (extracted conveyor), solid; model, dashed. {model_stamp}")
+    freq = np.logspace(4, 9, 401)
+    for corner in CORNERS:
+        for code in (0, 8, 15):
+            folder = need(MODEL_RUN / corner / f"code{code:02d}")
+            table = measure.read_table(folder / "filter_ac.txt", ("frequency", "vdb(out)"))
+            label = corner if code == 8 else None
+            axes.semilogx(table["frequency"], table["vdb(out)"], color=COLOURS[corner], lw=1, label=label)
+            loop = model.load(folder / "model.json")
+            axes.semilogx(freq, model.magnitude_db(loop, freq), color=COLOURS[corner], lw=1, ls="--")
+    axes.set_xlim(1e5, 1e9)
+    axes.set_ylim(-60, 5)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_title("Magnitude response at codes 0, 8 and 15")
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=8)
+    save(fig, "response.png")
+
+
+def tuning(tuning_stamp):
+    fig, axes = figure(f"Transistors (extracted conveyor), dots; model, lines. {tuning_stamp}")
+    codes = np.arange(16)
+    for corner in CORNERS:
+        transistors, predicted = [], []
+        for code in codes:
+            folder = need(TUNING_RUN / corner / f"code{code:02d}")
+            table = measure.read_table(folder / "filter_ac.txt", ("frequency", "vdb(out)"))
+            transistors.append(measure.corner_frequency(table["frequency"], table["vdb(out)"]) / 1e6)
+            predicted.append(model.corner_and_peaking(model.load(folder / "model.json"))[0] / 1e6)
+        axes.plot(codes, predicted, color=COLOURS[corner], lw=1, label=corner)
+        axes.plot(codes, transistors, "o", color=COLOURS[corner], ms=3)
+    axes.axhline(6, color="gray", lw=0.5, ls=":")
+    axes.axhline(15, color="gray", lw=0.5, ls=":")
+    axes.set_xlabel("tuning code")
+    axes.set_ylabel("-3 dB corner (MHz)")
+    axes.set_title("Corner against code")
+    axes.grid(True, lw=0.3)
+    axes.legend(fontsize=8)
+    save(fig, "tuning.png")
+
+
+def noise(model_stamp):
+    fig, axes = figure(f"Model, lines; transistors from .noise of the sign-off run, dots. {model_stamp}")
+    for corner in CORNERS:
+        loop = model.load(MODEL_RUN / corner / "code08" / "model.json")
+        freq, density, _ = model.input_noise(loop)
+        axes.loglog(freq, density * 1e9, color=COLOURS[corner], lw=1, label=corner)
+        table = measure.read_table(need(SIGNOFF_RUN / "spec/noise" / corner / "noise.txt"),
+                                   ("frequency", "inoise_spectrum"))
+        axes.loglog(table["frequency"][::8], table["inoise_spectrum"][::8] * 1e9, "o", color=COLOURS[corner], ms=3)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input-referred noise (nV/sqrt(Hz))")
+    axes.set_title("Input-referred noise density at code 8")
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=8)
+    save(fig, "noise.png")
+
+
+def distortion(model_stamp):
+    fig, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.8), dpi=100)
+    fig.text(0.01, 0.01, f"Model, lines; transistors from the sign-off distortion bench, dots. {model_stamp}",
+             fontsize=6, color="dimgray")
+    amplitudes = np.linspace(0.05, 0.35, 31)
+    frequencies = np.logspace(5, np.log10(5e6), 25)
+    for corner in CORNERS:
+        loop = model.load(MODEL_RUN / corner / "code08" / "model.json")
+        by_amplitude = [_thd(loop, amplitude, 1e6) for amplitude in amplitudes]
+        left.plot(2 * amplitudes, by_amplitude, color=COLOURS[corner], lw=1, label=corner)
+        by_frequency = [_thd(loop, 0.25, f) for f in frequencies]
+        right.semilogx(frequencies, by_frequency, color=COLOURS[corner], lw=1, label=corner)
+        log = need(SIGNOFF_RUN / "spec/distortion" / corner / "post.log").read_text()
+        value = float(log.split("thd_dbc =")[1].split()[0])
+        left.plot([0.5], [value], "o", color=COLOURS[corner], ms=4)
+        right.plot([1e6], [value], "o", color=COLOURS[corner], ms=4)
+    left.set_xlabel("input (Vpp) at 1 MHz")
+    right.set_xlabel("frequency (Hz) at 0.5 Vpp")
+    for axes in (left, right):
+        axes.set_ylabel("THD (dBc)")
+        axes.grid(True, which="both", lw=0.3)
+    left.set_title("THD at code 8", fontsize=10)
+    right.legend(fontsize=8)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.savefig(PLOTS / "thd.png")
+    plt.close(fig)
+
+
+def _thd(loop, amplitude, f):
+    try:
+        return model.thd_dbc(loop, amplitude, f)
+    except model.ModelError:
+        # Beyond a fitted transfer curve the model has no answer, so the line stops there
+        return np.nan
+
+
+def signoff_stamp():
+    report = need(SIGNOFF_RUN / "report.json")
+    data = json.loads(report.read_text())
+    verdict = data.get("verdict", "no verdict")
+    return f"signoff run signoff/texvell.toml in {SIGNOFF_RUN.relative_to(ROOT)}, {verdict}"
+
+
+def main():
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    model_stamp = stamp("model.txt")
+    tuning_stamp = stamp("model_tuning.txt")
+    signoff = signoff_stamp()
+    response(model_stamp)
+    tuning(tuning_stamp)
+    noise(model_stamp)
+    distortion(model_stamp)
+    (PLOTS / "runs.txt").write_text(
+        "Written by scripts/datasheet_plots.py from these runs:\n"
+        f"- response.png, noise.png, thd.png: {model_stamp}\n"
+        f"- tuning.png: {tuning_stamp}\n"
+        f"- transistor points of noise.png and thd.png: {signoff}\n")
+    print((PLOTS / "runs.txt").read_text(), end="")
+
+
+if __name__ == "__main__":
+    main()
