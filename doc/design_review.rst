@@ -39,8 +39,12 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
    * - A model with scalar beta and alpha misses the corner by 12 to 30%
        (review section Model)
      - serious
-     - Not built yet. The model will take pole fits of block ac runs.
-     - model_agreement row, pending
+     - texvell/model.py takes beta(s) and alpha(s) as two-pole fits of
+       block ac runs up to 300 MHz, with the X, Y2 and OUT node
+       capacitances, C_XZ, L_Z and the 2 pF load. The bench also prints the
+       corner with beta and alpha cut to their DC values (scalar_corner_mhz).
+     - model_agreement row at every corner, the model test with one pole
+       at 10 times omega0 in beta, ``make model``
    * - Source and sink of the first follower's diodes meet at X1 and set the
        largest offset term (review section Offset)
      - minor
@@ -166,3 +170,11 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
        failed. IB2 went to three times the DAC current. Every start-up case
        runs at code 0 as well as 8 and 15.
      - ``make startup-cases`` (``doc/runs/startup_cases.txt``)
+   * - The model takes both conveyors from the first conveyor's bias pins,
+       so a slip on the second's bias copies leaves it unchanged (found
+       while writing the model's fault)
+     - minor
+     - None in the model, by design: the model's agreement row fails when
+       the filter's corner moves away from the model's. A second IB1 copy
+       at 1.6 times moves the corner by only 1.3 %, and that stays unseen.
+     - the ``ib2b_copy_ratio`` fault in ``signoff/texvell.toml``

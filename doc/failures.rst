@@ -300,3 +300,35 @@ the same case settled within 2 mV. IB2 went to three times the DAC current
 alone; ``make headroom`` at ss_cold still gives 70 mV of worst margin, and
 peaking at ff_cold fell from 0.72 to 0.51 dB in a sweep at ss_hot and
 ff_cold (console, not kept). Covered by ``make startup-cases``.
+
+Fitting the model
+-----------------
+
+The first fits of the model were made in scratch runs of the model bench
+through ``signoff sim`` on a scratch configuration (not kept), at code 8 on
+the extracted conveyor. Four things failed on the way.
+
+The Z port was first written as R_Z with a node capacitance to ground. The
+fit of that capacitance came out at -486 fF at typical: the output of a
+source follower is inductive, because Z moves the gates of M6 and M8
+through their C_gs and the diodes feed them back with a delay. The model
+now puts R_Z + s L_Z in series with alpha(s) v_X (417 nH at typical), which
+follows the measured output impedance within 3 % up to 30 MHz.
+
+The noise deck first read every port from the first noise plot, because
+ngspice keeps each analysis's plots and ``setplot noise1`` names the
+oldest. The YREF, IB1 and IB2 densities all came out at 6.50 pA/sqrt(Hz),
+the X port's. The deck now destroys the plots after each port.
+
+At ss_cold the current follower's transfer curve missed an order-5 fit
+over 150 mV either side by 0.3 % of its swing, against a tolerance of
+0.1 %. In the loop that follower sees about 25 mV at 1 MHz and 0.5 Vpp, so
+the fit now spans 100 mV either side with a tolerance of 1 %.
+
+The first fault written for the model's row gave the second conveyor's IB1
+copy the input diode's eight units, 1.6 times its current. The filter's
+code-8 corner moved by only 1.3 % at typical (15.95 to 16.16 MHz), within
+the row's 5 %: a smaller R_Y2 raises omega0 and lowers Q by nearly the same
+factor, and the -3 dB corner hardly moves. The fault that went in gives the
+second conveyor's IB2 copy the IB1 copies' size, which moves the output
+pole down and the corner by 4.3 to 7.7 % over the corners.

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
-"""Plots of the datasheet, from the runs of make model, make model-tuning and signoff run signoff/texvell.toml.
+"""Plots and tables of the datasheet, from the runs of make model, make model-tuning and signoff run signoff/texvell.toml.
 
-Writes doc/plots/*.png and doc/plots/runs.txt, which names the runs that were read.
+Writes doc/datasheet/: the plots, the tables that doc/datasheet.rst includes, and runs.txt, which names the runs read.
 """
 
+import csv
 import json
+import tomllib
+from datetime import datetime, timezone
 import sys
 from pathlib import Path
 
@@ -24,7 +27,8 @@ COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold":
 MODEL_RUN = ROOT / "build/run/model/sim/spec/model_codes"
 TUNING_RUN = ROOT / "build/run/model_tuning/sim/spec/model_tuning"
 SIGNOFF_RUN = ROOT / "build/signoff/texvell"
-PLOTS = ROOT / "doc/plots"
+PLOTS = ROOT / "doc/datasheet"
+LIMITS = ROOT / "signoff/texvell.limits.toml"
 
 
 def stamp(record):
@@ -149,11 +153,85 @@ def _thd(loop, amplitude, f):
         return np.nan
 
 
+def characteristics(signoff):
+    """Least, typical and greatest of every row over the corners, as an RST table."""
+    limits = tomllib.loads(LIMITS.read_text())
+    values = {}
+    with need(SIGNOFF_RUN / "spec/values.csv").open() as handle:
+        for entry in csv.DictReader(handle):
+            corner = entry["where"].split(",")[0].strip()
+            values.setdefault(entry["row"], {}).setdefault(corner, []).append(float(entry["value"]))
+
+    lines = [f".. Typed out by scripts/datasheet_plots.py from {signoff}.", "",
+             ".. list-table::", "   :header-rows: 1", "   :widths: 40 14 10 10 10 8", "",
+             "   * - Row", "     - Limit", "     - Least", "     - Typical", "     - Greatest", "     - Unit"]
+    for row in limits["spec"]:
+        by_corner = values.get(row["name"])
+        if not by_corner:
+            sys.exit(f"datasheet_plots: row {row['name']} has no value in the sign-off run")
+        every = [value for corner in by_corner.values() for value in corner]
+        typical = by_corner.get("tt")
+        limit = " ".join(part for part in (f"at least {row['min']:g}" if "min" in row else "",
+                                           f"at most {row['max']:g}" if "max" in row else "") if part)
+        about = row["about"] + (" (stretch)" if row.get("stretch") else "")
+        lines += [f"   * - {about}", f"     - {limit}", f"     - {min(every):.4g}",
+                  f"     - {typical[0]:.4g}" if typical and len(typical) == 1 else "     - ",
+                  f"     - {max(every):.4g}", f"     - {row.get('unit', '')}"]
+    (PLOTS / "characteristics.rst").write_text("\n".join(lines) + "\n")
+
+
+def tuning_table(signoff):
+    """The sweep's corner at every code and corner, in MHz, as an RST table."""
+    corners = {}
+    for corner in CORNERS:
+        log = need(SIGNOFF_RUN / "spec/sweep" / corner / "post.log").read_text()
+        figures = dict(line.split(" = ") for line in log.splitlines() if line.startswith("f3db_code"))
+        corners[corner] = [float(figures[f"f3db_code{code}_mhz"]) for code in range(16)]
+    lines = [f".. Typed out by scripts/datasheet_plots.py from the sweep bench of {signoff}.", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Code"] + [f"     - {corner}" for corner in CORNERS]
+    for code in range(16):
+        lines.append(f"   * - {code}")
+        lines += [f"     - {corners[corner][code]:.2f}" for corner in CORNERS]
+    (PLOTS / "tuning_table.rst").write_text("\n".join(lines) + "\n")
+
+
+def model_table(model_stamp):
+    """The model's parameters at code 8 and its corner against the transistors', as an RST table."""
+    rows = [("R_Y (kohm)", "r_y_kohm"), ("gamma", "gamma"), ("beta at DC", "beta_low"),
+            ("beta's lowest pole (MHz)", "beta_pole_mhz"), ("R_X (Mohm)", "r_x_mohm"),
+            ("C_Y (fF)", "c_y_ff"), ("C_YREF (fF)", "c_yref_ff"), ("C_X (fF)", "c_x_ff"),
+            ("C_XZ (fF)", "c_xz_ff"), ("alpha at DC", "alpha_low"), ("alpha's lowest pole (MHz)", "alpha_pole_mhz"),
+            ("R_Z (kohm)", "r_z_kohm"), ("L_Z (nH)", "l_z_nh"),
+            ("current follower noise at 1 MHz (nV/sqrt(Hz))", "e_cf_nv"),
+            ("voltage follower noise at 1 MHz (nV/sqrt(Hz))", "e_vf_nv"),
+            ("YREF noise at 1 MHz (pA/sqrt(Hz))", "i_yref_pa"),
+            ("bias currents' share of the X noise at 1 MHz (%)", "bias_share_x_pct")]
+    predictions = [("model's corner (MHz)", "model_corner_mhz"), ("transistors' corner (MHz)", "transistor_corner_mhz"),
+                   ("corner error (%)", "corner_error_pct"), ("model's peaking (dB)", "model_peaking_db"),
+                   ("model's noise, 10 kHz to 10 MHz (uVrms)", "model_noise_uvrms"),
+                   ("model's THD, 0.5 Vpp at 1 MHz (dBc)", "model_thd_dbc")]
+    figures = {}
+    for corner in CORNERS:
+        log = need(MODEL_RUN / corner / "command.log").read_text()
+        figures[corner] = {name.replace("_code08", ""): float(value) for name, value in
+                           (line.split(" = ") for line in log.splitlines() if "_code08" in line and " = " in line)}
+    lines = [f".. Typed out by scripts/datasheet_plots.py from {model_stamp}.", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Code 8"] + [f"     - {corner}" for corner in CORNERS]
+    for label, name in rows + predictions:
+        if any(name not in figures[corner] for corner in CORNERS):
+            sys.exit(f"datasheet_plots: {name} is missing from the model run")
+        lines.append(f"   * - {label}")
+        lines += [f"     - {figures[corner][name]:.4g}" for corner in CORNERS]
+    (PLOTS / "model_table.rst").write_text("\n".join(lines) + "\n")
+
+
 def signoff_stamp():
     report = need(SIGNOFF_RUN / "report.json")
     data = json.loads(report.read_text())
-    verdict = data.get("verdict", "no verdict")
-    return f"signoff run signoff/texvell.toml in {SIGNOFF_RUN.relative_to(ROOT)}, {verdict}"
+    if "verdict" not in data:
+        sys.exit(f"datasheet_plots: {report} holds no verdict")
+    when = datetime.fromtimestamp(report.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M")
+    return f"signoff run signoff/texvell.toml of {when} UTC, {data['verdict']}"
 
 
 def main():
@@ -165,11 +243,15 @@ def main():
     tuning(tuning_stamp)
     noise(model_stamp)
     distortion(model_stamp)
+    characteristics(signoff)
+    model_table(model_stamp)
+    tuning_table(signoff)
     (PLOTS / "runs.txt").write_text(
         "Written by scripts/datasheet_plots.py from these runs:\n"
         f"- response.png, noise.png, thd.png: {model_stamp}\n"
         f"- tuning.png: {tuning_stamp}\n"
-        f"- transistor points of noise.png and thd.png: {signoff}\n")
+        f"- transistor points of noise.png and thd.png, characteristics.rst and tuning_table.rst: {signoff}\n"
+        f"- model_table.rst: {model_stamp}\n")
     print((PLOTS / "runs.txt").read_text(), end="")
 
 

@@ -70,6 +70,9 @@ def test_pole_in_beta_raises_peaking_and_corner_as_the_equations_give():
     assert corner_pole == pytest.approx(expected_corner, rel=1e-6)
     assert peaking_pole == pytest.approx(expected_peaking, abs=1e-6)
 
+    # A model that keeps only beta's DC value loses the pole
+    assert model.corner_and_peaking(model.scalar(lagging), freq)[0] == pytest.approx(corner_ideal, rel=1e-9)
+
     # The pole acts as extra Q: both must rise, by a visible amount
     assert corner_pole / f0 - corner_ideal / f0 > 0.03
     assert peaking_pole - peaking_ideal > 0.05

@@ -15,7 +15,7 @@ import argparse
 import json
 import math
 import sys
-from dataclasses import dataclass, field, asdict
+from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -519,6 +519,7 @@ def summary(conveyor):
         poles = rational.poles_hz()
         figures[f"{name}_pole_mhz"] = float(np.min(np.abs(poles))) / 1e6
         figures[f"{name}_pole_q"] = _pair_q(poles)
+        figures[f"{name}_fit_error_pct"] = getattr(rational, "fit_error", math.nan) * 100
     noise = conveyor.noise
     if noise:
         at = np.argmin(np.abs(noise["freq"] - 1e6))
@@ -538,6 +539,13 @@ def _pair_q(poles):
     product = abs(poles[0] * poles[1])
     total = float(np.real(poles[0] + poles[1]))
     return math.sqrt(product) / total
+
+
+def scalar(loop):
+    """The same loop with beta and alpha cut to their DC values, as a model without poles would take them."""
+    conveyors = [replace(conveyor, beta=Rational(conveyor.beta.gain), alpha=Rational(conveyor.alpha.gain))
+                 for conveyor in (loop.first, loop.second)]
+    return replace(loop, first=conveyors[0], second=conveyors[1])
 
 
 def loop_of(conveyor, nets, values, corner_temp):
@@ -589,6 +597,7 @@ def bench(codes, keep=False, response_only=False):
             figures = {} if response_only else summary(conveyor)
             figures["model_corner_mhz"] = corner_hz / 1e6
             figures["model_peaking_db"] = peaking
+            figures["scalar_corner_mhz"] = corner_and_peaking(scalar(loop))[0] / 1e6
             if not response_only:
                 figures["model_noise_uvrms"] = integrated_noise_uvrms(loop)
                 figures["model_thd_dbc"] = thd_dbc(loop, 0.25, 1e6)

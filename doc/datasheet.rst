@@ -1,0 +1,226 @@
+Texvell datasheet
+=================
+
+Texvell is a second-order continuous-time low-pass filter for IHP SG13G2,
+built from sg13_hv MOS and cap_cmim for a 3.0 to 3.6 V supply and -20 to
+85 C. A 4-bit code tunes its -3 dB corner from about 2 MHz to 22 MHz at
+typical by bias current alone, so no resistor sits in the signal path. The
+response is close to Butterworth, with at most 0.5 dB of peaking at any
+code and corner.
+
+Two identical current-controlled voltage conveyors (CVCII) form a
+two-integrator loop. Each integrates on a grounded cap_cmim at its X node
+(C1 = 4.59 pF, C2 = 1.76 pF at typical), and the integrating resistances
+are the conveyors' own R_Y and R_Z. A binary-weighted current DAC turns the
+10 uA reference into the bias current, and a bias block copies it into the
+conveyors, so the corner follows the code::
+
+      IREF  D0..D3
+        |     |
+     +--v-----v---+  IOUT  +-------------------+
+     | tuning_dac |------->| bias_distribution |
+     +------------+        +-------------------+
+                              | IB1A  IB2A    | IB1B  IB2B
+                        +-----v-------+  +----v--------+
+      IN -------------->| Y         Z |->| Y         Z |-------> OUT
+                   +--->| YREF  X     | +>| YREF  X    |
+                   |    +-------+-----+ | +-------+----+
+                   |            |       |         |
+                   |           C1       |        C2
+                   +--------------------+---------+
+                         X2 drives both YREF pins
+
+The block contains no logic. The tuning bits are static pins that switch
+the DAC branches directly.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Level and load
+   * - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V. The filter draws about 0.45 mA at typical and code 8.
+   * - IN
+     - input
+     - Signal around VDD/2, 0.5 Vpp full scale. Drive it from 50 ohm or
+       less. The input impedance falls from R_Y1 plus the loop's gain at
+       low frequency to about R_Y1 (3.4 kohm at typical, code 8) above
+       the corner.
+   * - OUT
+     - output
+     - Drives 2 pF. Its DC level equals the input's within the offset.
+       The output resistance is about R_Z2 (0.93 kohm at typical, code 8)
+       with a series inductance near 0.4 uH, so a larger load lowers the
+       corner.
+   * - IREF
+     - input
+     - 10 uA sourced into the pin by the system. The pin sits one NMOS
+       diode above VSS.
+   * - D0 to D3
+     - input
+     - Static tuning code at VDD or VSS levels (D0 is the LSB). Mid code
+       is 8. The benches drive each bit through 10 kohm.
+
+Operating range
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply
+     - 3.0 to 3.6 V
+   * - Temperature
+     - -20 to 85 C
+   * - Input common mode
+     - VDD/2
+   * - Input swing
+     - up to 0.5 Vpp
+   * - Load
+     - 2 pF
+   * - Reference current
+     - 10 uA
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from ``signoff run signoff/texvell.toml``, whose
+benches simulate the whole filter with the conveyor as extracted from its
+layout (by Magic) in both instances and the schematic netlists of the DAC,
+the bias block and the capacitors, with estimated wire loads. The four
+corners are typical (tt, 3.3 V, 27 C), ss_hot (ss, 3.0 V, 85 C, slow
+passives), ss_cold (ss, 3.0 V, -20 C, slow passives) and ff_cold (ff,
+3.6 V, -20 C, fast passives). The offset row is the 3-sigma figure of 30
+fixed-seed mismatch samples at each corner. Least and greatest are taken
+over the four corners, and typical is the tt corner.
+
+.. include:: datasheet/characteristics.rst
+
+The model's agreement row compares the Python model's code-8 corner with
+the transistors'. The model is described below.
+
+Tuning
+------
+
+The corner at every code and corner, in MHz, from the sweep bench of the
+same run (extracted conveyor):
+
+.. include:: datasheet/tuning_table.rst
+
+.. image:: datasheet/tuning.png
+
+The corner follows the DAC current, (0.5 + code) LSB, to a power of about
+0.6. Over the corners it spreads from about 0.73 times typical (ss_hot,
+where gm at a fixed current is lowest and the capacitors are largest) to
+1.35 times (ff_cold). Adjacent codes lie 2.8 % or more apart. Between 6 and
+15 MHz, every frequency lies within 18.2 % of some code's corner at every
+corner.
+
+.. image:: datasheet/response.png
+
+Noise and distortion
+--------------------
+
+.. image:: datasheet/noise.png
+
+The noise is mostly white above 100 kHz and comes from the first
+conveyor's current follower, whose noise adds directly to the input. The
+first voltage follower and the second conveyor sit behind the first
+integrator and add less in the passband.
+
+.. image:: datasheet/thd.png
+
+The model's THD comes from polynomial fits of the conveyors' DC transfer
+curves, with the loop carrying each curve's harmonics to the output. It
+reads 2 to 4 dB better than the transistor transient at 1 MHz and 0.5 Vpp,
+so treat the curves as trends. The line stops where a swing leaves the
+fitted part of a transfer curve.
+
+The model
+---------
+
+``texvell/model.py`` writes each conveyor as
+
+.. code-block:: text
+
+    i_Y = (v_Y - gamma v_YREF) / R_Y          plus C_Y at Y and C_YREF at YREF
+    i_X = beta(s) i_Y                         into R_X, C_X and C_XZ to Z
+    v_Z = alpha(s) v_X - (R_Z + s L_Z) i_Z
+
+and solves the loop's five node equations with C1, C2, the wire loads of
+the netlist and the 2 pF load. Its parameters come from block runs of one
+extracted conveyor, biased by the real DAC and bias block at the code, at
+the same corner: the port admittances with every port held (beta(s) and
+alpha(s) as two-pole fits up to 300 MHz), the short-circuit noise currents
+at X, YREF and Z, and DC transfer curves. ``make model`` records the
+parameters and predictions at codes 0, 8 and 15 (``doc/runs/model.txt``),
+and ``make model-tuning`` the corner at every code
+(``doc/runs/model_tuning.txt``).
+
+The parameters at code 8 and the predictions, at each corner:
+
+.. include:: datasheet/model_table.rst
+
+A user can run the model from a saved fit (``python3 -m texvell.model bench
+--keep`` writes ``model.json`` in each code's run folder, and
+``texvell.model.load`` reads it back) to predict the response into another
+load or the noise over another band. The model holds for small signals
+around the operating point; its THD is a first-order estimate.
+
+Start-up and operating point
+----------------------------
+
+From a supply ramp the filter starts by itself. ``make startup-cases``
+shows the output within 25 mV of the input 20 us after the ramp at codes
+0, 8 and 15, with 1 us and 100 us ramps and with IREF arriving 10 us after
+VDD, at all four corners (``doc/runs/startup_cases.txt``).
+
+In a DC operating-point search the two integrators leave X1 and X2 defined
+only by the loop, so Newton can fail or land where a follower is cut off.
+A plain ``.op`` with no nodeset finds the live state at 62 of 64 codes and
+corners (``make op-check``, ``doc/runs/op_check.txt``). Where it fails in a
+top-level simulation, run a transient from a dead chip instead: ramp VDD
+from 0 V with every node at ground (``uic`` in ngspice) and take the state
+20 us after the ramp. A nodeset of VDD/2 on the loop nets x1, x2, z1 and OUT
+of the lowpass instance also works, and is what the benches use. An .ac or
+.noise that starts from a transient operating point reads low in ngspice,
+because ngspice keeps the transient's last time step in the small-signal
+matrix.
+
+Layout
+------
+
+One conveyor is drawn (``layout/cvcii.py``), 102.8 by 65.5 um (6733.4 um2,
+from ``signoff run signoff/cvcii.toml``). Its extraction holds 361.3 fF of
+wiring capacitance. Both instances in the filter use it. C1, C2, the DAC and
+the bias block are not drawn. The plates of C1 and C2 alone take 4234 um2
+(55.3 um and 34.3 um squares), so two conveyors and the capacitors come to
+about 17700 um2 before the DAC, the bias block and the wiring.
+
+.. image:: cvcii_layout.png
+
+What is not covered
+-------------------
+
+- Only the conveyor is drawn and extracted. C1, C2, the DAC, the bias block
+  and the wiring between blocks are schematics with estimated wire loads.
+- The corners are the four of the sign-off. The crossings (fast and hot at
+  3.0 V, skewed passives, sf and fs at both temperatures) ran once outside
+  CI (``make crossings``, ``doc/runs/crossings.txt``), and one of them,
+  the passband gain at ff_hot_low and code 1, reads -0.68 dB there because
+  that .ac started from a transient operating point.
+- Mismatch is run for the offset row alone. The corner and peaking are
+  judged at nominal devices.
+- PSRR is a stretch row, shown at 100 kHz only. The input noise misses its
+  stretch target of 100 uVrms at ss_hot.
+- The model's THD is a first-order estimate, and its noise treats the two
+  conveyors' noise and the shared bias chain's noise as uncorrelated.
+- A load other than 2 pF, a source impedance above 50 ohm and a reference
+  current other than 10 uA are not simulated.

@@ -37,12 +37,19 @@ The first conveyor is a lossless integrator whose current is
 is made lossy by its own YREF. Z2 sits outside the loop and only drives the
 load. DC gain is set by integral action, and Q by the C1:C2 ratio of 2.6:1.
 
+Texvell has no logic: the tuning bits are static pins that switch the DAC
+branches directly. So no logic bench, Verilog model or digital flow is
+built. The datasheet, `doc/datasheet.rst`, is what an integrator reads
+before placing the IP.
+
 ## Results
 
-Every row below comes from `signoff run signoff/texvell.toml` in the CI run
-(.ci/run on a clean clone) of 2026-12-24, with the extracted conveyor in
-both instances and the schematic netlists of the DAC, the bias block and
-the capacitors; its spec table is kept as `doc/runs/signoff.md`.
+Every row below comes from `signoff run signoff/texvell.toml` of
+2026-12-24 20:44 UTC, run on the working tree before the closing CI run,
+with the extracted conveyor in both instances and the schematic netlists of
+the DAC, the bias block and the capacitors. It ended in SIGNOFF PASS, and
+its spec table is kept as `doc/runs/signoff.md`. The rows other than the
+model's read exactly as in the CI run of 2026-12-24 18:02 UTC.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -62,7 +69,7 @@ the capacitors; its spec table is kept as `doc/runs/signoff.md`.
 | 100 MHz rejected against 1 MHz | at least 20 dB | 35.4 dB | ff_cold | met |
 | step overshoot, code 15 | at most 15 % | 10.7 % | ff_cold | met |
 | output error after start-up | at most 25 mV | 4.2 mV | ss_cold | met |
-| model against transistors | at most 5 % | | | not built |
+| model against transistors, code-8 corner | at most 5 % | 2.03 % | ff_cold | met |
 
 None of the 72 small-signal analyses of that sign-off (the sweep at 16
 codes, noise and PSRR, at four corners) started from a transient operating
@@ -72,9 +79,32 @@ which gave the same spec table.
 The conveyor alone (`signoff run signoff/cvcii.toml`, same CI run): DRC
 clean, LVS 44 devices and 8 ports matched, conveyor_function 4.9 % at most
 (ff_cold) against 10 %, area 6733.4 um2, extracted wiring 361.3 fF; the
-layout fault is caught by LVS. The one circuit fault planted so far,
-the swapped integrating capacitors, is caught by the peaking row. The design targets that stay missed, with their attempts, are in
-doc/failures.rst.
+layout fault is caught by LVS. Of the two circuit faults, the swapped
+integrating capacitors are caught by the peaking row, and the second
+conveyor's IB2 copy written at the IB1 copies' size, which the model cannot
+see, by the model's agreement row. The design targets that stay missed,
+with their attempts, are in doc/failures.rst.
+
+## The model
+
+`texvell/model.py` is the model of errors and noise. It writes each
+conveyor as its matrix with parasitics (R_Y and the YREF gain gamma, beta(s)
+into X with R_X, C_X and C_XZ, alpha(s) from X to Z behind R_Z + s L_Z,
+and C_Y and C_YREF), solves the loop's five node equations with C1, C2,
+the wire loads and the 2 pF load, and predicts the response, the corner and
+peaking, the input-referred noise and THD. The `model` bench of
+`signoff/texvell.toml` takes every parameter at each corner from block runs
+of one extracted conveyor on the real DAC and bias block at code 8
+(`benches/model/`: port admittances, noise currents, DC transfer curves,
+and the filter's own .ac), and prints the model's corner against the
+transistors'. In the run above, it agrees within 2.03 % (ff_cold) and 0.29 %
+at best (ss_cold). With beta and alpha cut to their DC values the same
+model reads the corner about 14 % low at typical (`scalar_corner_mhz`), as
+the design review warned. The model's THD reads 2 to 4.5 dB better than the
+transistor transient, and its integrated noise 2 to 5 % below the .noise
+bench. `make model` and `make model-tuning` record its parameters and
+predictions at codes 0, 8 and 15 and its corner at every code
+(`doc/runs/model.txt`, `doc/runs/model_tuning.txt`).
 
 ## Layout
 
@@ -146,6 +176,8 @@ and a 100 us ramp and with IREF 10 us late, at all four corners.
 make run      # the code sweep at typical, printing each code's corner
 make layout   # draws the conveyor into build/gds/cvcii.gds and writes spice/cvcii_wells.spice
 make test     # the pytest tests, then signoff run on each configuration in signoff/
+make model    # the model against the filter at codes 0, 8 and 15, recorded in doc/runs
+make datasheet  # the datasheet's plots and tables, from the model runs and a sign-off run
 ```
 
 `make test` runs the pytest tests and then `signoff run` on
@@ -153,11 +185,15 @@ make test     # the pytest tests, then signoff run on each configuration in sign
 conveyor_function row and the layout fault) and `signoff/texvell.toml` (the
 filter's rows with the extracted conveyor in both instances). The block
 runs `make headroom`, `make conveyor`, `make dac-check`, `make op-check`,
-`make op-kick`, `make startup-cases` and `make crossings` go through
-`signoff sim` and record their figures under `doc/runs`.
+`make op-kick`, `make startup-cases`, `make crossings`, `make model` and
+`make model-tuning` go through `signoff sim` and record their figures under
+`doc/runs`. `make datasheet` reads `make model`, `make model-tuning` and
+the last `signoff run signoff/texvell.toml` in `build/signoff`, and writes
+the plots and tables under `doc/datasheet`, with `runs.txt` naming the runs.
 
 The project needs ngspice (45), KLayout with its Python module, the IHP
-SG13G2 kit under `$PDK_ROOT`, Python 3.11 with NumPy and pytest, and
+SG13G2 kit under `$PDK_ROOT`, Python 3.11 with NumPy and pytest (and
+matplotlib for `make datasheet`, which installs it from PyPI), and
 `signoff`, the sign-off tool installed on the machine. Only a last line of
 `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
 that every failure is still on the pending list, `signoff/pending`, which
@@ -170,8 +206,9 @@ CI prints.
 | spice/ | one block a file: cvcii (what Magic extracts of the drawn conveyor), cvcii_wells (generated by layout/cvcii.py), cvcii_core (the conveyor with its wells), tuning_dac (generated by scripts/gen_tuning_dac.py), bias_distribution, lowpass, and probe (the probe cell) |
 | layout/ | cvcii.py, which draws the conveyor; probe.py; rules.py and rings.py, the own layout checks; picture.py, which draws doc/cvcii_layout.png |
 | sims/ | configurations for block runs and crossings, kept outside signoff/ so that CI does not run them |
-| benches/ | one ngspice deck per row, the shared fixture, and block decks under blocks/ |
-| texvell/ | measure.py, which turns ngspice output into figures |
+| benches/ | one ngspice deck per row, the shared fixture, block decks under blocks/, and the model's block decks under model/ |
+| texvell/ | measure.py, which turns ngspice output into figures; model.py, the model of errors and noise; blocks.py, which runs the model's block decks on signoff's header and cells |
+| scripts/ | gen_tuning_dac.py, approximate.awk, and datasheet_plots.py, which draws the datasheet's plots |
 | tests/ | pytest tests, their inputs in cases/, planted faults in faults/ |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design failures and run records |
+| doc/ | the datasheet with its plots and tables under datasheet/, design review, design failures and run records |
