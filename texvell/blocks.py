@@ -109,13 +109,14 @@ def run(deck):
     deck = Path(deck)
     log = deck.with_suffix(".log")
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
-                                text=True, timeout=RUN_SECONDS)
+        # Line-buffered and merged, so notes on stderr keep their place beside the deck's echoes
+        result = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", deck.name], cwd=deck.parent,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=RUN_SECONDS)
     except FileNotFoundError:
-        raise BlockError("ngspice is not installed") from None
+        raise BlockError("stdbuf or ngspice is not installed") from None
     except subprocess.TimeoutExpired:
         raise BlockError(f"{deck}: ngspice ran past {RUN_SECONDS} s") from None
-    text = result.stdout + result.stderr
+    text = result.stdout
     log.write_text(text)
     if result.returncode != 0:
         raise BlockError(f"{deck}: ngspice exited with {result.returncode}, see {log}")

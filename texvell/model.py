@@ -27,7 +27,9 @@ BOLTZMANN = 1.380649e-23
 # Where the port capacitances are read, well below every conveyor pole
 CAPACITANCE_HZ = 1e6
 
-# Pole fits use the block runs up to here, ten times the fastest corner
+# Pole fits use the block runs up to this many times the loop's ideal omega0,
+# or up to FIT_MAX_HZ where the loop's capacitors are not given
+FIT_SPAN = 20
 FIT_MAX_HZ = 300e6
 
 # A fit whose largest error up to FIT_MAX_HZ passes this fails
@@ -412,21 +414,28 @@ def _at(freq, values, f):
     return np.interp(np.log10(f), np.log10(freq), values.real) + 1j * np.interp(np.log10(f), np.log10(freq), values.imag)
 
 
-def conveyor_from_runs(folder, response_only=False):
+def ideal_f0(r_y, r_z, c1, c2, r_source=50.0):
+    """omega0 / 2 pi of the ideal equations, 1 / sqrt(C1 C2 Ra Rb)."""
+    return 1 / (2 * np.pi * math.sqrt(c1 * c2 * (r_y + r_source) * (r_z + r_y)))
+
+
+def conveyor_from_runs(folder, response_only=False, c1=None, c2=None):
     """The conveyor's parameters from the block runs of one code in folder.
 
+    With C1 and C2 the pole fits span FIT_SPAN times the loop's ideal omega0,
+    since a low code's conveyor is slower; without them, up to FIT_MAX_HZ.
     With response_only, the noise and transfer-curve runs are not read.
     """
     folder = Path(folder)
     try:
-        return _conveyor_from_runs(folder, response_only)
+        return _conveyor_from_runs(folder, response_only, c1, c2)
     except measure.MeasureError as error:
         raise ModelError(str(error)) from None
     except KeyError as error:
         raise ModelError(f"{folder}: block run lacks column {error}") from None
 
 
-def _conveyor_from_runs(folder, response_only):
+def _conveyor_from_runs(folder, response_only, c1, c2):
     drives = {}
     freq = None
     for port in ("VY", "VR", "VX", "VZ", "IIN1", "IIN2"):
@@ -436,8 +445,6 @@ def _conveyor_from_runs(folder, response_only):
             raise ModelError(f"{folder}: block runs differ in frequency")
         freq = f
         drives[port] = columns
-    if freq[0] > CAPACITANCE_HZ / 10 or freq[-1] < FIT_MAX_HZ:
-        raise ModelError(f"{folder}: block runs span {freq[0]:g} to {freq[-1]:g} Hz")
     omega = 2 * np.pi * CAPACITANCE_HZ
 
     def low(values):
@@ -447,19 +454,25 @@ def _conveyor_from_runs(folder, response_only):
         return float(_at(freq, values, CAPACITANCE_HZ).imag / omega)
 
     r_y = 1 / low(drives["VY"]["y"])
+    z_out = 1 / drives["VZ"]["z"]
+    r_z = low(z_out)
+    if min(r_y, r_z) <= 0:
+        raise ModelError(f"{folder}: R_Y or R_Z is not positive")
+    f_max = FIT_MAX_HZ if c1 is None else FIT_SPAN * ideal_f0(r_y, r_z, c1, c2)
+    if freq[0] > CAPACITANCE_HZ / 10 or freq[-1] < f_max:
+        raise ModelError(f"{folder}: block runs span {freq[0]:g} to {freq[-1]:g} Hz")
+
     gamma = -low(drives["VR"]["y"]) * r_y
-    beta = Rational.fit(freq, -drives["VY"]["x"] * r_y, poles=2)
+    beta = Rational.fit(freq, -drives["VY"]["x"] * r_y, poles=2, f_max=f_max)
     r_x = 1 / low(drives["VX"]["x"])
     c_xz = -capacitance(drives["VZ"]["x"])
     c_x = capacitance(drives["VX"]["x"]) - c_xz
     c_y = capacitance(drives["VY"]["y"])
     c_yref = capacitance(drives["VR"]["yref"])
-    z_out = 1 / drives["VZ"]["z"]
-    r_z = low(z_out)
     l_z = float(_at(freq, z_out, CAPACITANCE_HZ).imag / omega)
-    alpha = Rational.fit(freq, -drives["VX"]["z"] * z_out, poles=2)
-    if min(r_y, r_x, r_z) <= 0:
-        raise ModelError(f"{folder}: a port resistance is not positive")
+    alpha = Rational.fit(freq, -drives["VX"]["z"] * z_out, poles=2, f_max=f_max)
+    if r_x <= 0:
+        raise ModelError(f"{folder}: R_X is not positive")
 
     conveyor = Conveyor(r_y=r_y, gamma=gamma, beta=beta, r_x=r_x, c_y=c_y, c_yref=c_yref, c_x=c_x,
                         c_xz=c_xz, alpha=alpha, r_z=r_z, l_z=l_z)
@@ -591,7 +604,7 @@ def bench(codes, keep=False, response_only=False):
         try:
             for deck in decks:
                 blocks.run(blocks.write_deck(corner, blocks.DECKS / f"{deck}.spice", code, folder))
-            conveyor = conveyor_from_runs(folder, response_only)
+            conveyor = conveyor_from_runs(folder, response_only, values.get("XC1"), values.get("XC2"))
             loop = loop_of(conveyor, nets, values, corner.temp)
             corner_hz, peaking = corner_and_peaking(loop)
             figures = {} if response_only else summary(conveyor)
