@@ -166,17 +166,21 @@ signoff: netlists layout
 	  cat build/signoff/texvell/spec/table.md; } > $(RUNS)/signoff.md
 
 # Conveyor layout, also writes spice/cvcii_wells.spice
+# signoff sim's summary line shortens a long list of figures, so the records
+# take every line that the model printed at each corner
+COMMAND_LOGS = for corner in $(subst $(comma),$(space),$(CORNERS)); do echo "\# $$corner"; cat $(1)/$$corner/command.log; done
+
 # The model against the filter on the sign-off corners: parameters and predictions
 # at codes 0, 8 and 15, then the corner alone at every code
 model:
 	rm -rf build/run/model && mkdir -p build/run/model
 	$(SIM) $(BLOCKS) model_codes --corner $(CORNERS) -j 2 --out build/run/model/sim | tee build/run/model/sim.log
-	{ $(call STAMP,build/run/model/sim.log); $(FIGURES) build/run/model/sim.log; } > $(RUNS)/model.txt
+	{ $(call STAMP,build/run/model/sim.log); $(call COMMAND_LOGS,build/run/model/sim/spec/model_codes); } > $(RUNS)/model.txt
 
 model-tuning:
 	rm -rf build/run/model_tuning && mkdir -p build/run/model_tuning
 	$(SIM) $(BLOCKS) model_tuning --corner $(CORNERS) -j 2 --out build/run/model_tuning/sim | tee build/run/model_tuning/sim.log
-	{ $(call STAMP,build/run/model_tuning/sim.log); $(FIGURES) build/run/model_tuning/sim.log; } > $(RUNS)/model_tuning.txt
+	{ $(call STAMP,build/run/model_tuning/sim.log); $(call COMMAND_LOGS,build/run/model_tuning/sim/spec/model_tuning); } > $(RUNS)/model_tuning.txt
 
 # Datasheet plots from the model runs above and a sign-off run of the filter
 datasheet:

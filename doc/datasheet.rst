@@ -130,18 +130,24 @@ Noise and distortion
 
 .. image:: datasheet/noise.png
 
-The noise is mostly white above 100 kHz and comes from the first
-conveyor's current follower, whose noise adds directly to the input. The
-first voltage follower and the second conveyor sit behind the first
-integrator and add less in the passband.
+Most of the noise comes from the first conveyor's current follower, whose
+noise adds directly to the input, and its 1/f part reaches up to about
+1 MHz. The output follower (the second conveyor's voltage follower, outside
+the loop) comes next. The other sources sit behind the first integrator and
+add only near the corner, where the loop's gain falls. The bias currents
+carry less than 0.1 % of the noise power at the first conveyor's X port at
+1 MHz. These shares come from the model at typical and code 8
+(``texvell.model.input_noise``).
 
 .. image:: datasheet/thd.png
 
 The model's THD comes from polynomial fits of the conveyors' DC transfer
 curves, with the loop carrying each curve's harmonics to the output. It
-reads 2 to 4 dB better than the transistor transient at 1 MHz and 0.5 Vpp,
-so treat the curves as trends. The line stops where a swing leaves the
-fitted part of a transfer curve.
+reads 2.1 to 4.6 dB better than the transistor transient at 1 MHz and
+0.5 Vpp, so treat the curves as trends. A line stops where a swing leaves
+the fitted part of a transfer curve. The bench computes THD at code 8
+alone. At code 0, 1 MHz lies at half the corner and the first follower
+swings beyond its fitted curve.
 
 The model
 ---------

@@ -332,3 +332,14 @@ the row's 5 %: a smaller R_Y2 raises omega0 and lowers Q by nearly the same
 factor, and the -3 dB corner hardly moves. The fault that went in gives the
 second conveyor's IB2 copy the IB1 copies' size, which moves the output
 pole down and the corner by 4.3 to 7.7 % over the corners.
+
+The first ``make model`` failed at code 0 at every corner. Its two-pole
+fits spanned a fixed 10 kHz to 300 MHz and missed beta by 24 to 39 %,
+because at code 0 the conveyor runs on a seventeenth of code 8's current
+and its poles sit far lower. The fits now span 20 times the loop's ideal
+omega0. Uncapped, that reached 560 MHz at ff_cold and code 15, and the
+first ``make model-tuning`` missed by 5.2 to 6.0 % at codes 9, 11, 12, 14
+and 15 there, so the span stops at 300 MHz. The same first run could not
+give THD at code 0: at 1 MHz, half that code's corner, the first follower
+swings 0.13 to 0.28 V, beyond its fitted curve. The bench gives THD at
+code 8 alone, where the specification sets it.

@@ -28,11 +28,11 @@ BOLTZMANN = 1.380649e-23
 CAPACITANCE_HZ = 1e6
 
 # Pole fits use the block runs up to this many times the loop's ideal omega0,
-# or up to FIT_MAX_HZ where the loop's capacitors are not given
+# and never past FIT_MAX_HZ, where two poles no longer follow the conveyor
 FIT_SPAN = 20
 FIT_MAX_HZ = 300e6
 
-# A fit whose largest error up to FIT_MAX_HZ passes this fails
+# A pole fit whose largest error over its span passes this fails
 FIT_TOLERANCE = 0.05
 
 # A transfer curve's fit may miss by this share of its swing
@@ -422,8 +422,9 @@ def ideal_f0(r_y, r_z, c1, c2, r_source=50.0):
 def conveyor_from_runs(folder, response_only=False, c1=None, c2=None):
     """The conveyor's parameters from the block runs of one code in folder.
 
-    With C1 and C2 the pole fits span FIT_SPAN times the loop's ideal omega0,
-    since a low code's conveyor is slower; without them, up to FIT_MAX_HZ.
+    With C1 and C2 the pole fits span FIT_SPAN times the loop's ideal omega0
+    (at most FIT_MAX_HZ), since a low code's conveyor is slower; without
+    them, up to FIT_MAX_HZ.
     With response_only, the noise and transfer-curve runs are not read.
     """
     folder = Path(folder)
@@ -458,7 +459,7 @@ def _conveyor_from_runs(folder, response_only, c1, c2):
     r_z = low(z_out)
     if min(r_y, r_z) <= 0:
         raise ModelError(f"{folder}: R_Y or R_Z is not positive")
-    f_max = FIT_MAX_HZ if c1 is None else FIT_SPAN * ideal_f0(r_y, r_z, c1, c2)
+    f_max = FIT_MAX_HZ if c1 is None else min(FIT_SPAN * ideal_f0(r_y, r_z, c1, c2), FIT_MAX_HZ)
     if freq[0] > CAPACITANCE_HZ / 10 or freq[-1] < f_max:
         raise ModelError(f"{folder}: block runs span {freq[0]:g} to {freq[-1]:g} Hz")
 
@@ -613,6 +614,9 @@ def bench(codes, keep=False, response_only=False):
             figures["scalar_corner_mhz"] = corner_and_peaking(scalar(loop))[0] / 1e6
             if not response_only:
                 figures["model_noise_uvrms"] = integrated_noise_uvrms(loop)
+            # THD is specified at mid code. At code 0, 1 MHz lies near the corner and
+            # the first follower swings past its fitted curve.
+            if not response_only and code == 8:
                 figures["model_thd_dbc"] = thd_dbc(loop, 0.25, 1e6)
             table = measure.read_table(folder / "filter_ac.txt", ("frequency", "vdb(out)"))
             transistors = measure.corner_frequency(table["frequency"], table["vdb(out)"])

@@ -97,12 +97,14 @@ peaking, the input-referred noise and THD. The `model` bench of
 of one extracted conveyor on the real DAC and bias block at code 8
 (`benches/model/`: port admittances, noise currents, DC transfer curves,
 and the filter's own .ac), and prints the model's corner against the
-transistors'. In the run above, it agrees within 2.03 % (ff_cold) and 0.29 %
-at best (ss_cold). With beta and alpha cut to their DC values the same
-model reads the corner about 14 % low at typical (`scalar_corner_mhz`), as
-the design review warned. The model's THD reads 2 to 4.5 dB better than the
-transistor transient, and its integrated noise 2 to 5 % below the .noise
-bench. `make model` and `make model-tuning` record its parameters and
+transistors'. In the sign-off run above it agrees within 2.03 % (ff_cold)
+and 0.29 % at best (ss_cold). In `make model` of 2026-12-24 21:11 UTC
+(`doc/runs/model.txt`) it agrees within 3.0 % at codes 0, 8 and 15 at
+every corner. With beta and alpha cut to their DC values, the same model
+reads the code-8 corner 10 to 12 % low (`scalar_corner_code08_mhz` in that
+record), as the design review warned. Beside the sign-off's transistor
+figures, the model's THD at code 8 reads 2.1 to 4.6 dB better and its
+integrated noise 3 to 5 % lower. `make model` and `make model-tuning` record its parameters and
 predictions at codes 0, 8 and 15 and its corner at every code
 (`doc/runs/model.txt`, `doc/runs/model_tuning.txt`).
 
