@@ -49,9 +49,10 @@ Pins
    * - IN
      - input
      - Signal around VDD/2, 0.5 Vpp full scale. Drive it from 50 ohm or
-       less. The input impedance falls from R_Y1 plus the loop's gain at
-       low frequency to about R_Y1 (3.4 kohm at typical, code 8) above
-       the corner.
+       less. At low frequency the loop holds the first follower's input
+       current near zero, so the input draws almost nothing. Above the
+       corner the input impedance falls to about R_Y1 (3.4 kohm at
+       typical, code 8).
    * - OUT
      - output
      - Drives 2 pF. Its DC level equals the input's within the offset.
@@ -99,7 +100,10 @@ corners are typical (tt, 3.3 V, 27 C), ss_hot (ss, 3.0 V, 85 C, slow
 passives), ss_cold (ss, 3.0 V, -20 C, slow passives) and ff_cold (ff,
 3.6 V, -20 C, fast passives). The offset row is the 3-sigma figure of 30
 fixed-seed mismatch samples at each corner. Least and greatest are taken
-over the four corners, and typical is the tt corner.
+over the four corners (and over every code, where the row says so), and
+typical is the tt corner. Where a row holds several values at tt (every
+code, or the offset's mean less and plus 3 sigma), typical gives their
+range. The run ended in SIGNOFF PASS.
 
 .. include:: datasheet/characteristics.rst
 
@@ -124,6 +128,11 @@ where gm at a fixed current is lowest and the capacitors are largest) to
 corner.
 
 .. image:: datasheet/response.png
+
+The model follows the transistors down to about -40 dB. Further into the
+stopband the transistors flatten out through paths that the model leaves
+out. The block runs show, for example, coupling from Y to YREF and to Z
+that the conveyor matrix does not carry.
 
 Noise and distortion
 --------------------

@@ -36,7 +36,13 @@ def stamp(record):
     path = ROOT / "doc/runs" / record
     if not path.is_file():
         sys.exit(f"datasheet_plots: {path} is missing; run the make target that writes it")
-    return path.read_text().splitlines()[0].lstrip("# ")
+    return path.read_text().splitlines()[0].lstrip("# ").replace("written by ", "")
+
+
+def short(stamp_line):
+    """'make model of DATE UTC' from a record's first line, for a caption."""
+    words = stamp_line.split(" from ")[0]
+    return words.replace(" on ", " of ")
 
 
 def need(path):
@@ -58,7 +64,7 @@ def save(fig, name):
 
 
 def response(model_stamp):
-    fig, axes = figure(f"Transistors (extracted conveyor), solid; model, dashed. {model_stamp}")
+    fig, axes = figure(f"Transistors (extracted conveyor), solid; model, dashed. {short(model_stamp)}")
     freq = np.logspace(4, 9, 401)
     for corner in CORNERS:
         for code in (0, 8, 15):
@@ -79,7 +85,7 @@ def response(model_stamp):
 
 
 def tuning(tuning_stamp):
-    fig, axes = figure(f"Transistors (extracted conveyor), dots; model, lines. {tuning_stamp}")
+    fig, axes = figure(f"Transistors (extracted conveyor), dots; model, lines. {short(tuning_stamp)}")
     codes = np.arange(16)
     for corner in CORNERS:
         transistors, predicted = [], []
@@ -101,7 +107,7 @@ def tuning(tuning_stamp):
 
 
 def noise(model_stamp):
-    fig, axes = figure(f"Model, lines; transistors from .noise of the sign-off run, dots. {model_stamp}")
+    fig, axes = figure(f"Model, lines, {short(model_stamp)}; transistors from .noise of the sign-off run, dots")
     for corner in CORNERS:
         loop = model.load(MODEL_RUN / corner / "code08" / "model.json")
         freq, density, _ = model.input_noise(loop)
@@ -119,7 +125,7 @@ def noise(model_stamp):
 
 def distortion(model_stamp):
     fig, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.8), dpi=100)
-    fig.text(0.01, 0.01, f"Model, lines; transistors from the sign-off distortion bench, dots. {model_stamp}",
+    fig.text(0.01, 0.01, f"Model, lines, {short(model_stamp)}; transistors from the sign-off distortion bench, dots",
              fontsize=6, color="dimgray")
     amplitudes = np.linspace(0.05, 0.35, 31)
     frequencies = np.logspace(5, np.log10(5e6), 25)
@@ -171,13 +177,22 @@ def characteristics(signoff):
             sys.exit(f"datasheet_plots: row {row['name']} has no value in the sign-off run")
         every = [value for corner in by_corner.values() for value in corner]
         typical = by_corner.get("tt")
-        limit = " ".join(part for part in (f"at least {row['min']:g}" if "min" in row else "",
+        limit = ", ".join(part for part in (f"at least {row['min']:g}" if "min" in row else "",
                                            f"at most {row['max']:g}" if "max" in row else "") if part)
         about = row["about"] + (" (stretch)" if row.get("stretch") else "")
         lines += [f"   * - {about}", f"     - {limit}", f"     - {min(every):.4g}",
-                  f"     - {typical[0]:.4g}" if typical and len(typical) == 1 else "     - ",
+                  f"     - {_span(typical)}",
                   f"     - {max(every):.4g}", f"     - {row.get('unit', '')}"]
     (PLOTS / "characteristics.rst").write_text("\n".join(lines) + "\n")
+
+
+def _span(values):
+    """One value, or the least and greatest of several (every code, or mean -+ 3 sigma)."""
+    if not values:
+        return ""
+    if len(values) == 1:
+        return f"{values[0]:.4g}"
+    return f"{min(values):.4g} to {max(values):.4g}"
 
 
 def tuning_table(signoff):

@@ -44,8 +44,8 @@ before placing the IP.
 
 ## Results
 
-Every row below comes from `signoff run signoff/texvell.toml` of
-2026-12-24 20:44 UTC, run on the working tree before the closing CI run,
+Every row below comes from `signoff run signoff/texvell.toml` that ended
+at 2026-12-24 20:46 UTC, run on the working tree before the closing CI run,
 with the extracted conveyor in both instances and the schematic netlists of
 the DAC, the bias block and the capacitors. It ended in SIGNOFF PASS, and
 its spec table is kept as `doc/runs/signoff.md`. The rows other than the

@@ -1,4 +1,4 @@
-<!-- copied from the spec table of signoff run signoff/texvell.toml of 2026-12-24 20:44 UTC on the working tree (SIGNOFF PASS), extracted conveyor and schematic netlists of the other blocks; signoff labels every row 'on the schematic' for a configuration of kind models -->
+<!-- copied from the spec table of signoff run signoff/texvell.toml that ended at 2026-12-24 20:46 UTC on the working tree (SIGNOFF PASS), extracted conveyor and schematic netlists of the other blocks; signoff labels every row 'on the schematic' for a configuration of kind models -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | -3 dB corner at code 0 | at most 6 | 3.1943 | MHz | ff_cold | 1.4821 | 3.1943 | met on the schematic |
