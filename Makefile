@@ -165,7 +165,6 @@ signoff: netlists layout
 	{ echo "<!-- copied by make signoff from the spec table of signoff run signoff/texvell.toml on $$(date -u +%F), extracted conveyor and schematic netlists of the other blocks -->"; \
 	  cat build/signoff/texvell/spec/table.md; } > $(RUNS)/signoff.md
 
-# Conveyor layout, also writes spice/cvcii_wells.spice
 # signoff sim's summary line shortens a long list of figures, so the records
 # take every line that the model printed at each corner
 COMMAND_LOGS = for corner in $(subst $(comma),$(space),$(CORNERS)); do echo "\# $$corner"; cat $(1)/$$corner/command.log; done
@@ -187,6 +186,7 @@ datasheet:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) scripts/datasheet_plots.py
 
+# Conveyor layout, also writes spice/cvcii_wells.spice
 .PHONY: layout
 layout:
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cvcii.py

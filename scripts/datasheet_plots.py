@@ -179,7 +179,9 @@ def characteristics(signoff):
         typical = by_corner.get("tt")
         limit = ", ".join(part for part in (f"at least {row['min']:g}" if "min" in row else "",
                                            f"at most {row['max']:g}" if "max" in row else "") if part)
-        about = row["about"] + (" (stretch)" if row.get("stretch") else "")
+        about = row["about"]
+        if row.get("stretch") and "stretch" not in about:
+            about += " (stretch)"
         lines += [f"   * - {about}", f"     - {limit}", f"     - {min(every):.4g}",
                   f"     - {_span(typical)}",
                   f"     - {max(every):.4g}", f"     - {row.get('unit', '')}"]

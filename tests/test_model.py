@@ -78,6 +78,53 @@ def test_pole_in_beta_raises_peaking_and_corner_as_the_equations_give():
     assert peaking_pole - peaking_ideal > 0.05
 
 
+def test_output_pole_and_inductance_follow_the_ideal_equations():
+    # H = alpha2 / ((s^2 C1 C2 Ra Rb + s C1 Ra + 1) (1 + s R_Z2 C_OUT + s^2 L_Z C_OUT)),
+    # where both conveyors carry L_Z, so Rb = R_Z1 + s L_Z + R_Y2
+    loop = ideal_loop()
+    loop.first.l_z = 400e-9
+    loop.c_load = 2e-12
+    freq = np.array([1e5, 5e6, 20e6, 80e6])
+    s = 2j * np.pi * freq
+    ra, rb = R_Y + 50.0, R_Z + s * 400e-9 + R_Y
+    expected = 1 / ((s**2 * C1 * C2 * ra * rb + s * C1 * ra + 1) * (1 + s * R_Z * 2e-12 + s**2 * 400e-9 * 2e-12))
+    assert loop.response(freq) == pytest.approx(expected, rel=1e-9)
+
+
+def test_x_node_capacitances_add_to_the_integrating_capacitors():
+    baseline = ideal_loop().response([5e6, 20e6])
+    loop = ideal_loop()
+    loop.first.c_x = 0.2e-12
+    loop.first.c_yref = 0.1e-12
+    loop.c1 = C1 - 0.2e-12
+    loop.c2 = C2 - 0.2e-12 - 2 * 0.1e-12
+    assert loop.response([5e6, 20e6]) == pytest.approx(baseline, rel=1e-9)
+
+
+def test_x_to_z_capacitance_carries_nothing_where_z_follows_x():
+    # With R_Z near zero and alpha at 1, Z sits at X's voltage, so C_XZ carries no current
+    def follower_loop(c_xz):
+        conveyor = Conveyor.ideal(R_Y, 1e-6)
+        conveyor.c_xz = c_xz
+        return Loop(first=conveyor, second=conveyor, c1=C1, c2=C2, c_load=0.0)
+
+    assert follower_loop(0.5e-12).response([5e6, 20e6]) == pytest.approx(follower_loop(0.0).response([5e6, 20e6]),
+                                                                           rel=1e-6)
+
+
+@pytest.mark.parametrize("gamma, r_x", [(0.98, math.inf), (1.0, 100e3), (0.98, 100e3)])
+def test_dc_gain_follows_gamma_and_r_x(gamma, r_x):
+    # X2: (Vz1 - g V2) / R_Y = V2 / R_X, Z1: Vz1 = V1 - R_Z (Vz1 - g V2) / R_Y,
+    # X1: (Vin - g V2) / (R_Y + R_S) = V1 / R_X, and OUT = V2
+    loop = ideal_loop()
+    loop.first.gamma = gamma
+    loop.first.r_x = r_x
+    a = gamma + R_Y / r_x
+    v1 = a + R_Z / r_x
+    expected = 1 / (gamma + (R_Y + 50.0) * v1 / r_x)
+    assert abs(loop.response([1.0])[0]) == pytest.approx(expected, rel=1e-6)
+
+
 def test_rational_from_poles_and_back():
     rational = Rational.from_poles(1.03, [150e6, 400e6])
     assert sorted(rational.poles_hz().real) == pytest.approx([150e6, 400e6], rel=1e-9)
@@ -130,6 +177,21 @@ def test_noise_of_the_current_follower_reaches_the_input_unchanged_in_the_passba
     assert total[0] == pytest.approx(10e-9, rel=1e-3)
 
 
+def test_output_follower_noise_reaches_the_input_and_the_first_does_not():
+    # Below the corner OUT follows the second voltage follower's input-referred noise,
+    # while the first follower's and the YREF currents are taken up by the loop
+    loop = ideal_loop(r_source=1e-6)
+    freq = np.logspace(4, 7, 61)
+    quiet = np.zeros(freq.size)
+    loop.first.noise = {"freq": freq, "e_cf": quiet, "e_vf": np.full(freq.size, 10e-9),
+                        "i_yref": np.full(freq.size, 1e-12)}
+    _, total, shares = model.input_noise(loop, np.array([1e4]))
+    assert math.sqrt(shares["voltage follower 2"][0]) == pytest.approx(10e-9, rel=1e-3)
+    assert math.sqrt(shares["voltage follower 1"][0]) < 1e-3 * 10e-9
+    assert math.sqrt(shares["YREF 1"][0] + shares["YREF 2"][0]) < 1e-3 * 10e-9
+    assert total[0] == pytest.approx(10e-9, rel=1e-3)
+
+
 # Distortion
 
 @pytest.mark.parametrize("a3", [0.2, -0.2])
@@ -146,6 +208,19 @@ def test_square_curve_has_only_a_second_harmonic():
     assert abs(phasors[2]) == pytest.approx(0.3 * 0.2**2 / 2, rel=1e-12)
     assert np.angle(phasors[2]) == pytest.approx(1.4, abs=1e-9)
     assert np.max(np.abs(phasors[3:])) < 1e-12
+
+
+def test_output_follower_cubic_sets_the_filter_thd_in_the_passband():
+    # Well below the corner V2 follows the source, so OUT's third harmonic is
+    # a3 A^3 / 4 of the output follower's curve, first order in a3
+    loop = ideal_loop(r_source=1e-6)
+    linear = model.Curve((0.0, 1 / R_Y), 0.5)
+    loop.first.follower_input = linear
+    loop.first.follower_output = linear
+    loop.first.voltage_follower = model.Curve((0.0, 1.0, 0.0, 0.1), 0.5)
+    expected = 20 * math.log10(0.1 * 0.25**2 / 4)
+    # Both conveyors carry the cubic, and the loop holds off the first one's share
+    assert model.thd_dbc(loop, 0.25, 1e3) == pytest.approx(expected, abs=0.01)
 
 
 def test_linear_curve_has_no_thd():
@@ -190,7 +265,7 @@ def write_runs(folder, beta_poles=(300e6,), gamma=0.98, r_x=1.1e6, c_x=125e-15, 
 
     u = np.linspace(-0.2, 0.2, 201)
     write_table(folder / "transfer_cf.txt", ["u", "i_y", "i_x"],
-                [u, (u - 0.002) / R_Y - 3e-3 * (u - 0.002) ** 3, 1.03 * (u - 0.002) / R_Y])
+                [u, (u - 0.002) / R_Y - 1e-3 * (u - 0.002) ** 3, 1.03 * (u - 0.002) / R_Y])
     v = np.linspace(-0.5, 0.5, 201)
     write_table(folder / "transfer_vf.txt", ["u", "v_z"], [v, 0.993 * v + 0.01 * v**2])
     return folder
@@ -210,7 +285,7 @@ def test_block_runs_give_back_the_parameters_they_were_made_from(tmp_path):
     assert conveyor.alpha.gain == pytest.approx(0.993, rel=1e-6)
     assert conveyor.noise["e_cf"][0] == pytest.approx(6e-12 * R_Y / 1.03, rel=1e-3)
     assert conveyor.noise["e_vf"][0] == pytest.approx(6e-12 * R_Z / 0.993, rel=1e-3)
-    assert conveyor.follower_input.coefficients[3] == pytest.approx(-3e-3, rel=1e-6)
+    assert conveyor.follower_input.coefficients[3] == pytest.approx(-1e-3, rel=1e-6)
 
 
 def test_missing_block_run_fails(tmp_path):

@@ -267,7 +267,8 @@ class Loop:
             m[x, x] += 1 / conveyor.r_x + s * (conveyor.c_x + conveyor.c_xz)
             m[x, z] -= s * conveyor.c_xz
 
-            # Z is alpha v_X behind R_Z + s L_Z
+            # Z is alpha v_X behind R_Z + s L_Z. Both come from Z's own port
+            # runs, so C_XZ's share at Z is already inside them.
             m[z, z] += y_z
             m[z, x] -= alpha * y_z
         return m
@@ -345,6 +346,22 @@ def input_noise(loop, freq=None):
         shares[name] = (density * transfer / gain) ** 2
     total = np.sqrt(sum(shares.values()))
     return freq, total, shares
+
+
+def noise_shares(loop, f_low=10e3, f_high=10e6):
+    """Each source's share of the integrated input-referred noise power, by short name."""
+    freq, density, shares = input_noise(loop)
+    total = _band_power(freq, density, f_low, f_high)
+    names = {"source resistance": "source", "current follower 1": "cf1", "voltage follower 1": "vf1",
+             "YREF 1": "yref1", "current follower 2": "cf2", "voltage follower 2": "vf2", "YREF 2": "yref2"}
+    return {names[name]: _band_power(freq, np.sqrt(share), f_low, f_high) / total for name, share in shares.items()}
+
+
+def _band_power(freq, density, f_low, f_high):
+    try:
+        return (measure.integrated_noise_uvrms(freq, density, f_low, f_high) * 1e-6) ** 2
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def integrated_noise_uvrms(loop, f_low=10e3, f_high=10e6):
@@ -472,8 +489,14 @@ def _conveyor_from_runs(folder, response_only, c1, c2):
     c_yref = capacitance(drives["VR"]["yref"])
     l_z = float(_at(freq, z_out, CAPACITANCE_HZ).imag / omega)
     alpha = Rational.fit(freq, -drives["VX"]["z"] * z_out, poles=2, f_max=f_max)
-    if r_x <= 0:
-        raise ModelError(f"{folder}: R_X is not positive")
+
+    # A flipped sign or a swapped column shows up here rather than as a wrong corner
+    for name, value in (("gamma", gamma), ("beta", beta.gain), ("alpha", alpha.gain)):
+        if not 0.5 < value < 1.5:
+            raise ModelError(f"{folder}: {name} at DC is {value:.4g}, not near 1")
+    for name, value in (("R_X", r_x), ("C_Y", c_y), ("C_YREF", c_yref), ("C_X", c_x), ("C_XZ", c_xz), ("L_Z", l_z)):
+        if value < 0:
+            raise ModelError(f"{folder}: {name} is negative ({value:.4g})")
 
     conveyor = Conveyor(r_y=r_y, gamma=gamma, beta=beta, r_x=r_x, c_y=c_y, c_yref=c_yref, c_x=c_x,
                         c_xz=c_xz, alpha=alpha, r_z=r_z, l_z=l_z)
@@ -501,15 +524,22 @@ def _conveyor_from_runs(folder, response_only, c1, c2):
     conveyor.noise = noise
 
     # Transfer curves about the point where the follower's input carries no current
-    cf = measure.read_table(folder / f"transfer_cf.txt", ("u", "i_y", "i_x"))
+    cf = measure.read_table(folder / "transfer_cf.txt", ("u", "i_y", "i_x"))
     crossings = np.flatnonzero(np.diff(np.sign(cf["i_y"])))
     if crossings.size != 1:
         raise ModelError(f"{folder}: the current follower's input current crosses zero {crossings.size} times")
-    centre = float(np.interp(0.0, cf["i_y"], cf["u"]))
+    at = crossings[0]
+    u0, u1, i0, i1 = cf["u"][at], cf["u"][at + 1], cf["i_y"][at], cf["i_y"][at + 1]
+    centre = float(u0 - i0 * (u1 - u0) / (i1 - i0))
     span = 0.1
+    inside = np.abs(cf["u"] - centre) <= span
+    if np.any(np.diff(cf["i_y"][inside]) <= 0) or np.any(np.diff(cf["i_x"][inside]) <= 0):
+        raise ModelError(f"{folder}: the current follower's currents do not rise with its input")
     conveyor.follower_input = Curve.fit(cf["u"], cf["i_y"], centre=centre, span=span)
     conveyor.follower_output = Curve.fit(cf["u"], cf["i_x"], centre=centre, span=span)
-    vf = measure.read_table(folder / f"transfer_vf.txt", ("u", "v_z"))
+    vf = measure.read_table(folder / "transfer_vf.txt", ("u", "v_z"))
+    if np.any(np.diff(vf["v_z"][np.abs(vf["u"]) <= 0.4]) <= 0):
+        raise ModelError(f"{folder}: the voltage follower's output does not rise with its input")
     conveyor.voltage_follower = Curve.fit(vf["u"], vf["v_z"], span=0.4)
     return conveyor
 
@@ -614,6 +644,8 @@ def bench(codes, keep=False, response_only=False):
             figures["scalar_corner_mhz"] = corner_and_peaking(scalar(loop))[0] / 1e6
             if not response_only:
                 figures["model_noise_uvrms"] = integrated_noise_uvrms(loop)
+                for name, share in noise_shares(loop).items():
+                    figures[f"noise_share_{name}_pct"] = share * 100
             # THD is specified at mid code. At code 0, 1 MHz lies near the corner and
             # the first follower swings past its fitted curve.
             if not response_only and code == 8:
