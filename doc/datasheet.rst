@@ -5,12 +5,13 @@ Texvell is a second-order continuous-time low-pass filter for IHP SG13G2,
 built from sg13_hv MOS and cap_cmim for a 3.0 to 3.6 V supply and -20 to
 85 C. A 4-bit code tunes its -3 dB corner from about 2 MHz to 22 MHz at
 typical by bias current alone, so no resistor sits in the signal path. The
-response is close to Butterworth, with at most 0.5 dB of peaking at any
+response is close to Butterworth, with at most 0.52 dB of peaking at any
 code and corner.
 
 Two identical current-controlled voltage conveyors (CVCII) form a
 two-integrator loop. Each integrates on a grounded cap_cmim at its X node
-(C1 = 4.59 pF, C2 = 1.76 pF at typical), and the integrating resistances
+(C1 = 4.60 pF and C2 = 1.77 pF at typical, from the capacitor run of
+``make model``), and the integrating resistances
 are the conveyors' own R_Y and R_Z. A binary-weighted current DAC turns the
 10 uA reference into the bias current, and a bias block copies it into the
 conveyors, so the corner follows the code::
@@ -57,8 +58,9 @@ Pins
      - output
      - Drives 2 pF. Its DC level equals the input's within the offset.
        The output resistance is about R_Z2 (0.93 kohm at typical, code 8)
-       with a series inductance near 0.4 uH, so a larger load lowers the
-       corner.
+       with a series inductance near 0.4 uH. A larger load moves the output
+       pole toward the corner. Only 2 pF is simulated, but the model takes
+       the load as a parameter.
    * - IREF
      - input
      - 10 uA sourced into the pin by the system. The pin sits one NMOS
@@ -121,9 +123,9 @@ same run (extracted conveyor):
 .. image:: datasheet/tuning.png
 
 The corner follows the DAC current, (0.5 + code) LSB, to a power of about
-0.6. Over the corners it spreads from about 0.73 times typical (ss_hot,
+0.6. At code 8 it spreads over the corners from 0.73 times typical (ss_hot,
 where gm at a fixed current is lowest and the capacitors are largest) to
-1.35 times (ff_cold). Adjacent codes lie 2.8 % or more apart. Between 6 and
+1.36 times (ff_cold), and at code 0 from 0.69 to 1.49 times. Adjacent codes lie 2.8 % or more apart. Between 6 and
 15 MHz, every frequency lies within 18.2 % of some code's corner at every
 corner.
 
@@ -139,14 +141,15 @@ Noise and distortion
 
 .. image:: datasheet/noise.png
 
-Most of the noise comes from the first conveyor's current follower, whose
-noise adds directly to the input, and its 1/f part reaches up to about
-1 MHz. The output follower (the second conveyor's voltage follower, outside
-the loop) comes next. The other sources sit behind the first integrator and
-add only near the corner, where the loop's gain falls. The bias currents
-carry less than 0.1 % of the noise power at the first conveyor's X port at
-1 MHz. These shares come from the model at typical and code 8
-(``texvell.model.input_noise``).
+The first conveyor's current follower carries 45 to 62 % of the integrated
+noise power over the corners, because its noise adds directly to the
+input, and its 1/f part reaches up to about 1 MHz. The output follower
+(the second conveyor's voltage follower, outside the loop) carries 16 to
+22 % and the second current follower 8 to 20 %. The other sources sit
+behind the first integrator and add only near the corner, where the loop's
+gain falls. The bias currents carry 0.14 % or less of the noise power at the
+first conveyor's X port at 1 MHz. These shares come from the model at
+code 8 in ``make model`` of 2026-12-24 22:02 UTC.
 
 .. image:: datasheet/thd.png
 
@@ -172,9 +175,10 @@ The model
 and solves the loop's five node equations with C1, C2, the wire loads of
 the netlist and the 2 pF load. Its parameters come from block runs of one
 extracted conveyor, biased by the real DAC and bias block at the code, at
-the same corner: the port admittances with every port held (beta(s) and
-alpha(s) as two-pole fits up to 300 MHz), the short-circuit noise currents
-at X, YREF and Z, and DC transfer curves. ``make model`` records the
+the same corner. They are the port admittances with every port held, from
+which beta(s) and alpha(s) are fitted with two poles up to 20 times the
+loop's ideal omega0 (at most 300 MHz), the short-circuit noise currents at
+X, YREF and Z, and the DC transfer curves. ``make model`` records the
 parameters and predictions at codes 0, 8 and 15 (``doc/runs/model.txt``),
 and ``make model-tuning`` the corner at every code
 (``doc/runs/model_tuning.txt``).
@@ -187,7 +191,7 @@ A user can run the model from a saved fit (``python3 -m texvell.model bench
 --keep`` writes ``model.json`` in each code's run folder, and
 ``texvell.model.load`` reads it back) to predict the response into another
 load or the noise over another band. The model holds for small signals
-around the operating point; its THD is a first-order estimate.
+around the operating point, and its THD is a first-order estimate.
 
 Start-up and operating point
 ----------------------------

@@ -40,7 +40,8 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
        (review section Model)
      - serious
      - texvell/model.py takes beta(s) and alpha(s) as two-pole fits of
-       block ac runs up to 300 MHz, with the X, Y2 and OUT node
+       block ac runs up to 20 times the loop's ideal omega0 (at most
+       300 MHz), with the X, Y2 and OUT node
        capacitances, C_XZ, L_Z and the 2 pF load. The bench also prints the
        corner with beta and alpha cut to their DC values (scalar_corner_mhz).
      - model_agreement row at every corner, the model test with one pole
@@ -174,7 +175,7 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
        so a slip on the second's bias copies leaves it unchanged (found
        while writing the model's fault)
      - minor
-     - None in the model, by design: the model's agreement row fails when
+     - None in the model, by design. The model's agreement row fails when
        the filter's corner moves away from the model's. A second IB1 copy
        at 1.6 times moves the corner by only 1.3 %, and that stays unseen.
      - the ``ib2b_copy_ratio`` fault in ``signoff/texvell.toml``

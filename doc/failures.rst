@@ -309,7 +309,7 @@ through ``signoff sim`` on a scratch configuration (not kept), at code 8 on
 the extracted conveyor. Four things failed on the way.
 
 The Z port was first written as R_Z with a node capacitance to ground. The
-fit of that capacitance came out at -486 fF at typical: the output of a
+fit of that capacitance came out at -486 fF at typical. The output of a
 source follower is inductive, because Z moves the gates of M6 and M8
 through their C_gs and the diodes feed them back with a delay. The model
 now puts R_Z + s L_Z in series with alpha(s) v_X (417 nH at typical), which
@@ -328,18 +328,21 @@ the fit now spans 100 mV either side with a tolerance of 1 %.
 The first fault written for the model's row gave the second conveyor's IB1
 copy the input diode's eight units, 1.6 times its current. The filter's
 code-8 corner moved by only 1.3 % at typical (15.95 to 16.16 MHz), within
-the row's 5 %: a smaller R_Y2 raises omega0 and lowers Q by nearly the same
-factor, and the -3 dB corner hardly moves. The fault that went in gives the
-second conveyor's IB2 copy the IB1 copies' size, which moves the output
-pole down and the corner by 4.3 to 7.7 % over the corners.
+the row's 5 %. A smaller R_Y2 raises omega0 and lowers Q by nearly the
+same factor, and the -3 dB corner hardly moves. The fault that went in
+gives the second conveyor's IB2 copy the IB1 copies' size, which moves the
+output pole down. In the fault run of ``signoff run signoff/texvell.toml``
+that ended at 21:59 UTC, the filter's code-8 corner fell by 3.3 to 5.3 %
+and the model's error rose to 4.4 to 7.7 %, beyond 5 % at three of the
+four corners (tt, ss_cold and ff_cold).
 
 The first ``make model`` failed at code 0 at every corner. Its two-pole
 fits spanned a fixed 10 kHz to 300 MHz and missed beta by 24 to 39 %,
 because at code 0 the conveyor runs on a seventeenth of code 8's current
 and its poles sit far lower. The fits now span 20 times the loop's ideal
-omega0. Uncapped, that reached 560 MHz at ff_cold and code 15, and the
+omega0. Uncapped, that reached about 540 MHz at ff_cold and code 15, and the
 first ``make model-tuning`` missed by 5.2 to 6.0 % at codes 9, 11, 12, 14
 and 15 there, so the span stops at 300 MHz. The same first run could not
-give THD at code 0: at 1 MHz, half that code's corner, the first follower
+give THD at code 0. At 1 MHz, half that code's corner, the first follower
 swings 0.13 to 0.28 V, beyond its fitted curve. The bench gives THD at
 code 8 alone, where the specification sets it.

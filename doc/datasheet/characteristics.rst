@@ -1,4 +1,4 @@
-.. Typed out by scripts/datasheet_plots.py from signoff run signoff/texvell.toml of 2026-12-24 20:46 UTC, PASS.
+.. Typed out by scripts/datasheet_plots.py from signoff run signoff/texvell.toml of 2026-12-24 21:59 UTC, PASS.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +52,7 @@
      - 87.63
      - 116.8
      - uVrms
-   * - input-referred noise from 10 kHz to 10 MHz at code 8 (stretch) (stretch)
+   * - input-referred noise from 10 kHz to 10 MHz at code 8 (stretch)
      - at most 100
      - 70.04
      - 87.63
@@ -76,7 +76,7 @@
      - 1.482
      - 1.482
      - mW
-   * - PSRR at 100 kHz from VDD to the output, code 8 (stretch) (stretch)
+   * - PSRR at 100 kHz from VDD to the output, code 8 (stretch)
      - at least 40
      - 43.18
      - 44.59
@@ -108,7 +108,7 @@
      - mV
    * - model against transistors on the -3 dB corner at code 8
      - at most 5
-     - 0.2926
+     - 0.3213
      - 1.151
      - 2.029
      - %

@@ -1,4 +1,4 @@
-.. Typed out by scripts/datasheet_plots.py from make model on 2026-12-24 21:11 UTC from signoff sim (Schematic of cvcii_wells, tuning_dac, bias_distribution).
+.. Typed out by scripts/datasheet_plots.py from make model on 2026-12-24 22:02 UTC from signoff sim (Schematic of cvcii_wells, tuning_dac, bias_distribution).
 
 .. list-table::
    :header-rows: 1

@@ -1,4 +1,4 @@
-.. Typed out by scripts/datasheet_plots.py from the sweep bench of signoff run signoff/texvell.toml of 2026-12-24 20:46 UTC, PASS.
+.. Typed out by scripts/datasheet_plots.py from the sweep bench of signoff run signoff/texvell.toml of 2026-12-24 21:59 UTC, PASS.
 
 .. list-table::
    :header-rows: 1

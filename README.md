@@ -37,15 +37,15 @@ The first conveyor is a lossless integrator whose current is
 is made lossy by its own YREF. Z2 sits outside the loop and only drives the
 load. DC gain is set by integral action, and Q by the C1:C2 ratio of 2.6:1.
 
-Texvell has no logic: the tuning bits are static pins that switch the DAC
-branches directly. So no logic bench, Verilog model or digital flow is
+Texvell has no logic. The tuning bits are static pins that switch the DAC
+branches directly, so no logic bench, Verilog model or digital flow is
 built. The datasheet, `doc/datasheet.rst`, is what an integrator reads
 before placing the IP.
 
 ## Results
 
 Every row below comes from `signoff run signoff/texvell.toml` that ended
-at 2026-12-24 20:46 UTC, run on the working tree before the closing CI run,
+at 2026-12-24 21:59 UTC, run on the working tree before the closing CI run,
 with the extracted conveyor in both instances and the schematic netlists of
 the DAC, the bias block and the capacitors. It ended in SIGNOFF PASS, and
 its spec table is kept as `doc/runs/signoff.md`. The rows other than the
@@ -71,10 +71,10 @@ model's read exactly as in the CI run of 2026-12-24 18:02 UTC.
 | output error after start-up | at most 25 mV | 4.2 mV | ss_cold | met |
 | model against transistors, code-8 corner | at most 5 % | 2.03 % | ff_cold | met |
 
-None of the 72 small-signal analyses of that sign-off (the sweep at 16
-codes, noise and PSRR, at four corners) started from a transient operating
-point, by `scripts/approximate.awk` in the CI run of 2026-12-24 18:02 UTC,
-which gave the same spec table.
+None of the 76 small-signal analyses of that sign-off (the sweep at 16
+codes, noise, PSRR and the model's filter .ac, at four corners) started from
+a transient operating point, by `scripts/approximate.awk` run on its logs as
+.ci/run runs it.
 
 The conveyor alone (`signoff run signoff/cvcii.toml`, same CI run): DRC
 clean, LVS 44 devices and 8 ports matched, conveyor_function 4.9 % at most
@@ -94,19 +94,21 @@ and C_Y and C_YREF), solves the loop's five node equations with C1, C2,
 the wire loads and the 2 pF load, and predicts the response, the corner and
 peaking, the input-referred noise and THD. The `model` bench of
 `signoff/texvell.toml` takes every parameter at each corner from block runs
-of one extracted conveyor on the real DAC and bias block at code 8
-(`benches/model/`: port admittances, noise currents, DC transfer curves,
-and the filter's own .ac), and prints the model's corner against the
-transistors'. In the sign-off run above it agrees within 2.03 % (ff_cold)
-and 0.29 % at best (ss_cold). In `make model` of 2026-12-24 21:11 UTC
-(`doc/runs/model.txt`) it agrees within 3.0 % at codes 0, 8 and 15 at
-every corner. With beta and alpha cut to their DC values, the same model
-reads the code-8 corner 10 to 12 % low (`scalar_corner_code08_mhz` in that
-record), as the design review warned. Beside the sign-off's transistor
-figures, the model's THD at code 8 reads 2.1 to 4.6 dB better and its
-integrated noise 3 to 5 % lower. `make model` and `make model-tuning` record its parameters and
-predictions at codes 0, 8 and 15 and its corner at every code
-(`doc/runs/model.txt`, `doc/runs/model_tuning.txt`).
+of one extracted conveyor on the real DAC and bias block at code 8. The
+decks in `benches/model/` give the port admittances, the noise currents and
+the DC transfer curves, and the filter's own .ac, and the bench prints the
+model's corner against the transistors'. In the sign-off run above it
+agrees within 2.03 % (ff_cold) and to 0.32 % at best (ss_cold). In
+`make model` of 2026-12-24 22:02 UTC (`doc/runs/model.txt`) it agrees within
+3.02 % at codes 0, 8 and 15 at every corner, and in `make model-tuning`
+within 4.01 % at every code and corner. With beta and alpha cut to their DC
+values, the same model reads the code-8 corner 10 to 12 % low
+(`scalar_corner_code08_mhz` in that record), where the design review
+expected 12 to 30 %. Beside the sign-off's transistor figures, the model's
+THD at code 8 reads 2.1 to 4.6 dB better and its integrated noise 2.7 to
+4.6 % lower. `make model` records the parameters and predictions at codes
+0, 8 and 15 (`doc/runs/model.txt`), and `make model-tuning` the corner at
+every code (`doc/runs/model_tuning.txt`).
 
 ## Layout
 

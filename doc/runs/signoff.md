@@ -1,4 +1,4 @@
-<!-- copied from the spec table of signoff run signoff/texvell.toml that ended at 2026-12-24 20:46 UTC on the working tree (SIGNOFF PASS), extracted conveyor and schematic netlists of the other blocks; signoff labels every row 'on the schematic' for a configuration of kind models -->
+<!-- copied from the spec table of signoff run signoff/texvell.toml that ended at 2026-12-24 21:59 UTC on the working tree (SIGNOFF PASS), extracted conveyor and schematic netlists of the other blocks; signoff labels every row 'on the schematic' for a configuration of kind models -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | -3 dB corner at code 0 | at most 6 | 3.1943 | MHz | ff_cold | 1.4821 | 3.1943 | met on the schematic |
@@ -17,4 +17,4 @@
 | a 100 MHz tone rejected against a 1 MHz tone of equal size, code 8 | at least 20 | 35.352 | dB | ff_cold | 35.352 | 42.163 | met on the schematic |
 | overshoot of the loop for a 100 mV input step at code 15 | at most 15 | 10.65 | % | ff_cold | 8.3447 | 10.65 | met on the schematic |
 | output against input 20 us after a 1 us supply ramp, code 8 | at most 25 | 4.22 | mV | ss_cold | 0.098 | 4.22 | met on the schematic |
-| model against transistors on the -3 dB corner at code 8 | at most 5 | 2.0292 | % | ff_cold | 0.29257 | 2.0292 | met on the schematic |
+| model against transistors on the -3 dB corner at code 8 | at most 5 | 2.0292 | % | ff_cold | 0.32132 | 2.0292 | met on the schematic |
