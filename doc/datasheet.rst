@@ -94,7 +94,8 @@ Operating range
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run signoff/texvell.toml``, whose
+Every figure below comes from ``signoff run signoff/texvell.toml`` that
+ended at 2026-12-24 21:59 UTC, whose
 benches simulate the whole filter with the conveyor as extracted from its
 layout (by Magic) in both instances and the schematic netlists of the DAC,
 the bias block and the capacitors, with estimated wire loads. The four
@@ -125,9 +126,9 @@ same run (extracted conveyor):
 The corner follows the DAC current, (0.5 + code) LSB, to a power of about
 0.6. At code 8 it spreads over the corners from 0.73 times typical (ss_hot,
 where gm at a fixed current is lowest and the capacitors are largest) to
-1.36 times (ff_cold), and at code 0 from 0.69 to 1.49 times. Adjacent codes lie 2.8 % or more apart. Between 6 and
-15 MHz, every frequency lies within 18.2 % of some code's corner at every
-corner.
+1.36 times (ff_cold), and at code 0 from 0.69 to 1.49 times. Adjacent
+codes lie 2.8 % or more apart. Between 6 and 15 MHz, every frequency lies
+within 18.2 % of some code's corner at every corner.
 
 .. image:: datasheet/response.png
 

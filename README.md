@@ -48,8 +48,9 @@ Every row below comes from `signoff run signoff/texvell.toml` that ended
 at 2026-12-24 21:59 UTC, run on the working tree before the closing CI run,
 with the extracted conveyor in both instances and the schematic netlists of
 the DAC, the bias block and the capacitors. It ended in SIGNOFF PASS, and
-its spec table is kept as `doc/runs/signoff.md`. The rows other than the
-model's read exactly as in the CI run of 2026-12-24 18:02 UTC.
+its spec table is kept as `doc/runs/signoff.md`. The closing CI run (.ci/run
+on a clean clone of 2026-12-24, 22:15 to 22:39 UTC) gave the same table and
+SIGNOFF PASS on both configurations.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
