@@ -51,14 +51,24 @@ def need(path):
     return path
 
 
-def figure(caption):
-    fig, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+def figure(caption, columns=1):
+    size = (6.4, 4.2) if columns == 1 else (8.0, 3.8)
+    fig, axes = plt.subplots(1, columns, figsize=size, dpi=100)
     fig.text(0.01, 0.01, caption, fontsize=6, color="dimgray")
     return fig, axes
 
 
-def save(fig, name):
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+def decorate(axes, xlabel, ylabel, title=None, which="both"):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    if title:
+        axes.set_title(title, fontsize=10)
+    axes.grid(True, which=which, lw=0.3)
+
+
+def save(fig, axes, name):
+    axes.legend(fontsize=8)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
     fig.savefig(PLOTS / name)
     plt.close(fig)
 
@@ -76,12 +86,8 @@ def response(model_stamp):
             axes.semilogx(freq, model.magnitude_db(loop, freq), color=COLOURS[corner], lw=1, ls="--")
     axes.set_xlim(1e5, 1e9)
     axes.set_ylim(-60, 5)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("gain (dB)")
-    axes.set_title("Magnitude response at codes 0, 8 and 15")
-    axes.grid(True, which="both", lw=0.3)
-    axes.legend(fontsize=8)
-    save(fig, "response.png")
+    decorate(axes, "frequency (Hz)", "gain (dB)", "Magnitude response at codes 0, 8 and 15")
+    save(fig, axes, "response.png")
 
 
 def tuning(tuning_stamp):
@@ -98,12 +104,8 @@ def tuning(tuning_stamp):
         axes.plot(codes, transistors, "o", color=COLOURS[corner], ms=3)
     axes.axhline(6, color="gray", lw=0.5, ls=":")
     axes.axhline(15, color="gray", lw=0.5, ls=":")
-    axes.set_xlabel("tuning code")
-    axes.set_ylabel("-3 dB corner (MHz)")
-    axes.set_title("Corner against code")
-    axes.grid(True, lw=0.3)
-    axes.legend(fontsize=8)
-    save(fig, "tuning.png")
+    decorate(axes, "tuning code", "-3 dB corner (MHz)", "Corner against code", which="major")
+    save(fig, axes, "tuning.png")
 
 
 def noise(model_stamp):
@@ -115,18 +117,13 @@ def noise(model_stamp):
         table = measure.read_table(need(SIGNOFF_RUN / "spec/noise" / corner / "noise.txt"),
                                    ("frequency", "inoise_spectrum"))
         axes.loglog(table["frequency"][::8], table["inoise_spectrum"][::8] * 1e9, "o", color=COLOURS[corner], ms=3)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input-referred noise (nV/sqrt(Hz))")
-    axes.set_title("Input-referred noise density at code 8")
-    axes.grid(True, which="both", lw=0.3)
-    axes.legend(fontsize=8)
-    save(fig, "noise.png")
+    decorate(axes, "frequency (Hz)", "input-referred noise (nV/sqrt(Hz))", "Input-referred noise density at code 8")
+    save(fig, axes, "noise.png")
 
 
 def distortion(model_stamp):
-    fig, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.8), dpi=100)
-    fig.text(0.01, 0.01, f"Model, lines, {short(model_stamp)}; transistors from the sign-off distortion bench, dots",
-             fontsize=6, color="dimgray")
+    fig, (left, right) = figure(f"Model, lines, {short(model_stamp)}; transistors from the sign-off distortion bench, dots",
+                                columns=2)
     amplitudes = np.linspace(0.05, 0.35, 31)
     frequencies = np.logspace(5, np.log10(5e6), 25)
     for corner in CORNERS:
@@ -139,16 +136,9 @@ def distortion(model_stamp):
         value = float(log.split("thd_dbc =")[1].split()[0])
         left.plot([0.5], [value], "o", color=COLOURS[corner], ms=4)
         right.plot([1e6], [value], "o", color=COLOURS[corner], ms=4)
-    left.set_xlabel("input (Vpp) at 1 MHz")
-    right.set_xlabel("frequency (Hz) at 0.5 Vpp")
-    for axes in (left, right):
-        axes.set_ylabel("THD (dBc)")
-        axes.grid(True, which="both", lw=0.3)
-    left.set_title("THD at code 8", fontsize=10)
-    right.legend(fontsize=8)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
-    fig.savefig(PLOTS / "thd.png")
-    plt.close(fig)
+    decorate(left, "input (Vpp) at 1 MHz", "THD (dBc)", "THD at code 8")
+    decorate(right, "frequency (Hz) at 0.5 Vpp", "THD (dBc)")
+    save(fig, right, "thd.png")
 
 
 def _thd(loop, amplitude, f):

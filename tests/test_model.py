@@ -337,8 +337,10 @@ def test_follower_curve_with_two_zero_crossings_fails(tmp_path):
 
 def test_loop_from_runs_predicts_a_corner_near_the_ideal_one(tmp_path):
     conveyor = model.conveyor_from_runs(write_runs(tmp_path))
-    nets = {"x1": C1 + 25e-15, "x2": C2 + 40e-15, "in": 15e-15, "z1": 15e-15, "out": 15e-15}
-    loop = model.loop_of(conveyor, nets, {"XC1": C1, "XC2": C2}, 27.0)
+    capacitors = {"XC1": ("x1", C1), "XC2": ("x2", C2), "XW1": ("in", 15e-15), "XW2": ("x1", 25e-15),
+                  "XW3": ("z1", 15e-15), "XW4": ("x2", 40e-15), "XW5": ("out", 15e-15)}
+    loop = model.loop_of(conveyor, capacitors, 27.0)
+    assert loop.c1 == C1 and loop.capacitance["x1"] == pytest.approx(25e-15)
     corner, peaking = model.corner_and_peaking(loop)
     f0, _ = ideal_f0_q()
     assert 0.8 < corner / f0 < 1.5

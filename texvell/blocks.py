@@ -129,17 +129,17 @@ def run(deck):
 
 
 def capacitors(corner):
-    """Capacitance at each net of the filter, summed over its kit capacitors."""
+    """Each kit capacitor of the filter at this corner, as its instance name to (net, farads)."""
     deck, instances = capacitor_deck(corner)
     text = run(deck)
     values = {}
     for name, value in re.findall(r"^capacitor (\S+) = (\S+)\s*$", text, re.MULTILINE):
         values[name] = float(value)
-    nets = {}
+    found = {}
     for name, plus, minus in instances:
         if name not in values:
             raise BlockError(f"{deck}: no value for capacitor {name}")
         if minus.upper() != "VSS":
             raise BlockError(f"{deck}: {name} is not grounded")
-        nets[plus.lower()] = nets.get(plus.lower(), 0.0) + values[name]
-    return nets, values
+        found[name] = (plus.lower(), values[name])
+    return found

@@ -348,28 +348,27 @@ def input_noise(loop, freq=None):
     return freq, total, shares
 
 
-def noise_shares(loop, f_low=10e3, f_high=10e6):
-    """Each source's share of the integrated input-referred noise power, by short name."""
+SHORT_NAMES = {"source resistance": "source", "current follower 1": "cf1", "voltage follower 1": "vf1",
+               "YREF 1": "yref1", "current follower 2": "cf2", "voltage follower 2": "vf2", "YREF 2": "yref2"}
+
+
+def noise_budget(loop, f_low=10e3, f_high=10e6):
+    """Integrated input-referred noise in uVrms, and each source's share of its power by short name."""
     freq, density, shares = input_noise(loop)
-    total = _band_power(freq, density, f_low, f_high)
-    names = {"source resistance": "source", "current follower 1": "cf1", "voltage follower 1": "vf1",
-             "YREF 1": "yref1", "current follower 2": "cf2", "voltage follower 2": "vf2", "YREF 2": "yref2"}
-    return {names[name]: _band_power(freq, np.sqrt(share), f_low, f_high) / total for name, share in shares.items()}
+    total = _band_uvrms(freq, density, f_low, f_high)
+    return total, {SHORT_NAMES[name]: (_band_uvrms(freq, np.sqrt(share), f_low, f_high) / total) ** 2
+                   for name, share in shares.items()}
 
 
-def _band_power(freq, density, f_low, f_high):
+def _band_uvrms(freq, density, f_low, f_high):
     try:
-        return (measure.integrated_noise_uvrms(freq, density, f_low, f_high) * 1e-6) ** 2
+        return measure.integrated_noise_uvrms(freq, density, f_low, f_high)
     except measure.MeasureError as error:
         raise ModelError(str(error)) from None
 
 
 def integrated_noise_uvrms(loop, f_low=10e3, f_high=10e6):
-    freq, density, _ = input_noise(loop)
-    try:
-        return measure.integrated_noise_uvrms(freq, density, f_low, f_high)
-    except measure.MeasureError as error:
-        raise ModelError(str(error)) from None
+    return noise_budget(loop, f_low, f_high)[0]
 
 
 def thd_dbc(loop, amplitude, f, count=9):
@@ -592,19 +591,20 @@ def scalar(loop):
     return replace(loop, first=conveyors[0], second=conveyors[1])
 
 
-def loop_of(conveyor, nets, values, corner_temp):
+def loop_of(conveyor, capacitors, corner_temp):
     """The loop of two copies of one conveyor, with the filter's capacitors at this corner.
 
-    nets is the capacitance at each net of the filter's netlist, C1 and C2 among
-    them; values holds each capacitor's own.
+    capacitors maps each capacitor of the filter's netlist to its net and value.
+    XC1 and XC2 integrate, and the rest load their nets.
     """
     try:
-        c1, c2 = values["XC1"], values["XC2"]
+        c1, c2 = capacitors["XC1"][1], capacitors["XC2"][1]
     except KeyError as error:
         raise ModelError(f"no capacitor {error} in the filter's netlist") from None
-    wires = dict(nets)
-    wires["x1"] = wires.get("x1", 0.0) - c1
-    wires["x2"] = wires.get("x2", 0.0) - c2
+    wires = {}
+    for name, (net, value) in capacitors.items():
+        if name not in ("XC1", "XC2"):
+            wires[net] = wires.get(net, 0.0) + value
     return Loop(first=conveyor, second=conveyor, c1=c1, c2=c2, capacitance=wires, temp=corner_temp)
 
 
@@ -620,12 +620,16 @@ def bench(codes, keep=False, response_only=False):
 
     try:
         corner = blocks.Corner()
-        nets, values = blocks.capacitors(corner)
+        capacitors = blocks.capacitors(corner)
     except blocks.BlockError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    print(f"c1_pf = {values.get('XC1', math.nan) * 1e12:.6g}")
-    print(f"c2_pf = {values.get('XC2', math.nan) * 1e12:.6g}")
+    if not {"XC1", "XC2"} <= capacitors.keys():
+        print("model: the filter's netlist has no XC1 or no XC2", file=sys.stderr)
+        return 1
+    c1, c2 = capacitors["XC1"][1], capacitors["XC2"][1]
+    print(f"c1_pf = {c1 * 1e12:.6g}")
+    print(f"c2_pf = {c2 * 1e12:.6g}")
 
     decks = ("small_signal", "filter") if response_only else ("small_signal", "noise", "transfer", "filter")
     status = 0
@@ -635,16 +639,16 @@ def bench(codes, keep=False, response_only=False):
         try:
             for deck in decks:
                 blocks.run(blocks.write_deck(corner, blocks.DECKS / f"{deck}.spice", code, folder))
-            conveyor = conveyor_from_runs(folder, response_only, values.get("XC1"), values.get("XC2"))
-            loop = loop_of(conveyor, nets, values, corner.temp)
+            conveyor = conveyor_from_runs(folder, response_only, c1, c2)
+            loop = loop_of(conveyor, capacitors, corner.temp)
             corner_hz, peaking = corner_and_peaking(loop)
             figures = {} if response_only else summary(conveyor)
             figures["model_corner_mhz"] = corner_hz / 1e6
             figures["model_peaking_db"] = peaking
             figures["scalar_corner_mhz"] = corner_and_peaking(scalar(loop))[0] / 1e6
             if not response_only:
-                figures["model_noise_uvrms"] = integrated_noise_uvrms(loop)
-                for name, share in noise_shares(loop).items():
+                figures["model_noise_uvrms"], shares = noise_budget(loop)
+                for name, share in shares.items():
                     figures[f"noise_share_{name}_pct"] = share * 100
             # THD is specified at mid code. At code 0, 1 MHz lies near the corner and
             # the first follower swings past its fitted curve.
