@@ -158,15 +158,49 @@ def group(kind, pattern, names, width, length, fingers, rail):
     return units
 
 
+class SplitUnit:
+    """A unit whose active breaks before its last dummy, which stands UNIT_GAP away on an active of its own."""
+
+    def __init__(self, unit, dummy):
+        self.parts = (unit, dummy)
+        self.kind, self.width = unit.kind, unit.width
+        self.span = unit.span + UNIT_GAP + dummy.span
+
+    @property
+    def x(self):
+        return self.parts[0].x
+
+    @x.setter
+    def x(self, value):
+        unit, dummy = self.parts
+        unit.x = value
+        dummy.x = value + unit.span + UNIT_GAP
+
+    def land(self, below, above):
+        for part in self.parts:
+            part.land(below, above)
+
+    def draw(self, y):
+        unit, dummy = self.parts
+        for part in self.parts:
+            part.draw(y)
+        if self.kind == "p":
+            box(PSD, unit.x + unit.span, y - 0.4, dummy.x, y + self.width + 0.4)
+
+
 def class_ab_unit(kind, name, width, length):
-    """The device's fingers on one active with a dummy at each end. An end dummy sits on the net of
-    the diffusion that it touches, which is the drain where the finger count is odd (M7, M8)."""
+    """The device's fingers on one active with a dummy at each end, wholly on the source.
+    Where the finger count is odd (M7, M8) the active ends in a drain, so it breaks there and the
+    last dummy stands apart. Magic gives a dummy whose source and drain are one net that net's whole
+    Metal1 area and perimeter as a source junction, which is harmless only on the body's net."""
     device = DEVICES[name]
+    source = device["s"]
     fingers = round(device["w"] / width)
-    inner = [device["s"] if j % 2 else device["d"] for j in range(1, fingers + 2)]
-    diffusions = [inner[0]] + inner + [inner[-1]]
-    gates = [inner[0]] + [device["g"]] * fingers + [inner[-1]]
-    return Unit(kind, width, length, gates, diffusions, (0, fingers + 1))
+    inner = [source if j % 2 else device["d"] for j in range(1, fingers + 2)]
+    if fingers % 2 == 0:
+        return Unit(kind, width, length, [source] + [device["g"]] * fingers + [source], [source] + inner + [source], (0, fingers + 1))
+    unit = Unit(kind, width, length, [source] + [device["g"]] * fingers, [source] + inner, (0,))
+    return SplitUnit(unit, Unit(kind, width, length, [source], [source, source], (0,)))
 
 
 # Wiring: a channel of Metal2 tracks beside each row, Metal1 stubs down or up into it,

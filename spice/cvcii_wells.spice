@@ -15,7 +15,7 @@ XISO6 Z VDD VSS isolbox w=7.70u l=17.46u
 * n-well leaves only the n-well to substrate diode, which stands in, sized on the drawn n-well.
 XWN3 YREF YREF VSS isolbox w=5.60u l=7.24u
 XWN4 Y Y VSS isolbox w=5.60u l=7.24u
-XWN7 X X VSS isolbox w=5.60u l=7.46u
-XWN8 Z Z VSS isolbox w=5.60u l=17.26u
+XWN7 X X VSS isolbox w=5.60u l=8.26u
+XWN8 Z Z VSS isolbox w=5.60u l=18.06u
 
 .ends cvcii_wells
