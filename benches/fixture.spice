@@ -20,8 +20,10 @@ RB3 d3s d3 10k
 IREF vdd iref 10u
 
 * Filter and load
-XF in out iref d0 d1 d2 d3 vdd 0 lowpass
+XF in out bpp bpn iref d0 d1 d2 d3 vdd 0 lowpass
 CL out 0 2p
+CBPP bpp 0 2p
+CBPN bpn 0 2p
 
 * Operating point
 * A plain .op fails at two codes of the four corners and lands dead at some

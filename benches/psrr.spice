@@ -5,25 +5,38 @@
 .include ../spice/cvcii_wells.spice
 .include ../spice/tuning_dac.spice
 .include ../spice/bias_distribution.spice
+.include ../spice/follower.spice
 .include fixture.spice
 
 VDD vdd 0 dc {vdd} ac 0
 VS src 0 dc {vdd/2} ac 1
 RS src in 50
 
+* The sweep's tolerance, without which its DC search failed at ff_cold, codes 0 and 1
+.option reltol=1e-4
 .control
 set num_threads=1
-op
-let settle = abs(v(out) - v(in))
-* A dead or unsettled state: search again from a 100 us power-up
-* transient, which the analysis below then starts from as well
-if settle > 0.025
-  optran 0 0 0 100n 100u 0
+* A live state has X1, Z1, X2 and OUT within 25 mV of IN and draws a
+* supply current that a chip can. A plain .op can land on a false state of
+* the junction models, or a dead one: search again from a 100 us power-up
+* transient, which the analysis below then starts from as well.
+set window = 0.025
+foreach search 1 2
+  if $search = 2
+    optran 0 0 0 100n 100u 0
+  end
   op
-  let settle = abs(v(out) - v(in))
+  let live = (abs(v(xf.x1) - v(in)) le $window) and (abs(v(xf.z1) - v(in)) le $window) and (abs(v(xf.x2) - v(in)) le $window) and (abs(v(out) - v(in)) le $window) and (-i(vdd) gt 0) and (-i(vdd) le 2e-3)
+  if live
+    break
+  end
 end
-if settle > 0.1
-  echo operating point rejected: the output sits $&settle V from the input
+if live = 0
+  let x1_v = v(xf.x1)
+  let z1_v = v(xf.z1)
+  let x2_v = v(xf.x2)
+  let supply_ma = -1000*i(vdd)
+  echo operating point rejected: IN $&in V, OUT $&out V, X1 $&x1_v V, Z1 $&z1_v V, X2 $&x2_v V, supply $&supply_ma mA
 else
   save out
   * Markers for scripts/approximate.awk, whose header says why

@@ -5,6 +5,7 @@
 .include ../spice/cvcii_wells.spice
 .include ../spice/tuning_dac.spice
 .include ../spice/bias_distribution.spice
+.include ../spice/follower.spice
 .include fixture.spice
 
 VDD vdd 0 pwl(0 0 1u {vdd})

@@ -29,6 +29,7 @@ TUNING_RUN = ROOT / "build/run/model_tuning/sim/spec/model_tuning"
 SIGNOFF_RUN = ROOT / "build/signoff/texvell"
 PLOTS = ROOT / "doc/datasheet"
 LIMITS = ROOT / "signoff/texvell.limits.toml"
+CONFIGURATION = ROOT / "signoff/texvell.toml"
 
 
 def stamp(record):
@@ -88,6 +89,19 @@ def response(model_stamp):
     axes.set_ylim(-60, 5)
     decorate(axes, "frequency (Hz)", "gain (dB)", "Magnitude response at codes 0, 8 and 15")
     save(fig, axes, "response.png")
+
+
+def bandpass(signoff):
+    fig, axes = figure(f"Transistors (extracted conveyor), BPP - BPN against IN. {signoff}")
+    for corner in CORNERS:
+        for code in (0, 8, 15):
+            table = measure.read_table(need(SIGNOFF_RUN / "spec/bandpass" / corner / f"bandpass_code{code:02d}.txt"),
+                                       ("frequency", "bandpass_db"))
+            axes.semilogx(table["frequency"], table["bandpass_db"], color=COLOURS[corner], lw=0.9,
+                          label=corner if code == 0 else None)
+    axes.set_ylim(-40, 0)
+    decorate(axes, "frequency (Hz)", "gain (dB)", "Band-pass response at codes 0, 8 and 15")
+    save(fig, axes, "bandpass.png")
 
 
 def tuning(tuning_stamp):
@@ -152,6 +166,7 @@ def _thd(loop, amplitude, f):
 def characteristics(signoff):
     """Least, typical and greatest of every row over the corners, as an RST table."""
     limits = tomllib.loads(LIMITS.read_text())
+    limits["spec"] += tomllib.loads(CONFIGURATION.read_text()).get("spec", [])
     values = {}
     with need(SIGNOFF_RUN / "spec/values.csv").open() as handle:
         for entry in csv.DictReader(handle):
@@ -253,11 +268,13 @@ def main():
     characteristics(signoff)
     model_table(model_stamp)
     tuning_table(signoff)
+    bandpass(signoff)
     (PLOTS / "runs.txt").write_text(
         "Written by scripts/datasheet_plots.py from these runs:\n"
         f"- response.png, noise.png, thd.png: {model_stamp}\n"
         f"- tuning.png: {tuning_stamp}\n"
-        f"- transistor points of noise.png and thd.png, characteristics.rst and tuning_table.rst: {signoff}\n"
+        f"- transistor points of noise.png and thd.png, bandpass.png, characteristics.rst and tuning_table.rst: "
+        f"{signoff}\n"
         f"- model_table.rst: {model_stamp}\n")
     print((PLOTS / "runs.txt").read_text(), end="")
 

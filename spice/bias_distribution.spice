@@ -1,6 +1,6 @@
 * bias_distribution: PMOS self-cascode copies of the DAC current into the four conveyor bias pins
 
-.subckt bias_distribution IIN IB1A IB2A IB1B IB2B VDD VSS
+.subckt bias_distribution IIN IB1A IB2A IB1B IB2B IBP IBN VDD VSS
 
 * Input diode, 8 units
 * A unit is a 2u/2u driver under an 8u/0.4u cascode (W/L 20x). Every copy
@@ -19,5 +19,11 @@ XM2AA p2a IIN VDD VDD sg13_hv_pmos w=48u l=2u ng=24      ; 51 uA at code 8 sets 
 XM2AB IB2A IIN p2a VDD sg13_hv_pmos w=192u l=0.4u ng=48
 XM2BA p2b IIN VDD VDD sg13_hv_pmos w=48u l=2u ng=24
 XM2BB IB2B IIN p2b VDD sg13_hv_pmos w=192u l=0.4u ng=48
+
+* Band-pass follower copies, 3/4 of IIN, a quarter of IB2
+XMPPA ppp IIN VDD VDD sg13_hv_pmos w=12u l=2u ng=6       ; the follower's quarter branches, so its pole tracks the corner as R_Z does
+XMPPB IBP IIN ppp VDD sg13_hv_pmos w=48u l=0.4u ng=12
+XMPNA ppn IIN VDD VDD sg13_hv_pmos w=12u l=2u ng=6
+XMPNB IBN IIN ppn VDD sg13_hv_pmos w=48u l=0.4u ng=12
 
 .ends bias_distribution

@@ -65,7 +65,7 @@ def test_capacitor_deck_types_out_every_kit_capacitor(corner):
     assert names[:2] == ["XC1", "XC2"]
     assert ("XW5", "OUT", "VSS") in instances
     text = deck.read_text()
-    assert "XC1 nXC1 0 cap_cmim w=55.3u l=55.3u" in text
+    assert "XC1 nXC1 0 cap_cmim w=54.6u l=54.6u" in text
     assert "echo capacitor XW6 = $&c_xw6" in text
 
 

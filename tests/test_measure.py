@@ -23,7 +23,9 @@ from texvell.measure import (  # noqa: E402
     gain_at,
     integrated_noise_uvrms,
     min_step_pct,
+    peak,
     peaking_db,
+    phase_crossing,
     read_table,
     rejection_db,
     settled_offset_mv,
@@ -39,6 +41,15 @@ BUTTERWORTH_3DB = (10**0.3 - 1) ** 0.25
 
 def butterworth_db(freq, f0):
     return -10 * np.log10(1 + (freq / f0) ** 4)
+
+
+def bandpass_db(freq, f0, q, gain_db=0.0):
+    x = freq / f0
+    return gain_db + 10 * np.log10((x / q) ** 2 / ((1 - x**2) ** 2 + (x / q) ** 2))
+
+
+def pole_deg(freq, pole):
+    return -np.degrees(np.arctan(freq / pole))
 
 
 def second_order_db(freq, f0, q):
@@ -243,6 +254,62 @@ def test_peaking_ignores_a_rise_below_the_reference():
     freq = np.array([1e3, 3e4, 1e5, 1e6, 1e8])
     gain = np.array([0.0, 4.0, 0.0, -1.0, -40.0])
     assert peaking_db(freq, gain) == 0.0
+
+
+# Band-pass peak and the Y2 pole
+
+@pytest.mark.parametrize("q", [0.6, 0.75, 2.0])
+def test_peak_of_second_order_bandpass(q):
+    freq = np.logspace(5, 9, 161)
+    found_hz, found_db = peak(freq, bandpass_db(freq, 7.3e6, q, -6.0))
+    assert found_hz == pytest.approx(7.3e6, rel=0.01)
+    assert found_db == pytest.approx(-6.0, abs=0.02)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_peak_takes_the_higher_of_two(order):
+    freq = np.logspace(5, 9, 161)
+    first, second = bandpass_db(freq, 2e6, 2.0, -9.0), bandpass_db(freq, 40e6, 2.0, -3.0)
+    higher, lower = (second, first)[::order]
+    found_hz, found_db = peak(freq, np.maximum(higher, lower))
+    assert found_hz == pytest.approx(40e6, rel=0.01)
+    assert found_db == pytest.approx(-3.0, abs=0.02)
+
+
+@pytest.mark.parametrize("slope", [1, -1])
+def test_peak_at_the_end_of_the_data_fails(slope):
+    freq = np.logspace(5, 9, 161)
+    with pytest.raises(MeasureError, match="end of the data"):
+        peak(freq, slope * np.log10(freq))
+
+
+def test_peak_rejects_nan():
+    freq = np.logspace(5, 9, 161)
+    gain = bandpass_db(freq, 7e6, 0.75)
+    gain[40] = np.nan
+    with pytest.raises(MeasureError):
+        peak(freq, gain)
+
+
+@pytest.mark.parametrize("pole", [300e6, 1.2e9])
+def test_phase_crossing_of_a_pole(pole):
+    freq = np.logspace(5, 10, 201)
+    assert phase_crossing(freq, pole_deg(freq, pole), 50e6) == pytest.approx(pole, rel=0.01)
+
+
+def test_phase_crossing_takes_the_first_above_the_start():
+    freq = np.logspace(5, 10, 201)
+    phase = pole_deg(freq, 300e6) + pole_deg(freq, 3e9)
+    phase[freq < 10e6] = -80.0
+    assert phase_crossing(freq, phase, 20e6) < phase_crossing(freq, pole_deg(freq, 300e6), 20e6)
+    with pytest.raises(MeasureError, match="already"):
+        phase_crossing(freq, phase, 1e6)
+
+
+def test_phase_crossing_never_reached_fails():
+    freq = np.logspace(5, 10, 201)
+    with pytest.raises(MeasureError, match="never falls"):
+        phase_crossing(freq, pole_deg(freq, 1e12), 50e6)
 
 
 # Tuning
@@ -670,10 +737,71 @@ def test_cli_half_step_fails(tmp_path):
 
 def test_cli_offset_from_signoff_dir(tmp_path):
     time, out, reference = offset_record(-4e-3)
-    write_wrdata(tmp_path / "offset.txt", {"time": time, "v(out)": out, "v(in)": reference})
+    _, positive, negative = offset_record(9e-3)
+    write_wrdata(tmp_path / "offset.txt", {"time": time, "v(out)": out, "v(in)": reference,
+                                           "v(bpp)": positive, "v(bpn)": negative})
     run = run_cli("offset", signoff_dir=tmp_path)
     assert run.returncode == 0, run.stderr
     assert single(run.stdout, "offset_mv") == pytest.approx(-4.0, abs=1e-3)
+    assert single(run.stdout, "bp_offset_mv") == pytest.approx(9.0, abs=1e-3)
+
+
+def test_cli_offset_without_bandpass_columns_fails(tmp_path):
+    time, out, reference = offset_record(-4e-3)
+    write_wrdata(tmp_path / "offset.txt", {"time": time, "v(out)": out, "v(in)": reference})
+    run = run_cli("offset", tmp_path)
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert "v(bpp)" in run.stderr
+
+
+BANDPASS_CORNERS = {0: 2.2e6, 8: 16e6, 15: 23e6}
+
+
+def write_bandpass(folder, corners=BANDPASS_CORNERS):
+    freq = np.logspace(4, 10, 241)
+    for code, f0 in corners.items():
+        write_wrdata(folder / f"bandpass_code{code:02d}.txt",
+                     {"frequency": freq, "vdb(out)": butterworth_db(freq, f0),
+                      "bandpass_db": bandpass_db(freq, 0.9 * f0, 0.75, -5.5 - code / 10)})
+        write_wrdata(folder / f"y2_code{code:02d}.txt",
+                     {"frequency": freq, "y2_ohm": np.full_like(freq, 900.0), "y2_deg": pole_deg(freq, 40 * f0)})
+
+
+def test_cli_bandpass(tmp_path):
+    write_bandpass(tmp_path)
+    run = run_cli("bandpass", tmp_path)
+    assert run.returncode == 0, run.stderr
+    found = figures(run.stdout)
+    assert [name for name, _ in found[:5]] == ["f3db_code0_mhz", "peak_code0_mhz", "peak_gain_db", "peak_ratio",
+                                               "y2_pole_ratio"]
+    corners = [BUTTERWORTH_3DB * f0 for f0 in BANDPASS_CORNERS.values()]
+    ratios = [value for name, value in found if name == "peak_ratio"]
+    gains = [value for name, value in found if name == "peak_gain_db"]
+    poles = [value for name, value in found if name == "y2_pole_ratio"]
+    for corner, f0, ratio, pole in zip(corners, BANDPASS_CORNERS.values(), ratios, poles):
+        assert ratio == pytest.approx(0.9 * f0 / corner, rel=0.01)
+        assert pole == pytest.approx(40 * f0 / corner, rel=0.01)
+    assert gains == pytest.approx([-5.5, -6.3, -7.0], abs=0.02)
+
+
+def test_cli_bandpass_missing_y2_fails(tmp_path):
+    write_bandpass(tmp_path)
+    (tmp_path / "y2_code08.txt").unlink()
+    run = run_cli("bandpass", tmp_path)
+    assert run.returncode == 1
+    assert "y2_code08.txt" in run.stderr
+
+
+def test_cli_bandpass_without_peak_fails(tmp_path):
+    write_bandpass(tmp_path)
+    freq = np.logspace(4, 10, 241)
+    write_wrdata(tmp_path / "bandpass_code15.txt",
+                 {"frequency": freq, "vdb(out)": butterworth_db(freq, 23e6), "bandpass_db": -np.log10(freq)})
+    run = run_cli("bandpass", tmp_path)
+    assert run.returncode == 1
+    assert "peak at code 15" in run.stderr
+    assert len([name for name, _ in figures(run.stdout) if name == "peak_ratio"]) == 2
 
 
 def test_cli_without_folder_fails():
@@ -689,7 +817,8 @@ def test_cli_unknown_bench_fails(tmp_path):
     assert run.stdout == ""
 
 
-@pytest.mark.parametrize("bench, file", [("noise", "noise.txt"), ("distortion", "distortion.txt"),
+@pytest.mark.parametrize("bench, file", [("bandpass", "bandpass_code00.txt"), ("noise", "noise.txt"),
+                                         ("distortion", "distortion.txt"),
                                          ("two_tone", "two_tone.txt"), ("step", "step.txt"),
                                          ("offset", "offset.txt")])
 def test_cli_missing_file_fails(tmp_path, bench, file):

@@ -19,6 +19,18 @@ BENCHES = {
         "cover_low": 6e6,
         "cover_high": 15e6,
     },
+    "bandpass": {
+        "files": "bandpass_code{code:02d}.txt",
+        "y2_files": "y2_code{code:02d}.txt",
+        "codes": (0, 8, 15),
+        "scale": "frequency",
+        "lowpass": "vdb(out)",
+        "signal": "bandpass_db",
+        "ref": 100e3,
+        "y2_magnitude": "y2_ohm",
+        "y2_phase": "y2_deg",
+        "y2_above": 5.0,
+    },
     "noise": {
         "file": "noise.txt",
         "scale": "frequency",
@@ -56,6 +68,7 @@ BENCHES = {
         "scale": "time",
         "signal": "v(out)",
         "reference": "v(in)",
+        "bandpass": ("v(bpp)", "v(bpn)"),
         "window": 200e-9,
     },
 }
@@ -219,6 +232,37 @@ def peaking_db(freq, gain_db, ref=100e3):
     reference = gain_at(freq, gain_db, ref)
     peak = max(reference, float(np.max(gain_db[freq >= ref])))
     return peak - reference
+
+
+def peak(freq, gain_db):
+    """Frequency and gain of the largest peak, from a parabola in log10(f) through its three points."""
+    freq, gain_db = _frequency_series(freq, gain_db)
+    index = int(np.argmax(gain_db))
+    if index in (0, freq.size - 1):
+        raise MeasureError(f"the largest gain lies at the end of the data, {freq[index]:g} Hz")
+    x = np.log10(freq[index - 1:index + 2])
+    a, b, c = np.polyfit(x - x[1], gain_db[index - 1:index + 2], 2)
+    if a >= 0:
+        raise MeasureError(f"no peak at {freq[index]:g} Hz")
+    offset = -b / (2 * a)
+    return float(10 ** (x[1] + offset)), float(c - b * b / (4 * a))
+
+
+def phase_crossing(freq, phase_deg, above, level=-45.0):
+    """First frequency above `above` where the phase falls to `level`, interpolated in log10(f)."""
+    freq, phase_deg = _frequency_series(freq, phase_deg)
+    if not freq[0] <= above < freq[-1]:
+        raise MeasureError(f"{above:g} Hz is outside the data, {freq[0]:g} to {freq[-1]:g} Hz")
+    start = np.flatnonzero(freq >= above)[0]
+    if phase_deg[start] <= level:
+        raise MeasureError(f"phase is already {phase_deg[start]:.1f} degrees at {freq[start]:g} Hz")
+    below = np.flatnonzero(phase_deg[start:] <= level)
+    if not below.size:
+        raise MeasureError(f"phase never falls to {level:g} degrees above {above:g} Hz")
+    index = start + below[0]
+    x0, x1 = math.log10(freq[index - 1]), math.log10(freq[index])
+    fraction = (phase_deg[index - 1] - level) / (phase_deg[index - 1] - phase_deg[index])
+    return float(10 ** (x0 + fraction * (x1 - x0)))
 
 
 # Tuning
@@ -460,6 +504,31 @@ def _sweep(folder, bench, figures):
                 bench["cover_low"], bench["cover_high"])
 
 
+def _bandpass(folder, bench, figures):
+    scale = bench["scale"]
+    for code in bench["codes"]:
+        table = read_table(folder / bench["files"].format(code=code), (scale, bench["lowpass"], bench["signal"]))
+        y2 = read_table(folder / bench["y2_files"].format(code=code),
+                        (scale, bench["y2_magnitude"], bench["y2_phase"]))
+        corner = figures.add(f"f3db_code{code}_mhz", lambda: corner_frequency(table[scale], table[bench["lowpass"]],
+                                                                              bench["ref"]) / 1e6)
+        try:
+            peak_hz, peak_db = peak(table[scale], table[bench["signal"]])
+        except MeasureError as error:
+            figures.failures.append(f"peak at code {code}: {error}")
+            peak_hz = None
+        else:
+            figures.add(f"peak_code{code}_mhz", lambda: peak_hz / 1e6)
+            figures.add("peak_gain_db", lambda: peak_db)
+        if corner is None:
+            figures.failures.append(f"peak_ratio, y2_pole_ratio at code {code}: need the low-pass corner")
+            continue
+        if peak_hz is not None:
+            figures.add("peak_ratio", lambda: peak_hz / (corner * 1e6))
+        figures.add("y2_pole_ratio", lambda: phase_crossing(y2[scale], y2[bench["y2_phase"]],
+                                                            bench["y2_above"] * corner * 1e6) / (corner * 1e6))
+
+
 def _noise(folder, bench, figures):
     table = _read(folder, bench, bench["scale"], bench["signal"])
     figures.add("in_uvrms", integrated_noise_uvrms, table[bench["scale"]], table[bench["signal"]],
@@ -493,13 +562,17 @@ def _step(folder, bench, figures):
 
 
 def _offset(folder, bench, figures):
-    table = _read(folder, bench, bench["scale"], bench["signal"], bench["reference"])
+    positive, negative = bench["bandpass"]
+    table = _read(folder, bench, bench["scale"], bench["signal"], bench["reference"], positive, negative)
     figures.add("offset_mv", settled_offset_mv, table[bench["scale"]], table[bench["signal"]],
                 table[bench["reference"]], bench["window"])
+    figures.add("bp_offset_mv", settled_offset_mv, table[bench["scale"]], table[positive], table[negative],
+                bench["window"])
 
 
 MEASURES = {
     "sweep": _sweep,
+    "bandpass": _bandpass,
     "noise": _noise,
     "distortion": _distortion,
     "two_tone": _two_tone,

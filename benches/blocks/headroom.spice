@@ -3,8 +3,8 @@
 .include ../../spice/cvcii.spice
 .include ../../spice/cvcii_wells.spice
 
-* Bias as at code 8
-.param ib1=10.6u ib2=34u
+* Bias as the DAC and bias block give it at code 8 (IB2 at three times the DAC current)
+.param ib1=10.6u ib2=51u
 VDD vdd 0 {vdd}
 IB1 vdd ib1 {ib1}
 IB2 vdd ib2 {ib2}

@@ -5,6 +5,7 @@
 .include ../../spice/cvcii_wells.spice
 .include ../../spice/tuning_dac.spice
 .include ../../spice/bias_distribution.spice
+.include ../../spice/follower.spice
 
 * Tuning code, bits from the supply or ground through rbit
 .param code=8 rbit=10k
@@ -28,8 +29,10 @@ VDD vdd 0 {vdd}
 IREF vdd iref 10u
 VS src 0 pulse({vdd/2} {vdd/2 + 10m} 10n 1n 1n 20n 1)
 RS src in 50
-XF in out iref d0 d1 d2 d3 vdd 0 lowpass
+XF in out bpp bpn iref d0 d1 d2 d3 vdd 0 lowpass
 CL out 0 2p
+CBPP bpp 0 2p
+CBPN bpn 0 2p
 
 .option method=gear reltol=1e-4
 .control

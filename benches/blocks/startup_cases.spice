@@ -5,6 +5,7 @@
 .include ../../spice/cvcii_wells.spice
 .include ../../spice/tuning_dac.spice
 .include ../../spice/bias_distribution.spice
+.include ../../spice/follower.spice
 
 * Tuning code, supply ramp and the reference's delay after the ramp
 .param code=8 ramp=1u delay=0
@@ -36,8 +37,10 @@ IREF vdd iref pwl(0 {iref_start} {ramp + delay} {iref_start} {ramp + delay + 100
 * Input at half the supply, filter and load
 ES src 0 vdd 0 0.5
 RS src in 50
-XF in out iref d0 d1 d2 d3 vdd 0 lowpass
+XF in out bpp bpn iref d0 d1 d2 d3 vdd 0 lowpass
 CL out 0 2p
+CBPP bpp 0 2p
+CBPN bpn 0 2p
 
 * Start from a dead chip, every node at ground
 .option method=gear reltol=1e-4

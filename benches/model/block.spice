@@ -19,7 +19,7 @@ RB3 d3s d3 10k
 VDD vdd 0 {vdd}
 IREF vdd iref 10u
 XDAC iref d0 d1 d2 d3 iout vdd 0 tuning_dac
-XBIAS iout ib1a ib2a ib1b ib2b vdd 0 bias_distribution
+XBIAS iout ib1a ib2a ib1b ib2b ibp ibn vdd 0 bias_distribution
 XW6 iout 0 cparasitic c=20f
 
 * The conveyor under test takes the first conveyor's pins, through sense sources
@@ -32,3 +32,9 @@ XC y yref x z ib1 ib2 vdd 0 cvcii_core
 VLOOP mid 0 {vdd/2}
 XL mid mid mid zl ib1b ib2b vdd 0 cvcii_core
 CLOAD zl 0 2p
+
+* The band-pass followers load their bias copies
+XFP mid bpp ibp vdd 0 follower
+XFN mid bpn ibn vdd 0 follower
+CBPP bpp 0 2p
+CBPN bpn 0 2p

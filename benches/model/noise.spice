@@ -4,6 +4,7 @@
 .include ../../spice/cvcii_wells.spice
 .include ../../spice/tuning_dac.spice
 .include ../../spice/bias_distribution.spice
+.include ../../spice/follower.spice
 .include block.spice
 
 VY y 0 dc {vdd/2} ac 1

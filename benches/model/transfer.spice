@@ -4,6 +4,7 @@
 .include ../../spice/cvcii_wells.spice
 .include ../../spice/tuning_dac.spice
 .include ../../spice/bias_distribution.spice
+.include ../../spice/follower.spice
 .include block.spice
 
 * Z is left open, as the voltage follower's curve is taken unloaded

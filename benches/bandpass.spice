@@ -1,0 +1,80 @@
+* Texvell band-pass: BPP - BPN against the low-pass output, and the Y2 node's pole, at codes 0, 8 and 15
+.include ../spice/lowpass.spice
+.include ../spice/cvcii_core.spice
+.include ../spice/cvcii.spice
+.include ../spice/cvcii_wells.spice
+.include ../spice/tuning_dac.spice
+.include ../spice/bias_distribution.spice
+.include ../spice/follower.spice
+.include fixture.spice
+
+VDD vdd 0 {vdd}
+VS src 0 dc {vdd/2} ac 1
+RS src in 50
+
+* Test current into Y2, off for the response
+IZ 0 xf.z1 dc 0 ac 0
+
+* The sweep's tolerance, without which its DC search failed at ff_cold, codes 0 and 1
+.option reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save out bpp bpn xf.z1
+foreach code 0 8 15
+  alterparam code = $code
+  reset
+  optran 1 1 1 100n 10u 0
+  * A live state has X1, Z1, X2 and OUT within 25 mV of IN and draws a
+  * supply current that a chip can. A plain .op can land on a false state of
+  * the junction models, or a dead one: search again from a 100 us power-up
+  * transient, which the analyses below then start from as well.
+  foreach search 1 2
+    if $search = 2
+      optran 0 0 0 100n 100u 0
+    end
+    op
+    let live = (abs(v(xf.x1) - v(in)) le 0.025) and (abs(v(xf.z1) - v(in)) le 0.025) and (abs(v(xf.x2) - v(in)) le 0.025) and (abs(v(out) - v(in)) le 0.025) and (-i(vdd) gt 0) and (-i(vdd) le 2e-3)
+    if live
+      break
+    end
+  end
+  if live = 0
+    let x1_v = v(xf.x1)
+    let z1_v = v(xf.z1)
+    let x2_v = v(xf.x2)
+    let supply_ma = -1000*i(vdd)
+    echo code $code: operating point rejected: IN $&in V, OUT $&out V, X1 $&x1_v V, Z1 $&z1_v V, X2 $&x2_v V, supply $&supply_ma mA
+  else
+    * Markers for scripts/approximate.awk, whose header says why
+    echo code $code: small-signal analysis begins
+    alter VS ac = 1
+    alter IZ ac = 0
+    ac dec 40 10k 1g
+    let bandpass_db = db(v(bpp) - v(bpn))
+    let c = $code
+    if c < 10
+      wrdata bandpass_code0{$code}.txt vdb(out) bandpass_db
+    else
+      wrdata bandpass_code{$code}.txt vdb(out) bandpass_db
+    end
+
+    * Y2's impedance, R_Z1 in parallel with R_Y2 into the node's capacitance
+    alter VS ac = 0
+    alter IZ ac = 1
+    ac dec 40 10k 10g
+    let y2_ohm = mag(v(xf.z1))
+    let y2_deg = 180/pi*cph(v(xf.z1))
+    if c < 10
+      wrdata y2_code0{$code}.txt y2_ohm y2_deg
+    else
+      wrdata y2_code{$code}.txt y2_ohm y2_deg
+    end
+    echo code $code: small-signal analysis ends
+  end
+  destroy all
+end
+.endc
+.end
