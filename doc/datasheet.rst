@@ -5,12 +5,13 @@ Texvell is a second-order continuous-time low-pass filter for IHP SG13G2,
 built from sg13_hv MOS and cap_cmim for a 3.0 to 3.6 V supply and -20 to
 85 C. A 4-bit code tunes its -3 dB corner from about 2 MHz to 22 MHz at
 typical by bias current alone, so no resistor sits in the signal path. The
-response is close to Butterworth, with at most 0.52 dB of peaking at any
-code and corner.
+response is close to Butterworth, with at most 0.63 dB of peaking at any
+code and corner. A differential band-pass output with the same Q peaks
+near the corner.
 
 Two identical current-controlled voltage conveyors (CVCII) form a
 two-integrator loop. Each integrates on a grounded cap_cmim at its X node
-(C1 = 4.60 pF and C2 = 1.77 pF at typical, from the capacitor run of
+(C1 = 4.48 pF and C2 = 1.66 pF at typical, from the capacitor run of
 ``make model``), and the integrating resistances
 are the conveyors' own R_Y and R_Z. A binary-weighted current DAC turns the
 10 uA reference into the bias current, and a bias block copies it into the
@@ -19,17 +20,21 @@ conveyors, so the corner follows the code::
       IREF  D0..D3
         |     |
      +--v-----v---+  IOUT  +-------------------+
-     | tuning_dac |------->| bias_distribution |
+     | tuning_dac |------->| bias_distribution |----> IBP, IBN
      +------------+        +-------------------+
-                              | IB1A  IB2A    | IB1B  IB2B
-                        +-----v-------+  +----v--------+
-      IN -------------->| Y         Z |->| Y         Z |-------> OUT
-                   +--->| YREF  X     | +>| YREF  X    |
-                   |    +-------+-----+ | +-------+----+
-                   |            |       |         |
-                   |           C1       |        C2
-                   +--------------------+---------+
-                         X2 drives both YREF pins
+                              | IB1A  IB2A      | IB1B  IB2B
+                        +-----v-------+    +----v--------+
+      IN -------------->| Y         Z |-z1-->| Y         Z |-------> OUT
+                   +--->| YREF  X     |  | +>| YREF  X    |
+                   |    +-------+-----+  | | +-------+----+
+                   |            |        | |         |
+                   |           C1        | |        C2
+                   +---------------------|-+---------+
+                     X2 drives both YREF |           |
+                                   +-----v----+ +----v-----+
+                                   | follower | | follower |
+                                   +-----+----+ +----+-----+
+                                         v BPP       v BPN
 
 The block contains no logic. The tuning bits are static pins that switch
 the DAC branches directly.
@@ -46,7 +51,8 @@ Pins
      - Level and load
    * - VDD, VSS
      - supply
-     - 3.0 to 3.6 V. The filter draws about 0.45 mA at typical and code 8.
+     - 3.0 to 3.6 V. The filter draws about 0.67 mA at typical and code 8,
+       the two band-pass followers 0.22 mA of it.
    * - IN
      - input
      - Signal around VDD/2, 0.5 Vpp full scale. Drive it from 50 ohm or
@@ -61,6 +67,14 @@ Pins
        with a series inductance near 0.4 uH. A larger load moves the output
        pole toward the corner. Only 2 pF is simulated, but the model takes
        the load as a parameter.
+   * - BPP, BPN
+     - output
+     - Band-pass output BPP - BPN, a differential pair for an ADC input.
+       Each pin drives 2 pF at the input's DC level, from a class-AB
+       follower whose output pole sits at 141 MHz into 2 pF at typical and
+       code 8 (``make follower``, ``doc/runs/follower.txt``), about 0.56
+       kohm. Leave both loaded alike. Their DC difference is the
+       band-pass offset below.
    * - IREF
      - input
      - 10 uA sourced into the pin by the system. The pin sits one NMOS
@@ -95,18 +109,21 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from ``signoff run signoff/texvell.toml`` that
-ended at 2026-12-24 21:59 UTC, whose
+ended at 2026-12-25 03:26 UTC, whose
 benches simulate the whole filter with the conveyor as extracted from its
 layout (by Magic) in both instances and the schematic netlists of the DAC,
-the bias block and the capacitors, with estimated wire loads. The four
+the bias block, the followers and the capacitors, with estimated wire
+loads. The four
 corners are typical (tt, 3.3 V, 27 C), ss_hot (ss, 3.0 V, 85 C, slow
 passives), ss_cold (ss, 3.0 V, -20 C, slow passives) and ff_cold (ff,
-3.6 V, -20 C, fast passives). The offset row is the 3-sigma figure of 30
+3.6 V, -20 C, fast passives). The offset rows are the 3-sigma figures of 30
 fixed-seed mismatch samples at each corner. Least and greatest are taken
 over the four corners (and over every code, where the row says so), and
 typical is the tt corner. Where a row holds several values at tt (every
 code, or the offset's mean less and plus 3 sigma), typical gives their
-range. The run ended in SIGNOFF PASS.
+range. The run ended in SIGNOFF OPEN, because the band-pass offset misses
+its row at ss_cold (see Band-pass output). The last three rows are the
+project's own.
 
 .. include:: datasheet/characteristics.rst
 
@@ -126,9 +143,10 @@ same run (extracted conveyor):
 The corner follows the DAC current, (0.5 + code) LSB, to a power of about
 0.6. At code 8 it spreads over the corners from 0.73 times typical (ss_hot,
 where gm at a fixed current is lowest and the capacitors are largest) to
-1.36 times (ff_cold), and at code 0 from 0.69 to 1.49 times. Adjacent
-codes lie 2.8 % or more apart. Between 6 and 15 MHz, every frequency lies
-within 18.2 % of some code's corner at every corner.
+1.37 times (ff_cold), and at code 0 from 0.69 to 1.50 times. Adjacent
+codes lie 2.57 % or more apart. Between 6 and 15 MHz, every frequency lies
+within 22.2 % of some code's corner at every corner. At ff_cold the
+largest distance is from 6 MHz up to code 1.
 
 .. image:: datasheet/response.png
 
@@ -137,26 +155,58 @@ stopband the transistors flatten out through paths that the model leaves
 out. The block runs show, for example, coupling from Y to YREF and to Z
 that the conveyor matrix does not carry.
 
+Band-pass output
+----------------
+
+BPP - BPN is the voltage across the second conveyor's input, V(z1) -
+V(X2) = R_Y2 i_Y2, where i_Y2 is the current that charges C2. Against IN it
+is a second-order band-pass with the low-pass's Q::
+
+    V_BP / V_IN = s C2 R_Y2 / (s^2 C1 C2 Ra Rb + s C1 Ra + 1)
+
+It peaks near the low-pass corner, at a gain of about (C2/C1)(R_Y2/Ra),
+where C1 and C2 count the X nodes' own capacitance. In the sign-off run the
+peak lies at 0.86 to 0.93 times the low-pass corner of the same code and
+corner, at -6.44 to -4.88 dB, over codes 0, 8 and 15 and the four corners.
+Below about a tenth of the corner the response flattens at -35 to -38 dB,
+where the small difference between z1's and X2's gains from IN shows.
+
+.. image:: datasheet/bandpass.png
+
+At DC, BPP - BPN holds the second conveyor's Y-referred offset, since the
+loop forces every DC current into X2 through R_Y2. Over 30 fixed-seed
+samples at code 8 it reads -21.8 to +16.3 mV at typical and -25.6 to
++13.8 mV at ss_cold (mean less and plus 3 sigma), which misses the
+band-pass offset row of +-25 mV there. An ADC that needs a tighter offset
+should trim it or take the band-pass output AC-coupled. The followers load
+z1 and X2 with about 58 fF each. Their input currents flow into z1 and X2,
+whose DC currents the loop absorbs, so by the loop's equations they add no
+term to the low-pass offset.
+
 Noise and distortion
 --------------------
 
 .. image:: datasheet/noise.png
 
-The first conveyor's current follower carries 45 to 62 % of the integrated
+The first conveyor's current follower carries 46 to 63 % of the integrated
 noise power over the corners, because its noise adds directly to the
 input, and its 1/f part reaches up to about 1 MHz. The output follower
-(the second conveyor's voltage follower, outside the loop) carries 16 to
-22 % and the second current follower 8 to 20 %. The other sources sit
+(the second conveyor's voltage follower, outside the loop) carries 17 to
+23 % and the second current follower 7 to 19 %. The other sources sit
 behind the first integrator and add only near the corner, where the loop's
 gain falls. The bias currents carry 0.14 % or less of the noise power at the
 first conveyor's X port at 1 MHz. These shares come from the model at
-code 8 in ``make model`` of 2026-12-24 22:02 UTC.
+code 8 in ``make model`` of 2026-12-25 03:26 UTC. The model's current
+follower counts every noise current into X1, the voltage follower's bias
+source and sink among them, and a split by device on the schematic puts
+only about 19 % of the noise power in 1/f noise (doc/failures.rst, Noise
+stretch).
 
 .. image:: datasheet/thd.png
 
 The model's THD comes from polynomial fits of the conveyors' DC transfer
 curves, with the loop carrying each curve's harmonics to the output. It
-reads 2.1 to 4.6 dB better than the transistor transient at 1 MHz and
+reads 2.2 to 5.0 dB better than the transistor transient at 1 MHz and
 0.5 Vpp, so treat the curves as trends. A line stops where a swing leaves
 the fitted part of a transfer curve. The bench computes THD at code 8
 alone. At code 0, 1 MHz lies at half the corner and the first follower
@@ -217,29 +267,35 @@ matrix.
 Layout
 ------
 
-One conveyor is drawn (``layout/cvcii.py``), 102.8 by 65.5 um (6733.4 um2,
-from ``signoff run signoff/cvcii.toml``). Its extraction holds 361.3 fF of
-wiring capacitance. Both instances in the filter use it. C1, C2, the DAC and
-the bias block are not drawn. The plates of C1 and C2 alone take 4234 um2
-(55.3 um and 34.3 um squares), so two conveyors and the capacitors come to
-about 17700 um2 before the DAC, the bias block and the wiring.
+One conveyor is drawn (``layout/cvcii.py``), 104.4 by 65.5 um (6838.2 um2,
+from ``signoff run signoff/cvcii.toml`` of 2026-12-25). Its extraction
+holds 362.3 fF of wiring capacitance. Both instances in the filter use it.
+C1, C2, the DAC, the bias block and the followers are not drawn. The plates
+of C1 and C2 alone take 4087 um2 (54.6 um and 33.25 um squares), so two
+conveyors and the capacitors come to about 17800 um2 before the DAC, the
+bias block, the followers and the wiring.
 
 .. image:: cvcii_layout.png
 
 What is not covered
 -------------------
 
-- Only the conveyor is drawn and extracted. C1, C2, the DAC, the bias block
-  and the wiring between blocks are schematics with estimated wire loads.
+- Only the conveyor is drawn and extracted. C1, C2, the DAC, the bias block,
+  the followers and the wiring between blocks are schematics with estimated
+  wire loads.
 - The corners are the four of the sign-off. The crossings (fast and hot at
   3.0 V, skewed passives, sf and fs at both temperatures) ran once outside
   CI (``make crossings``, ``doc/runs/crossings.txt``), and one of them,
   the passband gain at ff_hot_low and code 1, reads -0.68 dB there because
   that .ac started from a transient operating point.
-- Mismatch is run for the offset row alone. The corner and peaking are
-  judged at nominal devices.
+- Mismatch is run for the two offset rows alone. The corner, peaking and
+  band-pass response are judged at nominal devices.
 - PSRR is a stretch row, shown at 100 kHz only. The input noise misses its
-  stretch target of 100 uVrms at ss_hot.
+  stretch target of 100 uVrms at ss_hot (118.2 uVrms).
+- The band-pass offset misses its row at ss_cold. The voltage follower's
+  bias source and sink keep -4.6 and 5.5 mV of headroom at ss_cold at the
+  edges of a 0.6 Vpp swing, against the 50 mV that the design aims at
+  (doc/failures.rst, Headroom at three times the DAC current).
 - The model's THD is a first-order estimate, and its noise treats the two
   conveyors' noise and the shared bias chain's noise as uncorrelated.
 - A load other than 2 pF, a source impedance above 50 ohm and a reference

@@ -2,8 +2,9 @@ Design review
 =============
 
 The findings of the Design review (its parts Review of the architecture,
-Review of the first circuit and Review of the layout plan), and the cases
-found while building the circuit and drawing the conveyor. Each row names the failing case, its severity, what was done
+Review of the first circuit, Review of the layout plan, Review of the
+signed-off filter and Review of the plan beyond the specification), and the
+cases found while building the circuit and drawing the conveyor. Each row names the failing case, its severity, what was done
 and the test or run that covers it. Run records are kept in ``doc/runs``.
 
 .. list-table::
@@ -179,3 +180,49 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
        the filter's corner moves away from the model's. A second IB1 copy
        at 1.6 times moves the corner by only 1.3 %, and that stays unseen.
      - the ``ib2b_copy_ratio`` fault in ``signoff/texvell.toml``
+   * - A plain .op converges to false states that the operating-point
+       criterion passed (review finding 18, False operating points)
+     - serious
+     - Every deck's guard and ``make op-check`` require X1, Z1 and X2 as
+       well as OUT within 25 mV of IN (100 mV in mismatch samples) and a
+       supply current between 0 and 2 mA, and search again from a power-up
+       transient otherwise. See the design failures, False operating
+       points, for what remains.
+     - ``make op-check`` at the four corners and eight crossings, bits
+       direct and through 10 kohm (``doc/runs/op_check.txt``); every
+       bench's guard in ``signoff run signoff/texvell.toml``
+   * - The noise stretch row was never worked on (review finding 19)
+     - moderate
+     - Three recorded attempts (signal mirrors, more IB1, IB1 doubled with
+       its devices). Only the third meets the row, at a cost in coverage,
+       power and a redrawn conveyor, and none went in.
+     - noise_stretch row; design failures, Noise stretch
+   * - Margins on code 15 and the offset are thin for what is still to be
+       drawn (review finding 20)
+     - moderate
+     - With the followers in place, C1 and C2 shrank and their ratio went
+       to 2.7:1, which brings code 15 above 16.5 MHz with the coverage gap
+       at 22.5 % or less and peaking at 0.8 dB or less.
+     - sweep and offset rows of ``signoff run signoff/texvell.toml``;
+       design failures, Margins with the band-pass followers
+   * - An extracted dummy carries a junction that its active cannot have
+       (review finding 21)
+     - minor
+     - Magic gave a dummy whose source and drain are one net, and whose
+       body is another, that net's Metal1 as junction. The actives of M7
+       and M8 now break at their drain ends, so every dummy sits wholly on
+       its body's net.
+     - DRC and LVS of cvcii in ``signoff run signoff/cvcii.toml``, and the
+       extracted netlist under ``build/signoff/cvcii``
+   * - The band-pass offset is about the low-pass offset and more (review
+       finding 25)
+     - moderate
+     - Budgeted term by term at ss_cold on the schematic. Three changes of
+       the conveyor's bias copies moved it by under 1 mV, and the row is
+       pending with its figure.
+     - bp_offset row; design failures, Band-pass offset
+   * - The tuner's ramp, replica, amplitude and budgets (review findings 22,
+       23, 24 and 26)
+     - serious and moderate
+     - They belong to the tuner, which is not built yet.
+     - pending: tuner, logic, flow, closed_loop

@@ -346,3 +346,235 @@ and 15 there, so the span stops at 300 MHz. The same first run could not
 give THD at code 0. At 1 MHz, half that code's corner, the first follower
 swings 0.13 to 0.28 V, beyond its fitted curve. The bench gives THD at
 code 8 alone, where the specification sets it.
+
+Extracted dummy junction
+------------------------
+
+Magic's extraction of the conveyor gave the PMOS dummy with drain, gate
+and source on D and its body on X an as of 13.9 um2 and a ps of 179 um.
+That is not a stray diffusion. Those figures equal net D's Metal1 in the
+.ext file to the last digit: when a dummy's source and drain are one net
+while its body is another, Magic merges its two terminals into one with no
+area of its own, and the netlist writer fills it with the whole net's
+Metal1 area and perimeter. The junction is bookkeeping, but every filter
+bench simulates that netlist, so it loaded D with 13 to 19 fF at typical
+(an ngspice deck on the kit's PMOS, not kept). The same merge dropped
+1.36 um2 of real end diffusion. M7 and M8 have odd finger counts, so their
+actives end in a drain. The active now breaks at that end, and the last
+dummy sits on its own active 0.5 um away, wholly on the source net (X for
+M7, Z for M8). M8's dummy on VSS with its body on Z had the same hazard and
+had escaped it only by the order in which Magic visited VSS's devices. Every
+dummy now has its body on its own net. The cell grew from 102.8 to 104.4 um
+wide, and the extracted wiring from 361.3 to 362.3 fF (``signoff run
+signoff/cvcii.toml``, 2026-12-25). The dummies on X, Y, YREF, Z, VDD and VSS
+still carry large as and ps, and they are harmless because each is shorted
+to its body.
+
+Operating point after the dummy change
+--------------------------------------
+
+With the redrawn conveyor, the sweep at ff_cold lost codes 0 and 1. Newton,
+gmin and source stepping failed, and both the default transient search and
+the 100 us power-up search stopped with 'timestep too small' (``signoff
+sim signoff/texvell.toml sweep --corner ff_cold`` on 2026-12-25, not kept).
+The old layout with the same netlists found both codes. With reltol=1e-4,
+which the transient decks already used, gmin stepping converged at every
+code. The sweep, noise, PSRR, band-pass and model filter decks now set it
+as well.
+
+Band-pass followers
+-------------------
+
+The first follower was the conveyor's X-to-Z stage as it stands, with its
+IB2 copy at three times the DAC current into a four-unit NMOS diode. Its
+block bench (``make follower``, 2026-12-25) read an output pole of only
+4.7 to 4.9 times the low-pass corner at ff_cold, because the 2 pF load is
+fixed while the corner rises most there, so the output pair went from four
+to five times the diodes, with M8 at 16 fingers to centre the offset. The
+PMOS diode's feed copy ran about 1.6 % high against the M7 sink, since its
+drain sits about 1.3 V higher, and the input delivered the difference
+(-206 nA at typical, code 8). With three fingers in place of four it gives
+-108 nA. On a trial sizing a plain .op at ss_hot, code 15, found OUT 0.68 V
+below IN at half the supply current, so the bench now starts OUT at VDD/2
+and voids a run whose supply current is not that of a live follower.
+
+That follower drew 146.5 uA at typical, code 8, so the two added about
+0.97 mW, where the plan had counted 0.42 mW without the follower's own bias
+branches. Its input loaded z1 and X2 with 106 fF each, half of it from the
+wells of M5 and M7 on the input. Two changes went in. The bias block now
+gives each follower a quarter of IB2 into a one-unit diode, which saves
+0.75 IB2 a follower (108 uA in all at typical, code 8). M5 and M7 now have
+their wells on OUT, which follows IN within a few mV, so their junctions
+load the driven output and not the loop node. Their threshold is unchanged,
+since the body sits within the follower's offset of the source. The input
+capacitance fell to 58 fF and the output pole rose by 30 %. The power row
+reads 2.2 mW at typical and code 8 with both followers in place, against
+the plan's 1.9 mW and the locked 3.6 mW.
+
+Y2 pole
+-------
+
+The plan asks for the pole of net z1 (R_Z1 in parallel with R_Y2 into the
+node's capacitance) above 40 times the corner at every code and corner. The
+band-pass bench reads it from the impedance at z1, with a test current, as
+the first frequency above five times the corner where its phase falls to
+-45 degrees, which counts every lag at that node. That reading gives 31 to
+35 times at ff_cold and 37 to 44 times at typical. The follower is not the
+cause: with its input moved off z1 and z1's wire load at the old 15 fF, the
+same bench read 31.1 to 34.0 times at ff_cold and 36.5 to 41.9 at typical
+(``signoff sim signoff/texvell.toml bandpass`` on a copy, 2026-12-25, not
+kept). By its impedance at 10 GHz the node holds about 280 fF, most of it
+the wells of the first conveyor's Z and the second conveyor's Y. The
+peaking row, which holds at every code and corner, is what the shortfall
+costs, so the design is not changed for it.
+
+Band-pass offset
+----------------
+
+At DC, BPP - BPN is V(z1) - V(X2), the second conveyor's whole Y-referred
+offset, since every DC current into X2 is forced through R_Y2. We budgeted
+it term by term at ss_cold and code 8 on the schematic before trusting the
+row, from runs of 2026-12-25 (``signoff sim``, not kept unless named):
+
+- Systematic, nominal devices: -6.09 mV (offset bench, ``--samples 0
+  --schematic``). The two followers' own offsets are +0.08 and +0.05 mV
+  there, so they cancel, and the rest is the second conveyor's own
+  Y-referred offset. It tracks headroom: -2.7 mV at typical, -5.4 mV at
+  ss_hot and +0.2 mV at ff_cold.
+- Followers' random offsets: 1.33 mV sigma each (``make follower``'s bench
+  at ss_cold with 30 samples), 1.88 mV for the pair.
+- The BPN follower's input current: 236 nA sigma, through R_Y2 (3.34 kohm
+  at ss_cold in ``doc/runs/model.txt``), 0.79 mV. The BPP follower's input
+  current flows into z1, which the first integrator absorbs.
+- The second conveyor's random Y-referred offset, with its YREF pairs and
+  the first conveyor's YREF pair on X2: the rest, 6.63 mV sigma.
+- In all, 6.94 mV sigma over 30 samples (offset bench, ``--samples 30
+  --schematic``), mean -5.68 mV, so the 3-sigma figure reads -26.49 mV
+  against -25.
+
+The plan had expected about 7.4 mV sigma and no systematic part. Three
+attempts on the second term, each a change of the conveyor's bias copies
+run on the schematic at the four corners with nominal devices:
+
+- Attempt 1, the copy that feeds the voltage follower's PMOS diode (MC2B)
+  at three fingers in place of four, since its drain sits far above its
+  twin's: ss_cold moved from -6.09 to -5.73 mV (typical -2.42, ss_hot -4.70,
+  ff_cold +0.34).
+- Attempt 2, the IB2 cascodes (MB2B, MS2B, MC2B) at 0.9 um in place of
+  0.45 um for output resistance: -5.96 mV at ss_cold.
+- Attempt 3, attempt 1 with the IB1 copy into the PMOS diode (MC1B) at three
+  fingers as well, for the YREF pairs: -5.39 mV at ss_cold, and over 30
+  samples -25.82 mV (3 sigma), no better.
+
+None went in, since each would have meant drawing the conveyor again for
+well under a millivolt. Since the bias copies barely move it, we expect the
+systematic part in the current follower's translinear loop, where M2 and
+M4 have their drains on the mirror diodes while M1 and M3 are
+diode-connected, so their drain voltages differ most at ss_cold (an
+estimate from the circuit, not a simulation). The random part is set by
+the size of M1 to M4. Either needs the conveyor redesigned and drawn again.
+The row stays on the pending list with the sign-off run's figure.
+
+Headroom at three times the DAC current
+---------------------------------------
+
+When IB2 went to three times the DAC current (see Slewing limit cycle at
+code 0), the conveyor block deck followed, but the headroom deck kept IB2
+at 34 uA, the earlier bias, and its record (``make headroom`` of
+2026-12-24 08:34 UTC) still read a worst margin of 70 mV. With IB2 at the
+bias block's 51 uA at code 8, ``make headroom`` of 2026-12-25 03:14 UTC
+reads -4.6 mV on MQ2B and 5.5 mV on MS2B at ss_cold over VDD/2 +- 0.3 V,
+against the 50 mV that the plan asks (``doc/runs/headroom_ss_cold.txt``).
+These are the voltage follower's quarter-IB2 source and sink, which feed
+the diode pair at X. The filter's rows still hold there (THD at ss_cold is
+a transient with 0.5 Vpp at IN), but the margin is gone at the edge of the
+swing. Wider MQ2 and MS2 drivers would restore it, and the conveyor would
+then be drawn again, so it stays on the pending list.
+
+Noise stretch
+-------------
+
+The stretch row (100 uVrms from 10 kHz to 10 MHz at code 8) reads about
+117 uVrms at ss_hot. A per-device split of the noise bench on the
+schematic at ss_hot (119.2 uVrms, a scratch deck, not kept) put 52.6 % of
+the power in the first conveyor and 42.1 % in the second. In the first,
+the signal mirrors give 18.6 % (9.1 % as 1/f), M1 to M4 13.3 %, the IB1
+bias devices 8.0 % and the voltage follower's quarter-IB2 source and sink
+8.4 %, since they feed X1 directly. In the second conveyor the same source
+and sink give 17.1 %. Over all devices 1/f noise is only about 19 % of the
+power, so thermal noise dominates. The model's share for the first
+current follower counts every noise current into X1, the bias devices
+among them. Three attempts were made in copies of the design before the
+capacitor ratio moved to 2.7:1, each with ``signoff sim`` runs of the
+noise, sweep and power benches (2026-12-25, not kept). The baseline on the
+schematic read 117.8 uVrms at ss_hot and 88.2 at typical, code 15 at
+16.34 MHz at ss_hot, a coverage gap of 21.6 %, 0.53 dB of peaking at
+ff_cold and 2.20 mW.
+
+- Attempt 1, the signal mirrors' drivers at twice W and L and their
+  cascodes twice as wide, on the schematic: 112.8 uVrms at ss_hot and 84.0
+  at typical, but 1.23 dB of peaking at ff_cold, beyond the locked 1 dB at
+  12 of 32 codes and corners. The mirror poles had no room left: the
+  model's mirror pole pair at ff_cold and code 15 sits near 15 times the
+  corner already.
+- Attempt 2, the IB1 copies at 7/8 of the DAC current in place of 5/8,
+  with C1 and C2 grown to hold the code-8 corner, on the extracted
+  conveyor: 110.8 uVrms at ss_hot, but M2 and M1's source ran out of
+  headroom (0.7 mV at ss_cold), R_Y stopped falling at the high codes and
+  code 15 fell to 14.4 MHz at ss_hot, below the locked 15 MHz, with the
+  corner no longer monotonic.
+- Attempt 3, IB1 doubled with every device on its paths (the IB1 bias
+  devices, M1 to M4 and the signal mirrors) at twice its fingers, and C1
+  and C2 at 8.66 and 2.81 pF, on the schematic: 93.7 uVrms at ss_hot and
+  70.2 at typical, with headroom unchanged and peaking at 0.46 dB. It costs
+  0.51 mW (2.71 mW in all), about 3580 um2 more capacitor and a conveyor
+  drawn again, and its coverage gap reads 22.9 %, past the 22.5 % margin
+  that the design review asks, which no capacitor scaling fixes.
+
+None went in. Attempt 3 is the way to the row, and it needs the coverage
+rebalanced first (a DAC law with smaller steps at the low codes). The row
+gates nothing and stays printed as missed.
+
+Margins with the band-pass followers
+------------------------------------
+
+The design review asks for margins before the followers and later the
+tuner load X1, X2 and z1: code 15 at 16.5 MHz or more, a coverage gap of
+22.5 % or less, peaking of 0.8 dB or less and the offset within +-22.5 mV,
+at every corner. The sign-off run of 2026-12-24 on the extracted conveyor
+read 15.93 MHz at ss_hot, 18.2 % at ff_cold, 0.51 dB at ff_cold and
++22.0 mV at ss_cold. Each step below is a sweep at ss_hot and ff_cold on
+the extracted conveyor (``signoff sim signoff/texvell.toml sweep``,
+2026-12-25, not kept) unless it says otherwise.
+
+- The followers in place as first built, wells on their inputs: code 15 at
+  15.91 MHz, coverage 18.8 %, peaking 0.74 dB.
+- The followers with their wells on their outputs and the conveyor redrawn
+  (see Extracted dummy junction), at the four corners: 16.00 MHz, 19.5 %,
+  0.67 dB.
+- C1 and C2 3.9 % smaller in area at 2.6:1: 16.71 MHz, 22.9 %, 0.74 dB.
+  Code 15 at ss_hot and code 1 at ff_cold move together, and the gap at
+  ff_cold is the distance from 6 MHz up to code 1, so only a window of
+  about 0.7 % in the corner meets both targets.
+- C1:C2 at 2.7:1 (4.46 and 1.65 pF), which lowers Q and with it the
+  peaking and the band-pass gain at ff_cold: 16.60 MHz, 22.5 %, 0.64 dB.
+- What went in, 4.47 and 1.66 pF, in ``signoff run signoff/texvell.toml``
+  that ended at 2026-12-25 03:26 UTC: code 15 at 16.53 MHz at ss_hot, coverage
+  22.2 % at ff_cold, peaking 0.63 dB at ff_cold and the offset at -17.3 to
+  +18.5 mV (3 sigma, at ss_cold). The band-pass gain peaks at -4.88 dB at
+  worst (ff_cold) against the -4.5 dB limit of its row.
+
+All four targets are met, with little room on code 15 and the coverage
+gap, as the binary DAC law allows (review finding 20).
+
+Model fit at ff_cold, code 3
+----------------------------
+
+``make model-tuning`` of 2026-12-25 03:46 UTC, the first after the
+followers and the new capacitors, stopped at ff_cold: at code 3 the two-pole
+fit of the conveyor's beta or alpha missed its 5 % bound by 0.4 points
+(5.4 %), so that code has no model and the command exited 1. Every other
+code and corner agreed with the transistors within 1.53 %. The record was
+typed out from the run's command logs, and the datasheet's tuning plot
+leaves a gap at that code. The fit is unchanged; the agreement row at
+code 8 is not affected.

@@ -105,15 +105,24 @@ def bandpass(signoff):
 
 
 def tuning(tuning_stamp):
-    fig, axes = figure(f"Transistors (extracted conveyor), dots; model, lines. {short(tuning_stamp)}")
     codes = np.arange(16)
+    lines, unfitted = {}, []
     for corner in CORNERS:
         transistors, predicted = [], []
         for code in codes:
             folder = need(TUNING_RUN / corner / f"code{code:02d}")
             table = measure.read_table(folder / "filter_ac.txt", ("frequency", "vdb(out)"))
             transistors.append(measure.corner_frequency(table["frequency"], table["vdb(out)"]) / 1e6)
-            predicted.append(model.corner_and_peaking(model.load(folder / "model.json"))[0] / 1e6)
+            # A code whose fit missed leaves no model, and a gap in its line
+            if (folder / "model.json").exists():
+                predicted.append(model.corner_and_peaking(model.load(folder / "model.json"))[0] / 1e6)
+            else:
+                predicted.append(np.nan)
+                unfitted.append(f"{corner} code {code}")
+        lines[corner] = transistors, predicted
+    gaps = f" No model at {', '.join(unfitted)}, whose fit missed." if unfitted else ""
+    fig, axes = figure(f"Transistors (extracted conveyor), dots; model, lines. {short(tuning_stamp)}.{gaps}")
+    for corner, (transistors, predicted) in lines.items():
         axes.plot(codes, predicted, color=COLOURS[corner], lw=1, label=corner)
         axes.plot(codes, transistors, "o", color=COLOURS[corner], ms=3)
     axes.axhline(6, color="gray", lw=0.5, ls=":")

@@ -1,4 +1,4 @@
-.. Typed out by scripts/datasheet_plots.py from signoff run signoff/texvell.toml of 2026-12-24 21:59 UTC, PASS.
+.. Typed out by scripts/datasheet_plots.py from signoff run signoff/texvell.toml of 2026-12-25 03:26 UTC, OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -12,69 +12,69 @@
      - Unit
    * - -3 dB corner at code 0
      - at most 6
-     - 1.482
-     - 2.137
-     - 3.194
+     - 1.537
+     - 2.228
+     - 3.348
      - MHz
    * - -3 dB corner at code 15
      - at least 15
-     - 15.93
-     - 22.37
-     - 30.14
+     - 16.53
+     - 23.42
+     - 31.75
      - MHz
    * - smallest rise of the corner from one code to the next (a rise is at least 1%, above the sweep's resolution)
      - at least 1
-     - 2.779
-     - 3.716
-     - 3.716
+     - 2.575
+     - 3.626
+     - 3.666
      - %
    * - largest distance from any frequency in 6 to 15 MHz to the nearest code's corner
      - at most 25
-     - 9.329
-     - 17.98
-     - 18.23
+     - 11.7
+     - 18.02
+     - 22.2
      - %
    * - gain at 100 kHz, at every code
      - at least -0.5, at most 0.5
-     - 0.04973
-     - 0.05606 to 0.07209
-     - 0.1148
+     - 0.04965
+     - 0.05603 to 0.07204
+     - 0.1146
      - dB
    * - peaking above the 100 kHz gain, at every code
      - at most 1
-     - 0.03552
-     - 0.1864 to 0.375
-     - 0.5116
+     - 0.1227
+     - 0.2191 to 0.4464
+     - 0.6345
      - dB
    * - input-referred noise from 10 kHz to 10 MHz at code 8, from .noise
      - at most 200
-     - 70.04
-     - 87.63
-     - 116.8
+     - 70.32
+     - 88.28
+     - 118.2
      - uVrms
    * - input-referred noise from 10 kHz to 10 MHz at code 8 (stretch)
      - at most 100
-     - 70.04
-     - 87.63
-     - 116.8
+     - 70.32
+     - 88.28
+     - 118.2
      - uVrms
    * - THD for 0.5 Vpp at 1 MHz, code 8
      - at most -40
-     - -58.52
-     - -55.76
-     - -50.34
+     - -58.84
+     - -56.08
+     - -50.55
      - dBc
    * - output offset at code 8, 3 sigma of a fixed-seed mismatch run at each corner, no trim
      - at least -25, at most 25
-     - -16.93
-     - -14.76 to 18.59
-     - 22.02
+     - -17.26
+     - -15.17 to 15.25
+     - 18.46
      - mV
    * - supply power at typical and code 8
      - at most 3.6
-     - 1.482
-     - 1.482
-     - 1.482
+     - 2.201
+     - 2.201
+     - 2.201
      - mW
    * - PSRR at 100 kHz from VDD to the output, code 8 (stretch)
      - at least 40
@@ -84,31 +84,49 @@
      - dB
    * - a 100 MHz tone rejected against a 1 MHz tone of equal size, code 8, typical
      - at least 20
-     - 39.23
-     - 39.23
-     - 39.23
+     - 38.64
+     - 38.64
+     - 38.64
      - dB
    * - a 100 MHz tone rejected against a 1 MHz tone of equal size, code 8
      - at least 20
-     - 35.35
-     - 39.23
-     - 42.16
+     - 34.72
+     - 38.64
+     - 41.82
      - dB
    * - overshoot of the loop for a 100 mV input step at code 15
      - at most 15
-     - 8.345
-     - 9.614
-     - 10.65
+     - 8.482
+     - 10.26
+     - 11.64
      - %
    * - output against input 20 us after a 1 us supply ramp, code 8
      - at most 25
-     - 0.098
-     - 1.446
-     - 4.22
+     - 0.096
+     - 1.447
+     - 4.222
      - mV
    * - model against transistors on the -3 dB corner at code 8
      - at most 5
-     - 0.3213
-     - 1.151
-     - 2.029
+     - 0.01612
+     - 0.177
+     - 0.7169
      - %
+   * - band-pass peak against the low-pass corner of the same code, codes 0, 8 and 15
+     - at least 0.8, at most 1.25
+     - 0.8577
+     - 0.8762 to 0.9091
+     - 0.9309
+     - 
+   * - band-pass peak gain, BPP - BPN against IN, codes 0, 8 and 15
+     - at least -7.5, at most -4.5
+     - -6.439
+     - -6.016 to -5.396
+     - -4.885
+     - dB
+   * - BPP - BPN at DC, code 8, 3 sigma of a fixed-seed mismatch run at each corner, no trim
+     - at least -25, at most 25
+     - -25.65
+     - -21.84 to 16.27
+     - 19.94
+     - mV

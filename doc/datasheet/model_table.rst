@@ -1,4 +1,4 @@
-.. Typed out by scripts/datasheet_plots.py from make model on 2026-12-24 22:02 UTC from signoff sim (Schematic of cvcii_wells, tuning_dac, bias_distribution).
+.. Typed out by scripts/datasheet_plots.py from make model on 2026-12-25 03:26 UTC from signoff sim (Schematic of cvcii_wells, tuning_dac, bias_distribution, follower).
 
 .. list-table::
    :header-rows: 1
@@ -24,55 +24,55 @@
      - 1.018
      - 1.048
    * - beta's lowest pole (MHz)
-     - 299.4
-     - 256.1
-     - 308.1
-     - 348.2
+     - 298.4
+     - 255.2
+     - 307.4
+     - 347
    * - R_X (Mohm)
      - 1.114
      - 1.076
      - 1.079
      - 1.09
    * - C_Y (fF)
-     - 29.47
-     - 32.53
-     - 31.56
-     - 26.25
+     - 29.29
+     - 32.36
+     - 31.4
+     - 26.06
    * - C_YREF (fF)
-     - 109.9
-     - 110.8
-     - 110.4
-     - 109.2
+     - 110.2
+     - 111
+     - 110.6
+     - 109.4
    * - C_X (fF)
-     - 125
-     - 128
-     - 125.9
-     - 122.2
+     - 125.7
+     - 128.7
+     - 126.6
+     - 122.9
    * - C_XZ (fF)
-     - 170.9
-     - 163.9
-     - 168.6
-     - 178.7
+     - 171
+     - 164
+     - 168.7
+     - 178.8
    * - alpha at DC
      - 0.9929
      - 0.9921
      - 0.9925
      - 0.9934
    * - alpha's lowest pole (MHz)
-     - 685.6
-     - 613.9
-     - 782.1
-     - 904.7
+     - 782.6
+     - 663
+     - 819.3
+     - 895.2
    * - R_Z (kohm)
      - 0.926
      - 1.075
      - 0.8756
      - 0.8152
    * - L_Z (nH)
-     - 417.1
-     - 518.2
-     - 361.8
-     - 352.3
+     - 419.9
+     - 522.1
+     - 364.3
+     - 354.3
    * - current follower noise at 1 MHz (nV/sqrt(Hz))
      - 21.39
      - 25.2
@@ -89,37 +89,37 @@
      - 1.832
      - 1.87
    * - bias currents' share of the X noise at 1 MHz (%)
-     - 0.04599
-     - 0.08297
-     - 0.1357
-     - 0.01361
+     - 0.04589
+     - 0.08271
+     - 0.1354
+     - 0.0136
    * - model's corner (MHz)
-     - 16.13
-     - 11.77
-     - 14.57
-     - 22.14
+     - 16.68
+     - 12.16
+     - 15.05
+     - 22.91
    * - transistors' corner (MHz)
-     - 15.95
-     - 11.66
-     - 14.52
-     - 21.7
+     - 16.71
+     - 12.16
+     - 15.16
+     - 22.86
    * - corner error (%)
-     - 1.151
-     - 0.9602
-     - 0.3213
-     - 2.029
+     - 0.177
+     - 0.01612
+     - 0.7169
+     - 0.2505
    * - model's peaking (dB)
-     - 0.4467
-     - 0.3339
-     - 0.3383
-     - 0.6192
+     - 0.4197
+     - 0.3055
+     - 0.3101
+     - 0.5957
    * - model's noise, 10 kHz to 10 MHz (uVrms)
-     - 84.61
-     - 111.3
-     - 80.21
-     - 68.17
+     - 84.13
+     - 110.3
+     - 79.68
+     - 67.96
    * - model's THD, 0.5 Vpp at 1 MHz (dBc)
-     - -57.85
-     - -56.09
-     - -54.04
-     - -60.82
+     - -58.29
+     - -56.54
+     - -54.49
+     - -61.26

@@ -1,4 +1,4 @@
-.. Typed out by scripts/datasheet_plots.py from the sweep bench of signoff run signoff/texvell.toml of 2026-12-24 21:59 UTC, PASS.
+.. Typed out by scripts/datasheet_plots.py from the sweep bench of signoff run signoff/texvell.toml of 2026-12-25 03:26 UTC, OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -9,82 +9,82 @@
      - ss_cold
      - ff_cold
    * - 0
-     - 2.14
-     - 1.48
-     - 1.93
-     - 3.19
+     - 2.23
+     - 1.54
+     - 2.01
+     - 3.35
    * - 1
-     - 5.09
-     - 3.59
-     - 4.62
-     - 7.34
+     - 5.32
+     - 3.74
+     - 4.81
+     - 7.71
    * - 2
-     - 7.32
-     - 5.23
-     - 6.67
-     - 10.23
+     - 7.66
+     - 5.45
+     - 6.95
+     - 10.90
    * - 3
-     - 9.18
-     - 6.62
-     - 8.37
-     - 12.84
+     - 9.61
+     - 6.89
+     - 8.73
+     - 13.52
    * - 4
-     - 10.81
-     - 7.83
-     - 9.85
-     - 14.99
+     - 11.32
+     - 8.16
+     - 10.28
+     - 15.78
    * - 5
-     - 12.26
-     - 8.92
-     - 11.19
-     - 16.89
+     - 12.84
+     - 9.30
+     - 11.67
+     - 17.79
    * - 6
-     - 13.58
-     - 9.91
-     - 12.39
-     - 18.62
+     - 14.23
+     - 10.33
+     - 12.93
+     - 19.61
    * - 7
-     - 14.81
-     - 10.82
-     - 13.50
-     - 20.21
+     - 15.51
+     - 11.29
+     - 14.10
+     - 21.30
    * - 8
-     - 15.95
-     - 11.66
-     - 14.52
-     - 21.70
+     - 16.71
+     - 12.16
+     - 15.16
+     - 22.86
    * - 9
-     - 17.02
-     - 12.44
-     - 15.48
-     - 23.09
+     - 17.83
+     - 12.97
+     - 16.16
+     - 24.32
    * - 10
-     - 18.02
-     - 13.17
-     - 16.38
-     - 24.41
+     - 18.89
+     - 13.72
+     - 17.09
+     - 25.71
    * - 11
-     - 18.98
-     - 13.83
-     - 17.22
-     - 25.66
-   * - 12
      - 19.89
-     - 14.45
-     - 18.01
-     - 26.86
+     - 14.41
+     - 17.97
+     - 27.03
+   * - 12
+     - 20.83
+     - 15.05
+     - 18.79
+     - 28.30
    * - 13
-     - 20.74
-     - 15.01
-     - 18.74
-     - 28.00
+     - 21.73
+     - 15.62
+     - 19.54
+     - 29.49
    * - 14
-     - 21.56
-     - 15.49
-     - 19.41
-     - 29.08
+     - 22.60
+     - 16.12
+     - 20.24
+     - 30.63
    * - 15
-     - 22.37
-     - 15.93
-     - 20.04
-     - 30.14
+     - 23.42
+     - 16.53
+     - 20.88
+     - 31.75

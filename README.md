@@ -17,74 +17,100 @@ into the four bias pins.
   IREF  D0..D3
     |     |
  +--v-----v---+  IOUT  +-------------------+
- | tuning_dac |------->| bias_distribution |
+ | tuning_dac |------->| bias_distribution |----> IBP, IBN to the followers
  +------------+        +-------------------+
-                          | IB1A  IB2A    | IB1B  IB2B
-                    +-----v-------+  +----v--------+
-  IN -------------->| Y         Z |->| Y         Z |-------> OUT (2 pF)
-               +--->| YREF  X     | +>| YREF  X    |
-               |    +-------+-----+ | +-------+----+
-               |            |       |         |
-               |       X1  C1       |    X2  C2
-               |       4.59 pF      |    1.76 pF
-               |                    |         |
-               +--------------------+---------+
-                     X2 drives both YREF pins
+                          | IB1A  IB2A      | IB1B  IB2B
+                    +-----v-------+    +----v--------+
+  IN -------------->| Y         Z |-z1-->| Y         Z |-------> OUT (2 pF)
+               +--->| YREF  X     |  | +>| YREF  X    |
+               |    +-------+-----+  | | +-------+----+
+               |            |        | |         |
+               |       X1  C1        | |    X2  C2
+               |       4.47 pF       | |    1.66 pF
+               |                     | |         |
+               +---------------------|-+---------+
+                 X2 drives both YREF |           |
+                               +-----v----+ +----v-----+
+                               | follower | | follower |
+                               +-----+----+ +----+-----+
+                                     |           |
+                                     v BPP       v BPN    (2 pF each)
 ```
 
 The first conveyor is a lossless integrator whose current is
 (V_IN - V_X2)/R_Y1. The second integrates (V_Z1 - V_X2)/(R_Z1 + R_Y2) and
 is made lossy by its own YREF. Z2 sits outside the loop and only drives the
-load. DC gain is set by integral action, and Q by the C1:C2 ratio of 2.6:1.
+load. DC gain is set by integral action, and Q by the C1:C2 ratio of 2.7:1.
 
-Texvell has no logic. The tuning bits are static pins that switch the DAC
-branches directly, so no logic bench, Verilog model or digital flow is
+The band-pass output is the voltage across the second conveyor's input,
+V(z1) - V(X2) = R_Y2 i_Y2, whose current charges C2. Two class-AB
+followers, each the conveyor's X-to-Z stage on its own bias copy, buffer
+z1 to BPP and X2 to BPN, and BPP - BPN is a differential pair for an ADC
+input. It peaks near the low-pass corner at about -5 to -6 dB, with the
+low-pass's Q. Each follower keeps its wells on its output, so its input
+loads z1 and X2 with about 58 fF.
+
+Texvell has no logic yet. The tuning bits are static pins that switch the
+DAC branches directly. Automatic tuning against a reference clock, with its
+small logic block, is later work and stands on the pending list
+(`signoff/pending`), so no logic bench, Verilog model or digital flow is
 built. The datasheet, `doc/datasheet.rst`, is what an integrator reads
 before placing the IP.
 
 ## Results
 
 Every row below comes from `signoff run signoff/texvell.toml` that ended
-at 2026-12-24 21:59 UTC, run on the working tree before the closing CI run,
-with the extracted conveyor in both instances and the schematic netlists of
-the DAC, the bias block and the capacitors. It ended in SIGNOFF PASS, and
-its spec table is kept as `doc/runs/signoff.md`. The closing CI run (.ci/run
-on a clean clone of 2026-12-24, 22:15 to 22:39 UTC) gave the same table and
-SIGNOFF PASS on both configurations.
+at 2026-12-25 03:26 UTC, run on the working tree with the extracted
+conveyor in both instances and the schematic netlists of the DAC, the bias
+block, the followers and the capacitors. It ended in SIGNOFF OPEN: every
+row holds but the band-pass offset, which stands on the pending list after
+three recorded attempts. Its spec table is kept as `doc/runs/signoff.md`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| -3 dB corner at code 0 | at most 6 MHz | 3.19 MHz | ff_cold | met |
-| -3 dB corner at code 15 | at least 15 MHz | 15.93 MHz | ss_hot | met |
-| smallest rise between codes | at least 1 % | 2.78 % | ss_hot | met |
-| coverage gap, 6 to 15 MHz | at most 25 % | 18.2 % | ff_cold | met |
+| -3 dB corner at code 0 | at most 6 MHz | 3.35 MHz | ff_cold | met |
+| -3 dB corner at code 15 | at least 15 MHz | 16.53 MHz | ss_hot | met |
+| smallest rise between codes | at least 1 % | 2.57 % | ss_hot | met |
+| coverage gap, 6 to 15 MHz | at most 25 % | 22.2 % | ff_cold | met |
 | gain at 100 kHz, every code | 0 +- 0.5 dB | +0.115 dB | ss_hot | met |
-| peaking, every code | at most 1 dB | 0.51 dB | ff_cold | met |
-| input noise, 10 kHz to 10 MHz, code 8 | at most 200 uVrms | 116.8 uVrms | ss_hot | met |
-| input noise (stretch) | at most 100 uVrms | 116.8 uVrms | ss_hot | missed |
-| THD, 0.5 Vpp at 1 MHz, code 8 | at most -40 dBc | -50.3 dBc | ss_cold | met |
-| output offset, 3 sigma of 30 samples, each corner | +-25 mV | -16.9 to +22.0 mV | ss_cold | met |
-| supply power, code 8 | at most 3.6 mW | 1.48 mW | tt | met |
+| peaking, every code | at most 1 dB | 0.63 dB | ff_cold | met |
+| input noise, 10 kHz to 10 MHz, code 8 | at most 200 uVrms | 118.2 uVrms | ss_hot | met |
+| input noise (stretch) | at most 100 uVrms | 118.2 uVrms | ss_hot | missed |
+| THD, 0.5 Vpp at 1 MHz, code 8 | at most -40 dBc | -50.6 dBc | ss_cold | met |
+| output offset, 3 sigma of 30 samples, each corner | +-25 mV | -17.3 to +18.5 mV | ff_cold, ss_cold | met |
+| supply power, code 8 | at most 3.6 mW | 2.20 mW | tt | met |
 | PSRR at 100 kHz (stretch) | at least 40 dB | 43.2 dB | ss_cold | met |
-| 100 MHz rejected against 1 MHz, typical | at least 20 dB | 39.2 dB | tt | met |
-| 100 MHz rejected against 1 MHz | at least 20 dB | 35.4 dB | ff_cold | met |
-| step overshoot, code 15 | at most 15 % | 10.7 % | ff_cold | met |
+| 100 MHz rejected against 1 MHz, typical | at least 20 dB | 38.6 dB | tt | met |
+| 100 MHz rejected against 1 MHz | at least 20 dB | 34.7 dB | ff_cold | met |
+| step overshoot, code 15 | at most 15 % | 11.6 % | ff_cold | met |
 | output error after start-up | at most 25 mV | 4.2 mV | ss_cold | met |
-| model against transistors, code-8 corner | at most 5 % | 2.03 % | ff_cold | met |
+| model against transistors, code-8 corner | at most 5 % | 0.72 % | ss_cold | met |
+| band-pass peak against the low-pass corner, codes 0, 8, 15 | 0.8 to 1.25 | 0.858 to 0.931 | ff_cold, ss_hot | met |
+| band-pass peak gain, codes 0, 8, 15 | -7.5 to -4.5 dB | -6.44 to -4.88 dB | ss_hot, ff_cold | met |
+| band-pass offset BPP - BPN, 3 sigma of 30 samples, each corner | +-25 mV | -25.6 to +19.9 mV | ss_cold, ff_cold | missed, pending |
 
-None of the 76 small-signal analyses of that sign-off (the sweep at 16
-codes, noise, PSRR and the model's filter .ac, at four corners) started from
-a transient operating point, by `scripts/approximate.awk` run on its logs as
-.ci/run runs it.
+The last three rows are the project's own, in `signoff/texvell.toml`; the
+others are the locked rows of the specification. None of the 88
+small-signal analyses of that sign-off (the sweep at 16 codes, the
+band-pass bench at 3 codes, noise, PSRR and the model's filter .ac, at
+four corners) started from a transient operating point, by
+`scripts/approximate.awk` run on its logs as .ci/run runs it. The three
+circuit faults were caught in the same run: the swapped integrating
+capacitors by the peaking row, the second conveyor's IB2 copy at the IB1
+copies' size by the model's agreement row (6.1 % at ff_cold), and the BPN
+follower on X1 by the band-pass gain row (-17.6 dB at worst).
 
-The conveyor alone (`signoff run signoff/cvcii.toml`, same CI run): DRC
-clean, LVS 44 devices and 8 ports matched, conveyor_function 4.9 % at most
-(ff_cold) against 10 %, area 6733.4 um2, extracted wiring 361.3 fF; the
-layout fault is caught by LVS. Of the two circuit faults, the swapped
-integrating capacitors are caught by the peaking row, and the second
-conveyor's IB2 copy written at the IB1 copies' size, which the model cannot
-see, by the model's agreement row. The design targets that stay missed,
-with their attempts, are in doc/failures.rst.
+The band-pass offset reads -25.6 mV at ss_cold (mean -5.9 mV, sigma 6.6
+mV), and -21.8 to +19.9 mV at the other corners. Almost all of it is the
+second conveyor's own Y-referred offset, which no change outside the
+conveyor's current follower moves by more than a millivolt
+(`doc/failures.rst`, Band-pass offset).
+
+The conveyor alone (`signoff run signoff/cvcii.toml` of 2026-12-25):
+DRC clean, LVS 44 devices and 8 ports matched, conveyor_function 4.9 % at
+most (ff_cold) against 10 %, area 6838.2 um2, extracted wiring 362.3 fF; the
+layout fault is caught by LVS. The design targets that stay missed, with
+their attempts, are in doc/failures.rst.
 
 ## The model
 
@@ -99,17 +125,21 @@ of one extracted conveyor on the real DAC and bias block at code 8. The
 decks in `benches/model/` give the port admittances, the noise currents and
 the DC transfer curves, and the filter's own .ac, and the bench prints the
 model's corner against the transistors'. In the sign-off run above it
-agrees within 2.03 % (ff_cold) and to 0.32 % at best (ss_cold). In
-`make model` of 2026-12-24 22:02 UTC (`doc/runs/model.txt`) it agrees within
-3.02 % at codes 0, 8 and 15 at every corner, and in `make model-tuning`
-within 4.01 % at every code and corner. With beta and alpha cut to their DC
-values, the same model reads the code-8 corner 10 to 12 % low
-(`scalar_corner_code08_mhz` in that record), where the design review
-expected 12 to 30 %. Beside the sign-off's transistor figures, the model's
-THD at code 8 reads 2.1 to 4.6 dB better and its integrated noise 2.7 to
-4.6 % lower. `make model` records the parameters and predictions at codes
-0, 8 and 15 (`doc/runs/model.txt`), and `make model-tuning` the corner at
-every code (`doc/runs/model_tuning.txt`).
+agrees within 0.72 % (ss_cold) and to 0.02 % at best (ss_hot). In
+`make model` of 2026-12-25 03:26 UTC (`doc/runs/model.txt`) it agrees within
+1.53 % at codes 0, 8 and 15 at every corner. `make model-tuning` of
+2026-12-25 03:46 UTC agrees within 1.53 % at 63 of the 64 codes and corners,
+and stopped at ff_cold, code 3, where the two-pole fit of beta or alpha
+missed its own 5 % bound (5.4 %); that record was typed out from the run's
+logs. With beta and alpha cut to their DC values, the same model reads the
+code-8 corner 12 to 14 % low (`scalar_corner_code08_mhz` in that record),
+where the design review expected 12 to 30 %. Beside the sign-off's
+transistor figures, the model's THD at code 8 reads 2.2 to 5.0 dB better
+and its integrated noise 3.4 to 6.7 % lower. The model holds no band-pass
+follower, so their input capacitance and noise currents on z1 and X2 are
+missing from it. `make model` records the parameters and predictions at
+codes 0, 8 and 15 (`doc/runs/model.txt`), and `make model-tuning` the
+corner at every code (`doc/runs/model_tuning.txt`).
 
 ## Layout
 
@@ -117,13 +147,15 @@ every code (`doc/runs/model_tuning.txt`).
 
 One conveyor is drawn, by `layout/cvcii.py` with klayout.db and the kit's
 PCells, in three bands of device rows; both instances in the filter use its
-extraction. It measures 102.8 x 65.5 um (6733.4 um2, the area figure of
-`signoff run signoff/cvcii.toml`), and Magic extracts 361.3 fF of wiring
-capacitance and no wire resistance (same run). M1, M2, M5 and M6 sit in
+extraction. It measures 104.4 x 65.5 um (6838.2 um2, the area figure of
+`signoff run signoff/cvcii.toml` of 2026-12-25), and Magic extracts
+362.3 fF of wiring capacitance and no wire resistance (same run). M1, M2, M5 and M6 sit in
 isolated p-wells on their sources, each in an n-well ring with nBuLay on
-VDD; M3, M4, M7 and M8 sit in n-wells on their sources. The mirror groups
-are in common centroid with dummies wholly on one net. C1, C2, the DAC and
-the bias block are not drawn; their netlists carry estimated wire loads.
+VDD; M3, M4, M7 and M8 sit in n-wells on their sources. Every dummy lies
+wholly on its body's net, so the actives of M7 and M8 break at their drain
+ends. The mirror groups are in common centroid with dummies wholly on one
+net. C1, C2, the DAC, the bias block and the followers are not drawn; their
+netlists carry estimated wire loads.
 
 DRC and LVS of the conveyor come from signoff. Two own checks run in CI
 beside them and fail on a miss: `layout/rules.py` measures LU.b (substrate
@@ -143,6 +175,7 @@ to the extracted conveyor.
 | VDD, VSS | 3.0 to 3.6 V supply |
 | IN | signal around VDD/2, 0.5 Vpp full scale |
 | OUT | drives 2 pF, DC level equal to the input's |
+| BPP, BPN | band-pass output BPP - BPN, each pin drives 2 pF, both at the input's DC level |
 | IREF | 10 uA sourced into the pin |
 | D0 to D3 | static tuning code at VDD or VSS levels, mid code is 8 |
 
@@ -182,6 +215,8 @@ make run      # the code sweep at typical, printing each code's corner
 make layout   # draws the conveyor into build/gds/cvcii.gds and writes spice/cvcii_wells.spice
 make test     # the pytest tests, then signoff run on each configuration in signoff/
 make model    # the model against the filter at codes 0, 8 and 15, recorded in doc/runs
+make follower # the band-pass follower alone at codes 0, 8 and 15 and every corner
+make op-check # a plain .op at every code, corner and crossing, bits direct and through 10 kohm
 make datasheet  # the datasheet's plots and tables, from the model runs and a sign-off run
 ```
 
@@ -189,7 +224,7 @@ make datasheet  # the datasheet's plots and tables, from the model runs and a si
 `signoff/cvcii.toml` (the drawn conveyor: DRC, LVS, extraction, its
 conveyor_function row and the layout fault) and `signoff/texvell.toml` (the
 filter's rows with the extracted conveyor in both instances). The block
-runs `make headroom`, `make conveyor`, `make dac-check`, `make op-check`,
+runs `make headroom`, `make conveyor`, `make dac-check`, `make follower`, `make op-check`,
 `make op-kick`, `make startup-cases`, `make crossings`, `make model` and
 `make model-tuning` go through `signoff sim` and record their figures under
 `doc/runs`. `make datasheet` reads `make model`, `make model-tuning` and
@@ -208,7 +243,7 @@ CI prints.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file: cvcii (what Magic extracts of the drawn conveyor), cvcii_wells (generated by layout/cvcii.py), cvcii_core (the conveyor with its wells), tuning_dac (generated by scripts/gen_tuning_dac.py), bias_distribution, lowpass, and probe (the probe cell) |
+| spice/ | one block a file: cvcii (what Magic extracts of the drawn conveyor), cvcii_wells (generated by layout/cvcii.py), cvcii_core (the conveyor with its wells), tuning_dac (generated by scripts/gen_tuning_dac.py), bias_distribution, follower (the band-pass buffer), lowpass, and probe (the probe cell) |
 | layout/ | cvcii.py, which draws the conveyor; probe.py; rules.py and rings.py, the own layout checks; picture.py, which draws doc/cvcii_layout.png |
 | sims/ | configurations for block runs and crossings, kept outside signoff/ so that CI does not run them |
 | benches/ | one ngspice deck per row, the shared fixture, block decks under blocks/, and the model's block decks under model/ |
