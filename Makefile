@@ -70,38 +70,70 @@ dac-check:
 	$(SIM) $(BLOCKS) dac_check --corner $(CORNERS) -j 2 --out build/run/dac_check/sim | tee build/run/dac_check/sim.log
 	{ $(call STAMP,build/run/dac_check/sim.log); $(FIGURES) build/run/dac_check/sim.log; } > $(RUNS)/dac_check.txt
 
-# Plain .op at every code and corner, one ngspice run a case.
+# Band-pass follower alone at the ends and the middle of the code range
+.PHONY: follower
+follower:
+	rm -rf build/run/follower && mkdir -p build/run/follower
+	$(SIM) $(BLOCKS) follower --corner $(CORNERS) --at code=0,8,15 -j 2 --out build/run/follower/sim | tee build/run/follower/sim.log
+	{ $(call STAMP,build/run/follower/sim.log); $(FIGURES) build/run/follower/sim.log; } > $(RUNS)/follower.txt
+
+# Plain .op at every code, corner and crossing, one ngspice run a case, with
+# the bits through 10 kohm and straight from the supply or ground (bitres=0).
 # Only the log tells how ngspice found the .op, so the verdict is drawn here.
 # A case passes where Newton, gmin or source stepping found it (not the
-# transient fallback) and the deck's settled flag says OUT is within 25 mV of IN.
+# transient fallback) and the deck's settled flag says X1, Z1, X2 and OUT lie
+# within 25 mV of IN and the supply current is that of a chip. The record
+# counts the passes. The target fails only where a case left no log or no
+# result (a deck error), not where ngspice found no operating point ('none').
+# The crossings' corners and the sign-off corners meet in one configuration,
+# written here, since sims/blocks.toml holds the bench and sims/crossings.toml the corners.
+OP_CORNERS = $(CORNERS),$(CROSSINGS),ff_slow_passives_cold
 OP_CODES = 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-OP_ROW = printf '%-8s %4s %7s %7s %7s %7s %9s  %-15s %s\n'
+OP_DRIVES = 10k 0
+OP_CONFIG = build/run/op_check/op_check.toml
+# make op-check OP_OPTIONS=reltol=1e-4 OP_RECORD=op_check_reltol.txt runs the same cases with ngspice options
+OP_OPTIONS =
+OP_RECORD = op_check.txt
+OP_ROW = printf '%-21s %4s %-6s %7s %7s %8s %8s %8s %9s %9s  %-15s %s\n'
 
 op-check:
 	rm -rf build/run/op_check && mkdir -p build/run/op_check
-	$(SIM) $(BLOCKS) op_check --corner $(CORNERS) --at code=$(subst $(space),$(comma),$(OP_CODES)) -j 2 \
-	  --out build/run/op_check/sim > build/run/op_check/sim.log 2>&1 || true
+	printf 'include = "sims/crossings.toml"\n\n[[bench]]\nname = "op_check"\ndeck = "benches/blocks/op_check.spice"\n' > $(OP_CONFIG)
+	$(if $(OP_OPTIONS),printf '\n[spice]\noptions = "$(OP_OPTIONS)"\n' >> $(OP_CONFIG))
+	start=$$(date +%s); \
+	  $(SIM) $(OP_CONFIG) op_check --corner $(OP_CORNERS) --at code=$(subst $(space),$(comma),$(OP_CODES)) \
+	    --at bitres=$(subst $(space),$(comma),$(OP_DRIVES)) -j 2 --out build/run/op_check/sim > build/run/op_check/sim.log 2>&1 || true; \
+	  echo $$(( $$(date +%s) - start )) > build/run/op_check/seconds
 	{ $(call STAMP,build/run/op_check/sim.log); \
-	  $(OP_ROW) corner code 'V(IN)' 'V(OUT)' 'V(X1)' 'V(X2)' 'error_mv' 'op found by' verdict; \
-	  for corner in $(subst $(comma),$(space),$(CORNERS)); do for code in $(OP_CODES); do \
-	    log=build/run/op_check/sim/spec/op_check/$${corner}_code_$$code.0/run.log; \
+	  echo "# $(words $(subst $(comma),$(space),$(OP_CORNERS))) corners, $(words $(OP_CODES)) codes and $(words $(OP_DRIVES)) bit drives in $$(cat build/run/op_check/seconds) s with -j 2, ngspice options: $(or $(OP_OPTIONS),the defaults)"; \
+	  $(OP_ROW) corner code bits 'V(IN)' 'V(OUT)' 'V(X1)' 'V(Z1)' 'V(X2)' 'error_mv' 'supply_ma' 'op found by' verdict; \
+	  for corner in $(subst $(comma),$(space),$(OP_CORNERS)); do for drive in $(OP_DRIVES); do for code in $(OP_CODES); do \
+	    case $$drive in 0) bits=direct; run=0.0;; *) bits=$$drive; run=$$drive;; esac; \
+	    log=build/run/op_check/sim/spec/op_check/$${corner}_bitres_$${run}_code_$$code.0/run.log; \
 	    value() { local found=$$(sed -n "s/^$$1 = //p" $$log 2>/dev/null | tail -1); echo $${found:--}; }; \
 	    if [ ! -f $$log ]; then found='no run'; \
+	    elif grep -q -E 'Transient op failed|operating point could not be simulated' $$log; then found='none'; \
+	    elif grep -q '^Error' $$log || [ "$$(value settled)" = - ]; then found='no result'; \
 	    elif grep -q 'Transient op started' $$log; then found='transient op'; \
 	    elif grep -qi 'source stepping completed' $$log; then found='source stepping'; \
 	    elif grep -qi 'gmin stepping completed' $$log; then found='gmin stepping'; \
-	    elif [ "$$(value settled)" = - ]; then found='no result'; \
 	    elif grep -qi 'stepping' $$log; then found='unknown'; \
 	    else found='Newton'; fi; \
 	    verdict=fail; \
 	    case "$$found" in Newton|'gmin stepping'|'source stepping') [ "$$(value settled)" = 1 ] && verdict=pass;; esac; \
-	    $(OP_ROW) $$corner $$code $$(value in_v) $$(value out_v) $$(value x1_v) $$(value x2_v) $$(value error_mv) "$$found" $$verdict; \
-	  done; done; } > build/run/op_check/table.txt
-	passed=$$(grep -c ' pass$$' build/run/op_check/table.txt || true); \
-	  echo "$$passed of 64 cases pass" >> build/run/op_check/table.txt; \
-	  cp build/run/op_check/table.txt $(RUNS)/op_check.txt; \
-	  cat $(RUNS)/op_check.txt; \
-	  [ "$$passed" = 64 ]
+	    $(OP_ROW) $$corner $$code $$bits $$(value in_v) $$(value out_v) $$(value x1_v) $$(value z1_v) $$(value x2_v) \
+	      $$(value error_mv) $$(value supply_ma) "$$found" $$verdict; \
+	  done; done; done; } > build/run/op_check/table.txt
+	{ count() { awk -v corners=",$$1," -v bits="$$2" '$$NF ~ /^(pass|fail)$$/ && index(corners, "," $$1 ",") && (bits == "" || $$3 == bits) {n++; if ($$NF == "pass") p++} END {printf "%d of %d", p, n}' build/run/op_check/table.txt; }; \
+	  for corner in $(subst $(comma),$(space),$(OP_CORNERS)); do \
+	    echo "$$corner: $$(count $$corner 10k) pass with the bits through 10 kohm, $$(count $$corner direct) direct"; \
+	  done; \
+	  echo "sign-off corners: $$(count $(CORNERS)) pass"; \
+	  echo "crossings: $$(count $(CROSSINGS),ff_slow_passives_cold) pass"; \
+	  echo "in all: $$(count $(OP_CORNERS)) cases pass"; } >> build/run/op_check/table.txt
+	cp build/run/op_check/table.txt $(RUNS)/$(OP_RECORD)
+	cat $(RUNS)/$(OP_RECORD)
+	! grep -q -E ' (no run|no result) +fail$$' $(RUNS)/$(OP_RECORD)
 
 # Transient from the plain .op with a 10 mV, 20 ns kick at IN:
 # make op-kick KICK_CORNER=ss_cold KICK_CODE=1

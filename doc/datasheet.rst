@@ -250,19 +250,25 @@ Start-up and operating point
 From a supply ramp the filter starts by itself. ``make startup-cases``
 shows the output within 25 mV of the input 20 us after the ramp at codes
 0, 8 and 15, with 1 us and 100 us ramps and with IREF arriving 10 us after
-VDD, at all four corners (``doc/runs/startup_cases.txt``).
+VDD, at all four corners (``doc/runs/startup_cases.txt``). STARTUP_COUNTS
 
-In a DC operating-point search the two integrators leave X1 and X2 defined
-only by the loop, so Newton can fail or land where a follower is cut off.
-A plain ``.op`` with no nodeset finds the live state at 62 of 64 codes and
-corners (``make op-check``, ``doc/runs/op_check.txt``). Where it fails in a
-top-level simulation, run a transient from a dead chip instead: ramp VDD
-from 0 V with every node at ground (``uic`` in ngspice) and take the state
-20 us after the ramp. A nodeset of VDD/2 on the loop nets x1, x2, z1 and OUT
-of the lowpass instance also works, and is what the benches use. An .ac or
-.noise that starts from a transient operating point reads low in ngspice,
-because ngspice keeps the transient's last time step in the small-signal
-matrix.
+A plain DC operating-point search of a top level that holds the filter can
+fail, land dead with a follower cut off, or converge to a false state of
+the kit's junction models that no chip holds, in which the isolated p-well
+junctions carry amperes while every node sits inside the rails and OUT may
+lie within a few mV of IN. Check the supply current and the loop nets of
+any top-level .op: a live filter draws 0.05 to 1.2 mA over the codes, and
+X1 and X2 sit within a few mV of IN's DC. ``make op-check`` runs a plain
+.op with no nodeset at every code, at the four corners and eight
+crossings, with the bits driven directly and through 10 kohm
+(``doc/runs/op_check.txt``). 371 of the 384 cases pass in ``make op-check`` of 2026-12-25 04:32 UTC. Three converge without any fallback to false states (ff_cold and ff_slow_passives_cold at code 8 through 10 kohm, with -7.5 A at VDD, and fs_hot at code 10 driven directly), three reach the live state only through the transient fallback, and in seven neither Newton, stepping nor the transient search converges. Start a top-level simulation from a
+power-up transient instead: ramp VDD from 0 V with every node at ground
+(``uic`` in ngspice) and take the state 20 us after the ramp, or let
+ngspice's ``optran`` run a transient before its .op. A nodeset of VDD/2 on
+the loop nets x1, x2, z1 and OUT of the lowpass instance also helps, and is
+what the benches use besides their check of the state. An .ac or .noise
+that starts from a transient operating point reads low in ngspice, because
+ngspice keeps the transient's last time step in the small-signal matrix.
 
 Layout
 ------
@@ -285,9 +291,9 @@ What is not covered
   wire loads.
 - The corners are the four of the sign-off. The crossings (fast and hot at
   3.0 V, skewed passives, sf and fs at both temperatures) ran once outside
-  CI (``make crossings``, ``doc/runs/crossings.txt``), and one of them,
-  the passband gain at ff_hot_low and code 1, reads -0.68 dB there because
-  that .ac started from a transient operating point.
+  CI (``make crossings`` of 2026-12-25 04:04 UTC, ``doc/runs/crossings.txt``)
+  and met every row they ran, with no small-signal analysis from a
+  transient operating point.
 - Mismatch is run for the two offset rows alone. The corner, peaking and
   band-pass response are judged at nominal devices.
 - PSRR is a stretch row, shown at 100 kHz only. The input noise misses its

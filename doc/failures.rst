@@ -226,6 +226,11 @@ record, and CI prints it for the sign-off run. A listed figure is
 approximate and reads low. The crossing miss stays open in the pending list
 as a tool limit.
 
+The crossing run after the band-pass output went in (``make crossings`` of
+2026-12-25 04:04 UTC) started no small-signal analysis from a transient
+operating point and met every row it ran, passband gain at ff_hot_low and
+code 1 among them, so the pending entry for this failure was removed.
+
 Design margins
 --------------
 
@@ -578,3 +583,47 @@ code and corner agreed with the transistors within 1.53 %. The record was
 typed out from the run's command logs, and the datasheet's tuning plot
 leaves a gap at that code. The fit is unchanged; the agreement row at
 code 8 is not affected.
+
+False operating points
+----------------------
+
+A plain .op on the extracted conveyor could converge, without falling back
+to a transient, to states that no chip holds: X1 at -1.22 V and +6.7 A
+into VDD at typical and code 15, or OUT within 2 mV of IN while X1 sat
+0.40 V above it and +7.3 A flowed into VDD (ff with slow passives, 3.6 V,
+-20 C, code 2), with the capacitance diode of the second conveyor's M2
+isolbox reporting -8.6e73 A. The old criterion, OUT within 25 mV of IN,
+passed the second. The kit's isolbox puts a 9.7 V breakdown with an
+ideality (nbv) of 0.1, a 2 to 3 mV slope, behind 500 kohm on the p-well to
+n-well junction, and ngspice can stop as converged with amperes in such a
+junction.
+
+Every deck's guard and ``make op-check`` now require X1, Z1, X2 and OUT
+within 25 mV of IN (100 mV in the offset bench's mismatch samples) and a
+supply current between 0 and 2 mA, and op-check runs at the four corners,
+the seven crossings and ff with slow passives at 3.6 V and -20 C, with the
+bits driven directly and through 10 kohm. On the design as it went in,
+``make op-check`` of 2026-12-25 04:32 UTC passes 371 of 384 cases
+(``doc/runs/op_check.txt``). Three converge to false states that the new
+criterion rejects (ff_cold and ff_slow_passives_cold at code 8 through
+10 kohm, OUT at 1 mV and -7.5 A at VDD, and fs_hot at code 10 driven
+directly, X1 at -1.20 V), three reach the live state only through the
+transient fallback, and in seven no search converges. The first run with
+the new criterion, on the first follower and the earlier capacitors
+(02:08 UTC), passed 370 of 384, with two false states.
+
+The design could not remove them. The false states keep their nodes
+inside the rails, far from the 9.7 V breakdown, so the amperes belong to
+the models' numerics rather than to a voltage that a clamp of ours could
+hold off (three circuit changes had been tried before, see Plain operating
+point without convergence). Scratch runs on a copy of the design as of 02:08 UTC (not
+kept) showed where the false states come from: with the kit's dantenna,
+sized to the isolbox's capacitance at 1.65 V, standing in for the p-well to
+n-well junction, all 384 cases passed. That stand-in models another
+junction than the one drawn, so it did not go in. The same copy with the
+kit's isolbox and ngspice's reltol at 1e-4 also passed all 384, and
+``make op-check OP_OPTIONS=reltol=1e-4 OP_RECORD=op_check_reltol.txt``
+runs the final design that way (``doc/runs/op_check_reltol.txt``). The
+benches already set that tolerance, and the README tells an integrator to
+check the supply current and the loop nets of any top-level .op, and to
+start from a power-up transient.

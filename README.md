@@ -182,31 +182,46 @@ to the extracted conveyor.
 ## Starting a simulation
 
 Two integrators in a loop leave X1 and X2 defined only by the loop, so a DC
-search has to find them. A plain `.op` with no nodeset, with the bits
-driven through 10 kohm, finds the live state at 62 of the 64 codes and
-corners of `make op-check` (`doc/runs/op_check.txt`); at ss_cold, code 10,
-and ff_cold, code 13, it needs a transient operating point. The kit's model of the
-isolated p-well junction breaks down sharply at 9.7 V, and a Newton step
-that carries a loop node there fails the search (see doc/failures.rst,
-Plain operating point without convergence). The benches set a nodeset on
-the loop nets X1, X2, Z1 and OUT of the lowpass instance at VDD/2, and
-search again from a power-up transient (`optran 0 0 0 100n 100u 0` in
-ngspice) when the output sits more than 25 mV from the input. An .ac or
-.noise is exact only from a DC operating point: after a transient one, ngspice keeps
-its last time step h in the small-signal matrix, which loads every
-capacitance by about C/h and read the passband 0.7 dB low at ff_hot_low,
-code 1 (doc/failures.rst, Small-signal runs after a transient search). A
-DC search from a nodeset on the live state's nets of lowpass (x1, x2, z1,
-out, iout, ib1a, ib2a, ib1b, ib2b) converged at two of the three cases
-tried. `scripts/approximate.awk` lists the benches' analyses that started
-from a transient operating point; their figures read low.
+search has to find them, and it can land in three kinds of state. Most often
+it finds the live one. It can also fail and fall back to a transient
+operating point, or land dead with a follower cut off and OUT far from IN.
+And it can converge, without any fallback, to a false state that no chip
+holds: a solution of the kit's junction models in which the isolated
+p-well junctions carry amperes, with every node inside the rails and OUT
+sometimes within a few mV of IN. The kit's isolbox puts a 9.7 V breakdown
+with a 2 to 3 mV slope on the p-well to n-well junction, and Newton can
+stop there (doc/failures.rst, False operating points).
 
-Where a top-level `.op` fails,
-the portable start, which uses no net inside the IP, is a transient from a
-dead chip: ramp VDD from 0 V with every node at ground (`uic` in ngspice)
-and take the state 20 us after the ramp. `make startup-cases`
-(`doc/runs/startup_cases.txt`) shows it at codes 0, 8 and 15, with a 1 us
-and a 100 us ramp and with IREF 10 us late, at all four corners.
+A false state is easy to see once you look for it. Check the supply
+current of the top-level .op: the filter draws 0.05 to 1.2 mA from VDD over
+the codes (0.67 mA at typical and code 8), and a false state draws amperes
+or a negative current. Check X1 and X2 against IN as well: in a live state
+both sit within a few mV of IN's DC. `make op-check` runs a plain .op with
+no nodeset at every code, at the four corners and eight crossings, with the
+bits driven directly and through 10 kohm, and judges each case by that
+criterion (`doc/runs/op_check.txt`). 371 of the 384 cases pass in `make op-check` of 2026-12-25 04:32 UTC. Three converge without any fallback to false states (ff_cold and ff_slow_passives_cold at code 8 through 10 kohm, with -7.5 A at VDD, and fs_hot at code 10 driven directly), three reach the live state only through the transient fallback, and in seven neither Newton, stepping nor the transient search converges.
+
+Every bench deck judges its operating point the same way. X1, Z1, X2 and
+OUT must lie within 25 mV of IN (100 mV in the offset bench, where each
+mismatch sample moves them by its offsets) and the supply current between 0
+and 2 mA. Otherwise the deck searches again from a 100 us power-up transient
+(`optran 0 0 0 100n 100u 0` in ngspice), and a deck whose state is still
+not live prints no figure, so its row fails. The benches also set a nodeset
+of VDD/2 on the loop nets X1, X2, Z1 and OUT of the lowpass instance. An
+.ac or .noise is exact only from a DC operating point: after a transient
+one, ngspice keeps its last time step h in the small-signal matrix, which
+loads every capacitance by about C/h (doc/failures.rst, Small-signal runs
+after a transient search). `scripts/approximate.awk` lists the benches'
+analyses that started from a transient operating point; none did in the
+sign-off run or in `make crossings` of 2026-12-25.
+
+In your own top level, start from a power-up transient rather than a
+plain .op. It uses no net inside the IP: ramp VDD from 0 V with every node
+at ground (`uic` in ngspice) and take the state 20 us after the ramp, or
+let ngspice's `optran` do the same before its .op. `make startup-cases`
+(`doc/runs/startup_cases.txt`) shows the live state reached that way at
+codes 0, 8 and 15, with a 1 us and a 100 us ramp and with IREF 10 us late,
+at all four corners.
 
 ## Commands
 
