@@ -247,10 +247,14 @@ around the operating point, and its THD is a first-order estimate.
 Start-up and operating point
 ----------------------------
 
-From a supply ramp the filter starts by itself. ``make startup-cases``
-shows the output within 25 mV of the input 20 us after the ramp at codes
-0, 8 and 15, with 1 us and 100 us ramps and with IREF arriving 10 us after
-VDD, at all four corners (``doc/runs/startup_cases.txt``). STARTUP_COUNTS
+From a supply ramp the filter starts by itself. ``make startup-cases`` of
+2026-12-25 04:16 UTC runs codes 0, 8 and 15, with 1 us and 100 us ramps and
+with IREF arriving 10 us after VDD, at all four corners
+(``doc/runs/startup_cases.txt``), and finds the output within 25 mV of the
+input 20 us later in 35 of the 36 cases. At ff_cold and code 0 with the late
+IREF it sits 650 mV off, on the edge of the slewing limit cycle that code 0
+has shown before (doc/failures.rst). Let IREF arrive with the supply, as in
+the cases that pass.
 
 A plain DC operating-point search of a top level that holds the filter can
 fail, land dead with a follower cut off, or converge to a false state of
@@ -259,16 +263,24 @@ junctions carry amperes while every node sits inside the rails and OUT may
 lie within a few mV of IN. Check the supply current and the loop nets of
 any top-level .op: a live filter draws 0.05 to 1.2 mA over the codes, and
 X1 and X2 sit within a few mV of IN's DC. ``make op-check`` runs a plain
-.op with no nodeset at every code, at the four corners and eight
-crossings, with the bits driven directly and through 10 kohm
-(``doc/runs/op_check.txt``). 371 of the 384 cases pass in ``make op-check`` of 2026-12-25 04:32 UTC. Three converge without any fallback to false states (ff_cold and ff_slow_passives_cold at code 8 through 10 kohm, with -7.5 A at VDD, and fs_hot at code 10 driven directly), three reach the live state only through the transient fallback, and in seven neither Newton, stepping nor the transient search converges. Start a top-level simulation from a
-power-up transient instead: ramp VDD from 0 V with every node at ground
-(``uic`` in ngspice) and take the state 20 us after the ramp, or let
-ngspice's ``optran`` run a transient before its .op. A nodeset of VDD/2 on
-the loop nets x1, x2, z1 and OUT of the lowpass instance also helps, and is
-what the benches use besides their check of the state. An .ac or .noise
-that starts from a transient operating point reads low in ngspice, because
-ngspice keeps the transient's last time step in the small-signal matrix.
+.op with no nodeset at every code, at the four corners and eight crossings,
+with the bits driven directly and through 10 kohm
+(``doc/runs/op_check.txt``). 371 of the 384 cases pass in ``make op-check``
+of 2026-12-25 04:32 UTC. Three converge without any fallback to false
+states (ff_cold and ff_slow_passives_cold at code 8 through 10 kohm, with
+-7.5 A at VDD, and fs_hot at code 10 driven directly), three reach the live
+state only through the transient fallback, and in seven neither Newton,
+stepping nor the transient search converges. With ``.option reltol=1e-4``
+all 384 cases find the live state by a plain .op
+(``doc/runs/op_check_reltol.txt``), so set it in the top level. Where a .op
+still fails or fails the check, start from a power-up transient instead:
+ramp VDD from 0 V with every node at ground (``uic`` in ngspice) and take
+the state 20 us after the ramp, or let ngspice's ``optran`` run a transient
+before its .op. A nodeset of VDD/2 on the loop nets x1, x2, z1 and OUT of
+the lowpass instance also helps, and is what the benches use besides their
+check of the state. An .ac or .noise that starts from a transient operating
+point reads low in ngspice, because ngspice keeps the transient's last time
+step in the small-signal matrix.
 
 Layout
 ------

@@ -22,7 +22,8 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
        with the kit's isolbox. Every class-AB PMOS well is on its own source.
        The bias composites were widened after the first headroom run showed
        -18 mV on the M5 source.
-     - ``make headroom`` (worst margin 67 mV, 50 mV needed), thd row at
+     - ``make headroom`` (worst margin 67 mV, 50 mV needed, at the IB2 of
+       that time; -4.6 mV at today's IB2, on the pending list), thd row at
        ss_cold
    * - Excess phase of five loop poles raises peaking at ff_cold, code 15
        (review section Excess phase)
@@ -170,7 +171,9 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
      - A DAC at 0.59 uA of base current failed 4 of 36 start-up cases at
        code 0 and went back to 1 uA; with it, ff_cold with a late IREF still
        failed. IB2 went to three times the DAC current. Every start-up case
-       runs at code 0 as well as 8 and 15.
+       runs at code 0 as well as 8 and 15. After the conveyor was redrawn,
+       ff_cold with a late IREF fails again (35 of 36), and it stays on the
+       pending list.
      - ``make startup-cases`` (``doc/runs/startup_cases.txt``)
    * - The model takes both conveyors from the first conveyor's bias pins,
        so a slip on the second's bias copies leaves it unchanged (found
@@ -189,8 +192,9 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
        transient otherwise. See the design failures, False operating
        points, for what remains.
      - ``make op-check`` at the four corners and eight crossings, bits
-       direct and through 10 kohm (``doc/runs/op_check.txt``); every
-       bench's guard in ``signoff run signoff/texvell.toml``
+       direct and through 10 kohm (``doc/runs/op_check.txt``, and with
+       reltol at 1e-4 ``doc/runs/op_check_reltol.txt``); every bench's
+       guard in ``signoff run signoff/texvell.toml``
    * - The noise stretch row was never worked on (review finding 19)
      - moderate
      - Three recorded attempts (signal mirrors, more IB1, IB1 doubled with

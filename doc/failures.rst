@@ -623,7 +623,28 @@ n-well junction, all 384 cases passed. That stand-in models another
 junction than the one drawn, so it did not go in. The same copy with the
 kit's isolbox and ngspice's reltol at 1e-4 also passed all 384, and
 ``make op-check OP_OPTIONS=reltol=1e-4 OP_RECORD=op_check_reltol.txt``
-runs the final design that way (``doc/runs/op_check_reltol.txt``). The
-benches already set that tolerance, and the README tells an integrator to
-check the supply current and the loop nets of any top-level .op, and to
+of 2026-12-25 04:56 UTC runs the final design that way and passes all 384
+cases (``doc/runs/op_check_reltol.txt``). The benches already set that
+tolerance. The README tells an integrator to set it too, to check the
+supply current and the loop nets of any top-level .op, and otherwise to
 start from a power-up transient.
+
+Start-up at code 0 with a late reference, again
+-----------------------------------------------
+
+``make startup-cases`` of 2026-12-25 04:16 UTC, on the design with the
+followers, passes 35 of 36 cases. At ff_cold, code 0, with IREF 10 us after
+a 1 us ramp, the output sits 650 mV off 20 us after IREF, where the record
+of 2026-12-24 read 2.1 mV. Two copies of the design run the same case
+(``signoff sim sims/blocks.toml startup_cases``, 2026-12-25, not kept):
+with the earlier capacitors (55.3 and 34.3 um) it reads 498 mV, and with
+both followers taken out 717 mV. So neither the followers nor the new
+capacitors cause it. What the three runs share is the conveyor redrawn for
+its dummy junction (see Extracted dummy junction), which only moves a
+node's capacitance by a few fF, so this case sits on the edge of the
+slewing limit cycle at code 0 (see Slewing limit cycle at code 0) and
+small changes tip it either way. The start-up row at code 8 holds at every
+corner, and the plain .op, the nodeset and the power-up search all find the
+live state at code 0. More IB2 at the low codes moved the earlier limit
+cycle away, and it is what we would try next, with every row run again.
+The case stays on the pending list.

@@ -58,10 +58,10 @@ echo error_mv = $&error_mv
 
 * Live state
 * X1, Z1, X2 and OUT hold IN's DC, and the supply current lies between zero
-* and 2 mA, above the 1.30 mA of code 15 at ff_cold (make op-check of
-* 2026-12-25). A plain .op also converges to states of the kit's junction
-* models that no chip holds, with amperes flowing into VDD and OUT sometimes
-* within mV of IN.
+* and 2 mA, above the 1.21 mA of code 15 at ff with slow passives, 3.6 V
+* and -20 C (make op-check of 2026-12-25 04:32 UTC). A plain .op also
+* converges to states of the kit's junction models that no chip holds, with
+* amperes flowing into VDD and OUT sometimes within mV of IN.
 compose loop_v values $&x1_v $&z1_v $&x2_v $&out_v
 let worst_mv = 1000*vecmax(abs(loop_v - in_v))
 echo worst_mv = $&worst_mv

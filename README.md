@@ -192,14 +192,19 @@ sometimes within a few mV of IN. The kit's isolbox puts a 9.7 V breakdown
 with a 2 to 3 mV slope on the p-well to n-well junction, and Newton can
 stop there (doc/failures.rst, False operating points).
 
-A false state is easy to see once you look for it. Check the supply
-current of the top-level .op: the filter draws 0.05 to 1.2 mA from VDD over
-the codes (0.67 mA at typical and code 8), and a false state draws amperes
-or a negative current. Check X1 and X2 against IN as well: in a live state
-both sit within a few mV of IN's DC. `make op-check` runs a plain .op with
-no nodeset at every code, at the four corners and eight crossings, with the
+A false state is easy to see once you look for it. Check the supply current
+of the top-level .op: the filter draws 0.05 to 1.2 mA from VDD over the
+codes (0.67 mA at typical and code 8), and a false state draws amperes or a
+negative current. Check X1 and X2 against IN as well: in a live state both
+sit within a few mV of IN's DC. `make op-check` runs a plain .op with no
+nodeset at every code, at the four corners and eight crossings, with the
 bits driven directly and through 10 kohm, and judges each case by that
-criterion (`doc/runs/op_check.txt`). 371 of the 384 cases pass in `make op-check` of 2026-12-25 04:32 UTC. Three converge without any fallback to false states (ff_cold and ff_slow_passives_cold at code 8 through 10 kohm, with -7.5 A at VDD, and fs_hot at code 10 driven directly), three reach the live state only through the transient fallback, and in seven neither Newton, stepping nor the transient search converges.
+criterion (`doc/runs/op_check.txt`). 371 of the 384 cases pass in `make
+op-check` of 2026-12-25 04:32 UTC. Three converge without any fallback to
+false states (ff_cold and ff_slow_passives_cold at code 8 through 10 kohm,
+with -7.5 A at VDD, and fs_hot at code 10 driven directly), three reach the
+live state only through the transient fallback, and in seven neither
+Newton, stepping nor the transient search converges.
 
 Every bench deck judges its operating point the same way. X1, Z1, X2 and
 OUT must lie within 25 mV of IN (100 mV in the offset bench, where each
@@ -215,13 +220,19 @@ after a transient search). `scripts/approximate.awk` lists the benches'
 analyses that started from a transient operating point; none did in the
 sign-off run or in `make crossings` of 2026-12-25.
 
-In your own top level, start from a power-up transient rather than a
-plain .op. It uses no net inside the IP: ramp VDD from 0 V with every node
+In your own top level, set `.option reltol=1e-4`: with it the same 384
+cases of `make op-check` all find the live state by a plain .op (make
+op-check with OP_OPTIONS=reltol=1e-4 of 2026-12-25 04:56 UTC,
+`doc/runs/op_check_reltol.txt`). Where a .op still fails or fails the
+check above, start from a power-up transient instead. That uses no net inside the IP: ramp VDD from 0 V with every node
 at ground (`uic` in ngspice) and take the state 20 us after the ramp, or
 let ngspice's `optran` do the same before its .op. `make startup-cases`
-(`doc/runs/startup_cases.txt`) shows the live state reached that way at
-codes 0, 8 and 15, with a 1 us and a 100 us ramp and with IREF 10 us late,
-at all four corners.
+of 2026-12-25 04:16 UTC (`doc/runs/startup_cases.txt`) reaches the live
+state that way in 35 of its 36 cases (codes 0, 8 and 15, a 1 us and a
+100 us ramp and IREF 10 us late, at all four corners). At ff_cold and code
+0 with IREF late the output still sits 650 mV off after 20 us, so let IREF
+arrive with the supply (doc/failures.rst, Start-up at code 0 with a late
+reference, again).
 
 ## Commands
 
