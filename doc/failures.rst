@@ -593,10 +593,20 @@ into VDD at typical and code 15, or OUT within 2 mV of IN while X1 sat
 0.40 V above it and +7.3 A flowed into VDD (ff with slow passives, 3.6 V,
 -20 C, code 2), with the capacitance diode of the second conveyor's M2
 isolbox reporting -8.6e73 A. The old criterion, OUT within 25 mV of IN,
-passed the second. The kit's isolbox puts a 9.7 V breakdown with an
-ideality (nbv) of 0.1, a 2 to 3 mV slope, behind 500 kohm on the p-well to
-n-well junction, and ngspice can stop as converged with amperes in such a
-junction.
+passed the second. Reading each diode by its full name (ngspice's show
+listing shortens instance names and had put the current on the capacitance
+diode) puts those amperes in dinner, the breakdown diode of the isolbox's
+p-well to n-well junction, whose internal node sat at -9.87 V behind its
+500 kohm while the terminals saw a few volts. In every false state read on
+three netlists it was dinner or dinneredge, at -9.9 to -10.6 V inside. The
+kit gives them a 9.7 V breakdown with an ideality (nbv) of 0.1, a slope of
+2 to 3 mV, below ngspice's default voltage tolerance there (about 10 mV at
+10 V), which is likely why Newton accepts such a state as converged (our
+reading, not measured). Which cases fail follows Newton's path rather than
+the circuit: the isolbox split into the kit's own two diodes, an identical
+circuit, failed 6 of 384 in other cases. A check of op-check's own also
+failed on the way: ngspice printed a settled flag after a node could not be
+read, so the target now counts any error in a log as no result.
 
 Every deck's guard and ``make op-check`` now require X1, Z1, X2 and OUT
 within 25 mV of IN (100 mV in the offset bench's mismatch samples) and a
