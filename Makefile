@@ -87,7 +87,8 @@ follower:
 # result (a deck error), not where ngspice found no operating point ('none').
 # The crossings' corners and the sign-off corners meet in one configuration,
 # written here, since sims/blocks.toml holds the bench and sims/crossings.toml the corners.
-OP_CORNERS = $(CORNERS),$(CROSSINGS),ff_slow_passives_cold
+OP_CROSSINGS = $(CROSSINGS),ff_slow_passives_cold
+OP_CORNERS = $(CORNERS),$(OP_CROSSINGS)
 OP_CODES = 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 OP_DRIVES = 10k 0
 OP_CONFIG = build/run/op_check/op_check.toml
@@ -129,7 +130,7 @@ op-check:
 	    echo "$$corner: $$(count $$corner 10k) pass with the bits through 10 kohm, $$(count $$corner direct) direct"; \
 	  done; \
 	  echo "sign-off corners: $$(count $(CORNERS)) pass"; \
-	  echo "crossings: $$(count $(CROSSINGS),ff_slow_passives_cold) pass"; \
+	  echo "crossings: $$(count $(OP_CROSSINGS)) pass"; \
 	  echo "in all: $$(count $(OP_CORNERS)) cases pass"; } >> build/run/op_check/table.txt
 	cp build/run/op_check/table.txt $(RUNS)/$(OP_RECORD)
 	cat $(RUNS)/$(OP_RECORD)

@@ -26,10 +26,10 @@ CBPP bpp 0 2p
 CBPN bpn 0 2p
 
 * Operating point
-* A plain .op fails at two codes of the four corners and lands dead at some
-* crossings (see the design failures), so the search starts from the loop
-* nets of lowpass at half the supply. These are nets of the filter's own
-* netlist, none inside the conveyor, so an extracted or faulted conveyor
-* leaves them in place. Each deck searches again from a power-up transient
-* when the output still sits away from the input.
+* A plain .op can fail, land dead or land on a false state of the junction
+* models (see the design failures), so the search starts from the loop nets
+* of lowpass at half the supply. These are nets of the filter's own netlist,
+* none inside the conveyor, so an extracted or faulted conveyor leaves them
+* in place. Each deck searches again from a power-up transient when its
+* state is not live.
 .nodeset v(xf.x1)={vdd/2} v(xf.x2)={vdd/2} v(xf.z1)={vdd/2} v(out)={vdd/2}

@@ -15,11 +15,11 @@ RS src in 50
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-* A live state has X1, Z1, X2 and OUT within 100 mV of IN (a sample moves them
-* by its offsets) and draws a
-* supply current that a chip can. A plain .op can land on a false state of
-* the junction models, or a dead one: search again from a 100 us power-up
-* transient, which the analysis below then starts from as well.
+* A live state has X1, Z1, X2 and OUT within 100 mV of IN (a sample moves
+* them by its offsets) and draws a supply current that a chip can. A plain
+* .op can land on a false state of the junction models, or a dead one:
+* search again from a 100 us power-up transient, which the analysis below
+* then starts from as well.
 set window = 0.1
 foreach search 1 2
   if $search = 2

@@ -1,4 +1,4 @@
-* bias_distribution: PMOS self-cascode copies of the DAC current into the four conveyor bias pins
+* bias_distribution: PMOS self-cascode copies of the DAC current into the conveyors' and followers' bias pins
 
 .subckt bias_distribution IIN IB1A IB2A IB1B IB2B IBP IBN VDD VSS
 
