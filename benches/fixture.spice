@@ -20,7 +20,8 @@ RB3 d3s d3 10k
 IREF vdd iref 10u
 
 * Filter and load
-XF in out bpp bpn iref d0 d1 d2 d3 vdd 0 lowpass
+* Manual mode: YREF1 on X2, the tuner's ladder copy off
+XF in out bpp bpn iref d0 d1 d2 d3 0 0 x1 x2 x2 vdd 0 lowpass
 CL out 0 2p
 CBPP bpp 0 2p
 CBPN bpn 0 2p
@@ -32,4 +33,4 @@ CBPN bpn 0 2p
 * none inside the conveyor, so an extracted or faulted conveyor leaves them
 * in place. Each deck searches again from a power-up transient when its
 * state is not live.
-.nodeset v(xf.x1)={vdd/2} v(xf.x2)={vdd/2} v(xf.z1)={vdd/2} v(out)={vdd/2}
+.nodeset v(x1)={vdd/2} v(x2)={vdd/2} v(xf.z1)={vdd/2} v(out)={vdd/2}

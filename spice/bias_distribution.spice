@@ -1,6 +1,6 @@
-* bias_distribution: PMOS self-cascode copies of the DAC current into the conveyors' and followers' bias pins
+* bias_distribution: PMOS self-cascode copies of the DAC current into the conveyors' and followers' bias pins, and of IREF into the tuner's ladder
 
-.subckt bias_distribution IIN IB1A IB2A IB1B IB2B IBP IBN VDD VSS
+.subckt bias_distribution IIN IB1A IB2A IB1B IB2B IBP IBN IREF TUNE IBT VDD VSS
 
 * Input diode, 8 units
 * A unit is a 2u/2u driver under an 8u/0.4u cascode (W/L 20x). Every copy
@@ -25,5 +25,16 @@ XMPPA ppp IIN VDD VDD sg13_hv_pmos w=12u l=2u ng=6       ; the follower's quarte
 XMPPB IBP IIN ppp VDD sg13_hv_pmos w=48u l=0.4u ng=12
 XMPNA ppn IIN VDD VDD sg13_hv_pmos w=12u l=2u ng=6
 XMPNB IBN IIN ppn VDD sg13_hv_pmos w=48u l=0.4u ng=12
+
+* Tuner ladder copy, IREF/2 while TUNE
+* The ladder's current follows IREF, not the code, so the ramp taps keep
+* their 25 mV at every trial code.
+XMTNA ntn IREF VSS VSS sg13_hv_nmos w=5u l=8u ng=5      ; five of the DAC's reference units, IREF/10 each
+XMTNB nts IREF ntn VSS sg13_hv_nmos w=15u l=4u ng=5     ; the units' cascode
+XMTS ptd TUNE nts VSS sg13_hv_nmos w=2u l=0.45u ng=1    ; off in manual mode, so the copy draws nothing
+XMTDA ptm ptd VDD VDD sg13_hv_pmos w=4u l=2u ng=2       ; PMOS diode, two of the block's units at 2.5 uA
+XMTDB ptd ptd ptm VDD sg13_hv_pmos w=16u l=0.4u ng=4
+XMTCA ptc ptd VDD VDD sg13_hv_pmos w=4u l=2u ng=2       ; 1:1 copy into the ladder's diode in tref
+XMTCB IBT ptd ptc VDD sg13_hv_pmos w=16u l=0.4u ng=4
 
 .ends bias_distribution

@@ -1,14 +1,16 @@
 * lowpass: Texvell top, two-integrator loop of two cvcii with its DAC and bias
 
-.subckt lowpass IN OUT BPP BPN IREF D0 D1 D2 D3 VDD VSS
+.subckt lowpass IN OUT BPP BPN IREF D0 D1 D2 D3 TUNE IBT X1 X2 YREF1 VDD VSS
 
 * Tuning current
 XDAC IREF D0 D1 D2 D3 iout VDD VSS tuning_dac
-XBIAS iout ib1a ib2a ib1b ib2b ibp ibn VDD VSS bias_distribution
+XBIAS iout ib1a ib2a ib1b ib2b ibp ibn IREF TUNE IBT VDD VSS bias_distribution
 
 * Loop
-* X2 feeds both YREF pins, so Z2 stays outside the loop and drives only the load.
-XCV1 IN x2 x1 z1 ib1a ib2a VDD VSS cvcii_core
+* X2 feeds the second conveyor's YREF, so Z2 stays outside the loop and drives
+* only the load. The first conveyor's YREF1 reaches X2 outside, through the
+* tuner's switch, or directly where no tuner is present.
+XCV1 IN YREF1 x1 z1 ib1a ib2a VDD VSS cvcii_core
 XCV2 z1 x2 x2 OUT ib1b ib2b VDD VSS cvcii_core
 
 * Integrating capacitors, 2.7:1, the conveyors and the followers add Q

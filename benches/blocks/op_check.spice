@@ -31,7 +31,7 @@ VDD vdd 0 {vdd}
 IREF vdd iref 10u
 VS src 0 {vdd/2}
 RS src in 50
-XF in out bpp bpn iref d0 d1 d2 d3 vdd 0 lowpass
+XF in out bpp bpn iref d0 d1 d2 d3 0 0 x1 x2 x2 vdd 0 lowpass
 CL out 0 2p
 CBPP bpp 0 2p
 CBPN bpn 0 2p
@@ -43,9 +43,9 @@ echo code = $&code
 echo bitres = $&bitres
 let in_v = v(in)
 let out_v = v(out)
-let x1_v = v(xf.x1)
+let x1_v = v(x1)
 let z1_v = v(xf.z1)
-let x2_v = v(xf.x2)
+let x2_v = v(x2)
 let supply_ma = -1000*i(vdd)
 let error_mv = 1000*abs(out_v - in_v)
 echo in_v = $&in_v

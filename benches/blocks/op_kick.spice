@@ -29,7 +29,7 @@ VDD vdd 0 {vdd}
 IREF vdd iref 10u
 VS src 0 pulse({vdd/2} {vdd/2 + 10m} 10n 1n 1n 20n 1)
 RS src in 50
-XF in out bpp bpn iref d0 d1 d2 d3 vdd 0 lowpass
+XF in out bpp bpn iref d0 d1 d2 d3 0 0 x1 x2 x2 vdd 0 lowpass
 CL out 0 2p
 CBPP bpp 0 2p
 CBPN bpn 0 2p
@@ -37,14 +37,14 @@ CBPN bpn 0 2p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save in out xf.x1 xf.x2
+save in out x1 x2
 
 * No uic, so the transient starts from the plain .op
 tran 1n 5u 0 2n
 echo code = $&code
 let start_out_v = v(out)[0]
-let start_x1_v = v(xf.x1)[0]
-let start_x2_v = v(xf.x2)[0]
+let start_x1_v = v(x1)[0]
+let start_x2_v = v(x2)[0]
 let start_error_mv = 1000*abs(v(out)[0] - v(in)[0])
 echo start_out_v = $&start_out_v
 echo start_x1_v = $&start_x1_v

@@ -37,7 +37,7 @@ IREF vdd iref pwl(0 {iref_start} {ramp + delay} {iref_start} {ramp + delay + 100
 * Input at half the supply, filter and load
 ES src 0 vdd 0 0.5
 RS src in 50
-XF in out bpp bpn iref d0 d1 d2 d3 vdd 0 lowpass
+XF in out bpp bpn iref d0 d1 d2 d3 0 0 x1 x2 x2 vdd 0 lowpass
 CL out 0 2p
 CBPP bpp 0 2p
 CBPN bpn 0 2p

@@ -19,7 +19,7 @@ RB3 d3s d3 10k
 VDD vdd 0 {vdd}
 IREF vdd iref 10u
 XDAC iref d0 d1 d2 d3 iout vdd 0 tuning_dac
-XBIAS iout ib1a ib2a ib1b ib2b ibp ibn vdd 0 bias_distribution
+XBIAS iout ib1a ib2a ib1b ib2b ibp ibn iref 0 0 vdd 0 bias_distribution
 XW6 iout 0 cparasitic c=20f
 
 * The conveyor under test takes the first conveyor's pins, through sense sources
