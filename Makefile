@@ -214,6 +214,30 @@ model-tuning:
 	$(SIM) $(BLOCKS) model_tuning --corner $(CORNERS) -j 2 --out build/run/model_tuning/sim | tee build/run/model_tuning/sim.log
 	{ $(call STAMP,build/run/model_tuning/sim.log); $(call COMMAND_LOGS,build/run/model_tuning/sim/spec/model_tuning); } > $(RUNS)/model_tuning.txt
 
+# Tuning mode: the target table from the tuning bench at typical at every code,
+# written to rtl/ with its record, and checked against a fresh one in CI
+.PHONY: targets check-targets tuning-mismatch
+targets:
+	$(PYTHON) scripts/gen_targets.py --record
+
+check-targets:
+	$(PYTHON) scripts/gen_targets.py --out build/run/check_targets
+	git diff --exit-code -- rtl/tuner_targets.svh
+
+# 3 sigma of f3 T_h over 30 fixed-seed samples at codes 2 and 14, typical and ss_cold.
+# The record keeps the table whether or not every group holds 5%.
+MISMATCH_SAMPLES = 30
+
+tuning-mismatch:
+	rm -rf build/run/tuning_mismatch && mkdir -p build/run/tuning_mismatch
+	$(SIM) signoff/texvell.toml tuning --corner tt,ss_cold --at code=2,14 --samples $(MISMATCH_SAMPLES) -j 2 \
+	  --out build/run/tuning_mismatch/sim > build/run/tuning_mismatch/sim.log 2>&1 || true
+	{ $(call STAMP,build/run/tuning_mismatch/sim.log); \
+	  $(PYTHON) scripts/tuning_spread.py build/run/tuning_mismatch/sim --samples $(MISMATCH_SAMPLES) || echo "# not every group holds 5%"; } \
+	  > build/run/tuning_mismatch/table.txt
+	cp build/run/tuning_mismatch/table.txt $(RUNS)/tuning_mismatch.txt
+	cat $(RUNS)/tuning_mismatch.txt
+
 # Datasheet plots from the model runs above and a sign-off run of the filter
 datasheet:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib

@@ -658,3 +658,53 @@ corner, and the plain .op, the nodeset and the power-up search all find the
 live state at code 0. More IB2 at the low codes moved the earlier limit
 cycle away, and it is what we would try next, with every row run again.
 The case stays on the pending list.
+
+The tuner's reference block
+---------------------------
+
+The first buffer of tref (PMOS pair into an NMOS mirror, a 16u/4u class-A
+output device) rang after each tap step and took 107 ns to settle within
+0.1 mV, since the long output device loaded the first stage with about
+200 fF. A short output device (4u/1u), whose gate-voltage error the first
+stage's gain divides, and a 40 kohm rppd resistor in series with a smaller
+Miller capacitor brought settling to 22 to 31 ns. Capacitors of 0.5 to 2 pF
+on VP and VN cut the first dip to 2.4 mV, but the buffer then rang near
+12 MHz (22 to 47 degrees of margin) and settled in 83 to 141 ns, so they
+went out. The offset's sigma was 2.09 mV with a 4u by 4u mirror and fell
+to 0.83 mV with an 8u by 8u mirror and a 32u by 2u pair. The two taps
+differed by 2 % with a 2.8 % sigma while the NMOS copies had 0.45 um
+cascodes, which ran a few per cent high at their higher drain voltages;
+0.9 um cascodes and 4 um drivers brought the tap ratio to 1.005 to 1.011.
+These figures come from block runs of tref on scratch copies (not kept).
+
+YREF1's bias-mismatch current flows through the tap's resistor, so it adds
+I R to the ramps' asymmetry V_d. With the first ladder (10 uA, 2.5 kohm)
+that was 2.5 mV per uA, up to 5 mV at the 2 uA that YREF1 can carry. The
+ladder now carries 20 uA through two 1.25 kohm resistors, which halves that
+share for 10 uA more from VDD.
+
+With EN low, the held node, the ladder and the buffer's output had no DC
+path, and the tuning bench's operating point in manual mode failed with
+every search (gmin and source stepping, then the transient). Two small
+NMOS devices now hold the held node and the ladder's middle at VSS while
+EN is low.
+
+The tuning bench's operating point
+----------------------------------
+
+With tref, tune_switch and the comparator around the filter, the plain .op
+of the tuning bench at tt, code 8, ran gmin stepping, source stepping and
+the transient search to the end, and the last node voltages were NaN on
+every node. Cutting the comparator's output from the switches' SEL input
+let the search converge, and so did removing either block, but no single
+device was found at fault. With ngspice's rshunt at 1e12 (1 Tohm from every
+node to ground, which moves the held voltage by under 0.1 mV over a trial)
+the .op converges in a few seconds at every corner and code, and the bench
+sets it. These runs were scratch runs of 2026-12-25 on a copy of the design
+(not kept).
+
+A first timing of the bench used stand-ins for the three blocks made of
+ngspice switches and conditional behavioural sources. Their steps forced
+steps of femtoseconds and one code took over 12 minutes for under 1 us;
+smooth stand-ins took 25 s. Neither is part of the design: they only sized
+the bench's run time before the blocks existed.

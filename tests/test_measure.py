@@ -17,21 +17,27 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
 from texvell.measure import (  # noqa: E402
+    BENCHES,
     MeasureError,
     corner_frequency,
     coverage_gap_pct,
+    crossings,
     gain_at,
+    harmonic_time,
     integrated_noise_uvrms,
     min_step_pct,
     peak,
     peaking_db,
     phase_crossing,
+    ramp_times,
     read_table,
+    read_targets,
     rejection_db,
     settled_offset_mv,
     step_overshoot_pct,
     thd_dbc,
     tone_amplitude,
+    tuning_figures,
 )
 
 BUTTERWORTH_3DB = (10**0.3 - 1) ** 0.25
@@ -849,3 +855,117 @@ def test_cli_missing_folder_fails(tmp_path):
     run = run_cli("step", tmp_path / "absent")
     assert run.returncode == 1
     assert run.stdout == ""
+
+
+# Tuning mode: ramps, their harmonic combination and the target table
+
+def sel_record(edges, high_first=True, supply=3.3, step=0.1e-9, stop=None):
+    """SEL as a square wave with 0.5 ns edges at the given times."""
+    stop = stop or edges[-1] + 50e-9
+    time = np.arange(0.0, stop, step)
+    level = np.full(time.shape, 1.0 if high_first else 0.0)
+    for t in edges:
+        after = time >= t - 0.25e-9
+        ramp = np.clip((time - (t - 0.25e-9)) / 0.5e-9, 0.0, 1.0)
+        flipped = 1.0 - level[np.argmax(after)] if after.any() else 0.0
+        level = np.where(after, (1.0 - flipped) + (2 * flipped - 1.0) * ramp, level)
+    return time, supply * level, np.full(time.shape, supply)
+
+
+def test_crossings_of_a_square_wave():
+    time, sel, supply = sel_record([100e-9, 230e-9, 350e-9])
+    found = crossings(time, sel, 1.65)
+    assert [rising for _, rising in found] == [False, True, False]
+    assert [t for t, _ in found] == pytest.approx([100e-9, 230e-9, 350e-9], abs=1e-12)
+
+
+def test_ramp_times_after_a_falling_turn():
+    # The partial ramp ends at 250 ns with SEL falling, so the next ramp runs up
+    edges = [250e-9, 380e-9, 500e-9, 630e-9, 750e-9]
+    time, sel, supply = sel_record(edges)
+    up, down = ramp_times(time, sel, supply, 200e-9, 2)
+    assert up == pytest.approx([130e-9, 130e-9], abs=1e-12)
+    assert down == pytest.approx([120e-9, 120e-9], abs=1e-12)
+
+
+def test_ramp_times_after_a_rising_turn():
+    edges = [240e-9, 360e-9, 490e-9, 610e-9, 740e-9]
+    time, sel, supply = sel_record(edges, high_first=False)
+    up, down = ramp_times(time, sel, supply, 200e-9, 2)
+    assert down == pytest.approx([120e-9, 120e-9], abs=1e-12)
+    assert up == pytest.approx([130e-9, 130e-9], abs=1e-12)
+
+
+def test_ramp_times_ignore_turns_before_the_start():
+    edges = [150e-9, 250e-9, 380e-9, 500e-9, 630e-9, 750e-9]
+    time, sel, supply = sel_record(edges, high_first=False)
+    up, down = ramp_times(time, sel, supply, 200e-9, 2)
+    assert up == pytest.approx([130e-9, 130e-9], abs=1e-12)
+
+
+def test_ramp_times_need_every_turn():
+    time, sel, supply = sel_record([250e-9, 380e-9, 500e-9, 630e-9])
+    with pytest.raises(MeasureError, match="4 turns"):
+        ramp_times(time, sel, supply, 200e-9, 2)
+
+
+def test_ramp_times_of_a_ramp_that_never_turns():
+    time = np.linspace(0.0, 2e-6, 2001)
+    with pytest.raises(MeasureError, match="0 turns"):
+        ramp_times(time, np.full(time.shape, 3.3), np.full(time.shape, 3.3), 200e-9, 2)
+
+
+@pytest.mark.parametrize("asymmetry", [0.0, 0.1, -0.3, 0.6])
+def test_harmonic_time_does_not_depend_on_the_offset(asymmetry):
+    # T_up = 2 A / (1 + d) and T_dn = 2 A / (1 - d) for a ramp offset d = V_d / dV
+    a = 60e-9
+    up, down = [2 * a / (1 + asymmetry)] * 2, [2 * a / (1 - asymmetry)] * 2
+    assert harmonic_time(up, down) == pytest.approx(a, rel=1e-12)
+
+
+def test_harmonic_time_of_unequal_ramps():
+    assert harmonic_time([130e-9, 130e-9], [120e-9, 120e-9]) == pytest.approx(130 * 120 / 250 * 1e-9, rel=1e-12)
+
+
+def test_read_targets_of_the_committed_table():
+    targets = read_targets(ROOT / "rtl" / "tuner_targets.svh")
+    assert sorted(targets) == list(range(16))
+    assert all(0.5 < value < 1.5 for value in targets.values())
+
+
+def test_read_targets_missing_a_code():
+    with pytest.raises(MeasureError, match="need 0 to 15"):
+        read_targets(CASES / "tuning" / "targets_missing_code.svh")
+
+
+def test_read_targets_of_no_file(tmp_path):
+    with pytest.raises(MeasureError, match="no target table"):
+        read_targets(tmp_path / "tuner_targets.svh")
+
+
+def write_tuning_case(folder, code, f3, edges):
+    freq = np.logspace(5, 8.5, 141)
+    with open(folder / f"tuning_ac_code{code}.txt", "w") as out:
+        out.write(" frequency vdb(out)\n")
+        for f, g in zip(freq, butterworth_db(freq, f3)):
+            out.write(f" {f:.12e} {g:.12e}\n")
+    time, sel, supply = sel_record(edges, stop=edges[-1] + 20e-9)
+    with open(folder / f"tuning_ramps_code{code}.txt", "w") as out:
+        out.write(" time v(sel) v(vdd)\n")
+        for row in zip(time, sel, supply):
+            out.write(" " + " ".join(f"{x:.12e}" for x in row) + "\n")
+
+
+def test_tuning_figures_of_a_synthetic_run(tmp_path):
+    write_tuning_case(tmp_path, 8, 16e6, [250e-9, 380e-9, 500e-9, 630e-9, 750e-9])
+    run = tuning_figures(tmp_path, BENCHES["tuning"])
+    assert run["code"] == 8
+    assert run["f3"] == pytest.approx(16e6, rel=5e-3)
+    assert run["fth"] == pytest.approx(16e6 * 130 * 120 / 250 * 1e-9, rel=5e-3)
+
+
+def test_tuning_figures_need_one_run(tmp_path):
+    write_tuning_case(tmp_path, 8, 16e6, [250e-9, 380e-9, 500e-9, 630e-9, 750e-9])
+    write_tuning_case(tmp_path, 9, 17e6, [250e-9, 380e-9, 500e-9, 630e-9, 750e-9])
+    with pytest.raises(MeasureError, match="2 files match"):
+        tuning_figures(tmp_path, BENCHES["tuning"])

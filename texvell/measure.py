@@ -71,6 +71,19 @@ BENCHES = {
         "bandpass": ("v(bpp)", "v(bpn)"),
         "window": 200e-9,
     },
+    "tuning": {
+        "ac_files": "tuning_ac_code*.txt",
+        "ramp_files": "tuning_ramps_code*.txt",
+        "scale": "frequency",
+        "signal": "vdb(out)",
+        "time": "time",
+        "sel": "v(sel)",
+        "supply": "v(vdd)",
+        "ref": 100e3,
+        "start": 200e-9,
+        "ramps": 2,
+        "targets": Path(__file__).resolve().parent.parent / "rtl" / "tuner_targets.svh",
+    },
 }
 
 FINITE_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
@@ -480,6 +493,97 @@ class _Figures:
         return value
 
 
+def crossings(time, v, level):
+    """Times where v crosses level, interpolated linearly, each with True where v rises."""
+    time, v = np.asarray(time, dtype=float), np.asarray(v, dtype=float)
+    above = v > level
+    found = []
+    for i in np.flatnonzero(above[1:] != above[:-1]):
+        t = time[i] + (level - v[i]) * (time[i + 1] - time[i]) / (v[i + 1] - v[i])
+        found.append((float(t), bool(above[i + 1])))
+    return found
+
+
+def ramp_times(time, sel, supply, start, ramps):
+    """Up and down ramp times after start, the first turn ending the partial ramp.
+
+    SEL is high while the comparator's input lies above its reference, so the
+    ramp after a rising edge runs down and the ramp after a falling edge up.
+    """
+    edges = [(t, rising) for t, rising in crossings(time, sel, float(np.median(supply)) / 2) if t > start]
+    if len(edges) < 2 * ramps + 1:
+        raise MeasureError(f"{len(edges)} turns of the ramp after {start * 1e9:g} ns, need {2 * ramps + 1}")
+    up, down = [], []
+    for (t0, rising), (t1, _) in zip(edges, edges[1:2 * ramps + 1]):
+        (down if rising else up).append(t1 - t0)
+    if len(up) != ramps or len(down) != ramps:
+        raise MeasureError("the turns of the ramp do not alternate")
+    return up, down
+
+
+def harmonic_time(up, down):
+    """T_up T_dn / (T_up + T_dn) of the mean ramp times, which does not depend on the ramps' offset."""
+    t_up, t_dn = float(np.mean(up)), float(np.mean(down))
+    return t_up * t_dn / (t_up + t_dn)
+
+
+TARGET_LINE = re.compile(r"^\s*4'd(\d+):\s*f3_th\s*=\s*12'd(\d+);")
+TARGET_SCALE = 2048
+
+
+def read_targets(path):
+    """f3 T_h of each code from the tuner's target table."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no target table")
+    targets = {}
+    for line in path.read_text().splitlines():
+        match = TARGET_LINE.match(line)
+        if match:
+            targets[int(match.group(1))] = int(match.group(2)) / TARGET_SCALE
+    if sorted(targets) != list(range(16)):
+        raise MeasureError(f"{path}: codes {sorted(targets)} in the target table, need 0 to 15")
+    return targets
+
+
+def _one_file(folder, pattern):
+    found = sorted(folder.glob(pattern))
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} files match {pattern} in {folder}, need one")
+    match = re.search(r"code(\d+)\.txt$", found[0].name)
+    if not match:
+        raise MeasureError(f"{found[0].name}: no code in the name")
+    return found[0], int(match.group(1))
+
+
+def tuning_figures(folder, bench):
+    """Code, corner, ramp times and f3 T_h of one tuning run."""
+    ac_file, code = _one_file(folder, bench["ac_files"])
+    ramp_file, ramp_code = _one_file(folder, bench["ramp_files"])
+    if ramp_code != code:
+        raise MeasureError(f"{ac_file.name} and {ramp_file.name} name different codes")
+    ac = read_table(ac_file, (bench["scale"], bench["signal"]))
+    f3 = corner_frequency(ac[bench["scale"]], ac[bench["signal"]], bench["ref"])
+    ramps = read_table(ramp_file, (bench["time"], bench["sel"], bench["supply"]))
+    up, down = ramp_times(ramps[bench["time"]], ramps[bench["sel"]], ramps[bench["supply"]],
+                          bench["start"], bench["ramps"])
+    t_h = harmonic_time(up, down)
+    return {"code": code, "f3": f3, "up": up, "down": down, "t_h": t_h, "fth": f3 * t_h}
+
+
+def _tuning(folder, bench, figures):
+    run = tuning_figures(folder, bench)
+    t_up, t_dn = float(np.mean(run["up"])), float(np.mean(run["down"]))
+    figures.add("f3_mhz", lambda: run["f3"] / 1e6)
+    figures.add("t_up_ns", lambda: t_up * 1e9)
+    figures.add("t_dn_ns", lambda: t_dn * 1e9)
+    figures.add("t_h_ns", lambda: run["t_h"] * 1e9)
+    figures.add("asymmetry_pct", lambda: 100 * (t_dn - t_up) / (t_dn + t_up))
+    figures.add("fth", lambda: run["fth"])
+    target = read_targets(bench["targets"])[run["code"]]
+    figures.add("fth_error_pct", lambda: 100 * (run["fth"] / target - 1))
+
+
 def _read(folder, bench, *columns):
     return read_table(folder / bench["file"], columns)
 
@@ -578,6 +682,7 @@ MEASURES = {
     "two_tone": _two_tone,
     "step": _step,
     "offset": _offset,
+    "tuning": _tuning,
 }
 
 

@@ -1,0 +1,115 @@
+* Texvell tuning mode: the first integrator's ramp times against the low-pass corner
+.include ../spice/lowpass.spice
+.include ../spice/cvcii_core.spice
+.include ../spice/cvcii.spice
+.include ../spice/cvcii_wells.spice
+.include ../spice/tuning_dac.spice
+.include ../spice/bias_distribution.spice
+.include ../spice/follower.spice
+.include ../spice/tref.spice
+.include ../spice/tune_switch.spice
+.include ../spice/comparator.spice
+.include bits.spice
+
+* IN's DC against VDD/2, and the time at which the ramps start
+.param offset=0
+.param start=200n
+.param tuning=0
+.csparam code={code}
+.csparam offset={offset}
+.csparam start={start}
+
+VDD vdd 0 {vdd}
+IREF vdd iref 10u
+VS src 0 dc {vdd/2 + offset} ac 1
+RS src in 50
+
+* Filter, loads and C_T, three units of C1
+XF in out bpp bpn iref d0 d1 d2 d3 tune ibt x1 x2 yref1 vdd 0 lowpass
+CL out 0 2p
+CBPP bpp 0 2p
+CBPN bpn 0 2p
+XCT1 ct 0 cap_cmim w=54.6u l=54.6u
+XCT2 ct 0 cap_cmim w=54.6u l=54.6u
+XCT3 ct 0 cap_cmim w=54.6u l=54.6u
+
+* Tuner's analog blocks
+XSW x1 x2 yref1 ct vp vn ref sel tune ramp auto vdd 0 tune_switch
+XTREF x2 track tune vp vn ibt vdd 0 tref
+XCMP ct ref sel tune vdd 0 comparator
+XWSEL sel 0 cparasitic c=30f
+
+* Logic's outputs at 3.3 V, as level_up gives them
+* With tuning at 0 the tuner is idle (manual mode, for the corner). With tuning
+* at 1 a trial has settled: the hold opens, then the ramps start.
+VAUTO auto 0 {tuning*vdd}
+VTUNE tune 0 {tuning*vdd}
+VTRACK track 0 pwl(0 {tuning*vdd} {start - 20n} {tuning*vdd} {start - 19n} 0)
+VRAMP ramp 0 pwl(0 0 {start} 0 {start + 1n} {tuning*vdd})
+
+.nodeset v(x1)={vdd/2} v(x2)={vdd/2} v(xf.z1)={vdd/2} v(out)={vdd/2}
+* Without a shunt on every node, the operating point came out NaN wherever the
+* comparator's output met the switches' logic; 1 Tohm moves the hold by under 0.1 mV.
+.option reltol=1e-4 method=gear rshunt=1e12
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+set case = $&code
+save out in x1 x2 xf.z1 vdd vdd#branch
+
+* Manual mode, the low-pass corner
+* A live state has X1, Z1, X2 and OUT within 25 mV of IN and draws a supply
+* current that a chip can (see the sweep's deck).
+foreach search 1 2
+  if $search = 2
+    optran 0 0 0 100n 100u 0
+  end
+  op
+  let live = (abs(v(x1) - v(in)) le 0.025) and (abs(v(xf.z1) - v(in)) le 0.025) and (abs(v(x2) - v(in)) le 0.025) and (abs(v(out) - v(in)) le 0.025) and (-i(vdd) gt 0) and (-i(vdd) le 2e-3)
+  if live
+    break
+  end
+end
+if live = 0
+  let supply_ma = -1000*i(vdd)
+  echo manual mode: operating point rejected: IN $&in V, OUT $&out V, X1 $&x1 V, X2 $&x2 V, supply $&supply_ma mA
+  quit 1
+end
+let idle_ua = -1e6*i(vdd)
+set idle = "$&idle_ua"
+echo small-signal analysis begins
+ac dec 40 100k 300meg
+echo small-signal analysis ends
+wrdata tuning_ac_code{$case}.txt vdb(out)
+let gain = vdb(out)
+let dc_db = gain[0]
+let f3 = 0
+meas ac f3 when gain=dc_db-3 fall=1
+if f3 le 0
+  echo manual mode: no -3 dB corner
+  quit 1
+end
+
+* Tuning mode, a few ramps of each direction after a settled trial
+* The partial first ramp and four whole ones take about nine times 1/f3.
+let tstop = start + 12/f3
+set tstop = "$&tstop"
+alterparam tuning=1
+reset
+save sel x1 x2 xf.z1 in out vdd vdd#branch
+op
+let live = (abs(v(x1) - v(in)) le 0.025) and (abs(v(xf.z1) - v(in)) le 0.025) and (abs(v(x2) - v(in)) le 0.025) and (-i(vdd) gt 0) and (-i(vdd) le 2e-3)
+if live = 0
+  let supply_ma = -1000*i(vdd)
+  echo tuning mode: operating point rejected: IN $&in V, X1 $&x1 V, X2 $&x2 V, supply $&supply_ma mA
+  quit 1
+end
+* The tuner's own current, more than in manual mode at this code
+let tuner_ua = -1e6*i(vdd) - $idle
+echo tuner_ua = $&tuner_ua
+tran 0.5n $tstop 0 1n
+wrdata tuning_ramps_code{$case}.txt v(sel) v(vdd)
+.endc
+.end
