@@ -11,12 +11,14 @@
 .include ../spice/comparator.spice
 .include bits.spice
 
-* IN's DC against VDD/2, and the time at which the ramps start
+* IN's DC against VDD/2, the time at which the trial begins and the time
+* at which its ramps start
 .param offset=0
-.param start=200n
-.param tuning=0
+.param begin=20n
+.param start=600n
 .csparam code={code}
 .csparam offset={offset}
+.csparam begin={begin}
 .csparam start={start}
 
 VDD vdd 0 {vdd}
@@ -40,14 +42,15 @@ XCMP ct ref sel tune vdd 0 comparator
 XWSEL sel 0 cparasitic c=30f
 
 * Logic's outputs at 3.3 V, as level_up gives them
-* With tuning at 0 the tuner is idle (manual mode, for the corner). With tuning
-* at 1 a trial has settled: the hold opens, then the ramps start.
-VAUTO auto 0 {tuning*vdd}
-VTUNE tune 0 {tuning*vdd}
-VTRACK track 0 pwl(0 {tuning*vdd} {start - 20n} {tuning*vdd} {start - 19n} 0)
-VRAMP ramp 0 pwl(0 0 {start} 0 {start + 1n} {tuning*vdd})
+* Manual mode at the operating point and for the corner. The trial begins
+* from there: C_T joins X1 and the hold tracks X2 while the loop settles,
+* then the hold opens and the ramps start.
+VAUTO auto 0 pwl(0 0 {begin} 0 {begin + 1n} {vdd})
+VTUNE tune 0 pwl(0 0 {begin} 0 {begin + 1n} {vdd})
+VTRACK track 0 pwl(0 0 {begin} 0 {begin + 1n} {vdd} {start - 20n} {vdd} {start - 19n} 0)
+VRAMP ramp 0 pwl(0 0 {start} 0 {start + 1n} {vdd})
 
-.nodeset v(x1)={vdd/2} v(x2)={vdd/2} v(xf.z1)={vdd/2} v(out)={vdd/2}
+.nodeset v(x1)={vdd/2} v(x2)={vdd/2} v(xf.z1)={vdd/2} v(out)={vdd/2} v(sel)=0
 * Without a shunt on every node, the operating point came out NaN wherever the
 * comparator's output met the switches' logic; 1 Tohm moves the hold by under 0.1 mV.
 .option reltol=1e-4 method=gear rshunt=1e12
@@ -92,24 +95,34 @@ if f3 le 0
   quit 1
 end
 
-* Tuning mode, a few ramps of each direction after a settled trial
+* Tuning mode, a few ramps of each direction after the trial has settled
 * The partial first ramp and four whole ones take about nine times 1/f3.
+* Gear integration stopped on the kit's isolbox diode at ff_cold in one case,
+* where the trapezoidal rule ran through, so a short transient is run again
+* that way.
 let tstop = start + 12/f3
 set tstop = "$&tstop"
-alterparam tuning=1
-reset
-save sel x1 x2 xf.z1 in out vdd vdd#branch
-op
-let live = (abs(v(x1) - v(in)) le 0.025) and (abs(v(xf.z1) - v(in)) le 0.025) and (abs(v(x2) - v(in)) le 0.025) and (-i(vdd) gt 0) and (-i(vdd) le 2e-3)
-if live = 0
-  let supply_ma = -1000*i(vdd)
-  echo tuning mode: operating point rejected: IN $&in V, X1 $&x1 V, X2 $&x2 V, supply $&supply_ma mA
+save sel x1 x2 in vdd vdd#branch
+foreach method gear trap
+  option method=$method
+  tran 0.5n $tstop 0 1n
+  let reached = time[length(time) - 1]
+  if reached ge $tstop*0.999
+    break
+  end
+  echo transient stopped at $&reached s with $method integration
+end
+if reached lt $tstop*0.999
   quit 1
 end
-* The tuner's own current, more than in manual mode at this code
-let tuner_ua = -1e6*i(vdd) - $idle
+echo transient run with $method integration
+* The tuner's own current, more than in manual mode at this code, before the hold opens
+let from = begin + 400n
+let to = start - 30n
+let supply = 0
+meas tran supply avg vdd#branch from=$&from to=$&to
+let tuner_ua = -1e6*supply - $idle
 echo tuner_ua = $&tuner_ua
-tran 0.5n $tstop 0 1n
 wrdata tuning_ramps_code{$case}.txt v(sel) v(vdd)
 .endc
 .end
