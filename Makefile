@@ -217,20 +217,23 @@ model-tuning:
 # Tuning mode: the target table from the tuning bench at typical at every code,
 # written to rtl/ with its record, and checked against a fresh one in CI
 .PHONY: targets check-targets tuning-mismatch
+TARGET_JOBS = 2
+
 targets:
-	$(PYTHON) scripts/gen_targets.py --record
+	$(PYTHON) scripts/gen_targets.py --jobs $(TARGET_JOBS) --record
 
 check-targets:
-	$(PYTHON) scripts/gen_targets.py --out build/run/check_targets
+	$(PYTHON) scripts/gen_targets.py --jobs $(TARGET_JOBS) --out build/run/check_targets
 	git diff --exit-code -- rtl/tuner_targets.svh
 
 # 3 sigma of f3 T_h over 30 fixed-seed samples at codes 2 and 14, typical and ss_cold.
 # The record keeps the table whether or not every group holds 5%.
 MISMATCH_SAMPLES = 30
+MISMATCH_JOBS = 2
 
 tuning-mismatch:
 	rm -rf build/run/tuning_mismatch && mkdir -p build/run/tuning_mismatch
-	$(SIM) signoff/texvell.toml tuning --corner tt,ss_cold --at code=2,14 --samples $(MISMATCH_SAMPLES) -j 2 \
+	$(SIM) signoff/texvell.toml tuning --corner tt,ss_cold --at code=2,14 --at offset=0 --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) \
 	  --out build/run/tuning_mismatch/sim > build/run/tuning_mismatch/sim.log 2>&1 || true
 	{ $(call STAMP,build/run/tuning_mismatch/sim.log); \
 	  $(PYTHON) scripts/tuning_spread.py build/run/tuning_mismatch/sim --samples $(MISMATCH_SAMPLES) || echo "# not every group holds 5%"; } \

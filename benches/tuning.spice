@@ -15,7 +15,7 @@
 * at which its ramps start
 .param offset=0
 .param begin=20n
-.param start=600n
+.param start=2.02u
 .csparam code={code}
 .csparam offset={offset}
 .csparam begin={begin}
@@ -43,8 +43,11 @@ XWSEL sel 0 cparasitic c=30f
 
 * Logic's outputs at 3.3 V, as level_up gives them
 * Manual mode at the operating point and for the corner. The trial begins
-* from there: C_T joins X1 and the hold tracks X2 while the loop settles,
-* then the hold opens and the ramps start.
+* from there: C_T joins X1 and the hold tracks X2 while the loop settles for
+* 2 us, as a trial of the search does, then the hold opens and the ramps
+* start. The buffer of tref starts about 250 ns into the trial and kicks X2
+* by some 30 mV through the hold, and at code 2 the loop had not settled
+* from that after 580 ns.
 VAUTO auto 0 pwl(0 0 {begin} 0 {begin + 1n} {vdd})
 VTUNE tune 0 pwl(0 0 {begin} 0 {begin + 1n} {vdd})
 VTRACK track 0 pwl(0 0 {begin} 0 {begin + 1n} {vdd} {start - 20n} {vdd} {start - 19n} 0)

@@ -36,8 +36,10 @@ conveyors, so the corner follows the code::
                                    +-----+----+ +----+-----+
                                          v BPP       v BPN
 
-The block contains no logic. The tuning bits are static pins that switch
-the DAC branches directly.
+The block contains no logic yet. The tuning bits are static pins that
+switch the DAC branches directly. The automatic tuner's analog blocks are
+built and simulated alone and in tuning mode, but they are not yet part
+of the filter's top (see the overview's section Automatic tuning).
 
 Pins
 ----
@@ -83,6 +85,13 @@ Pins
      - input
      - Static tuning code at VDD or VSS levels (D0 is the LSB). Mid code
        is 8. The benches drive each bit through 10 kohm.
+   * - X1, X2, YREF1, TUNE, IBT
+     - tuner
+     - Ports of the filter's netlist that the automatic tuner will use:
+       the two integrating nodes, the first conveyor's YREF, the bias
+       block's enable of the tuner's ladder current and that current.
+       In manual mode tie YREF1 to X2 and TUNE and IBT to VSS, as the
+       benches do, and leave X1 and X2 unloaded.
 
 Operating range
 ---------------

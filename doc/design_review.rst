@@ -225,8 +225,39 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
        the conveyor's bias copies moved it by under 1 mV, and the row is
        pending with its figure.
      - bp_offset row; design failures, Band-pass offset
-   * - The tuner's ramp, replica, amplitude and budgets (review findings 22,
-       23, 24 and 26)
-     - serious and moderate
-     - They belong to the tuner, which is not built yet.
-     - pending: tuner, logic, flow, closed_loop
+   * - The oscillator's ramp current flowed through the ladder, so it
+       timed polysilicon (review finding 22)
+     - serious
+     - No ramp current flows through a resistor. YREF1, which draws only
+       its bias-mismatch current, reaches a tap of tref's floating ladder
+       through tune_switch, and the ramp is driven through the filter's own
+       input. That current still drops across the tap's resistor and adds
+       to the ramps' offset, so the ladder carries 20 uA through 1.25 kohm.
+     - tuning_fth row of the tuning bench at codes 2, 8 and 14, every
+       corner and IN offset; tref's block bench
+   * - The ramp was too large for R_Y's linear range and too small for the
+       conveyor's offset (review finding 23)
+     - serious
+     - Ramps of dV = V_H = 25 mV around the null point V_Z that the loop
+       finds and tref holds, up and down ramps counted apart and combined
+       harmonically, C_T on X1 for ramps of 8 to 10 clock cycles, and
+       per-code targets from the tuning bench at typical
+       (``rtl/tuner_targets.svh``, made afresh in CI).
+     - tuning_fth row; ``make check-targets``; the logic's offset cases
+       are not built yet (pending: logic)
+   * - A replica conveyor cannot follow the filter's own R_Y mismatch
+       (review finding 24)
+     - serious
+     - The tuner times the filter's own first integrator in tuning mode.
+       No replica, C_R or bias copies for one were built.
+     - ``make tuning-mismatch`` (``doc/runs/tuning_mismatch.txt``); the
+       closed-loop bench is not built yet (pending: closed_loop)
+   * - The tuner's current, logic and floorplan budgets broke by their own
+       arithmetic (review finding 26)
+     - moderate
+     - The tuner adds tref, the comparator, tune_switch's drivers and the
+       shifters, with no replica. Shift-and-add products and the floorplan
+       belong to the logic and the macro.
+     - tuning_current row (at most 0.2 mA more than manual mode); the
+       flow's cell count and the macro are not built yet (pending: flow,
+       macro)

@@ -708,3 +708,25 @@ ngspice switches and conditional behavioural sources. Their steps forced
 steps of femtoseconds and one code took over 12 minutes for under 1 us;
 smooth stand-ins took 25 s. Neither is part of the design: they only sized
 the bench's run time before the blocks existed.
+
+Settling of the first trial
+---------------------------
+
+The tuning bench first took each trial from a DC operating point of tuning
+mode. At ff_cold that point failed in two of 24 cases (gmin stepping,
+source stepping and the transient search), and in a third the transient
+stopped on the kit's isolbox diode with Gear integration. A trial now
+begins in one transient from manual mode, as the search begins, and a
+transient that stops short is run again with the trapezoidal rule, which
+ran through the stopped case.
+
+The first settling phase, 580 ns, was too short. With tref's held node
+pulled to VSS while idle, closing the hold dumped 1 pF at 0 V onto X2, and
+at code 0 the first ramp then took 3.5 us instead of 0.45 us. With the held
+node following X2 through megaohms while idle, the kick fell, but tref's
+buffer starts about 250 ns into the trial and its input device's gate
+couples some 30 mV onto X2 through the hold. At tt and code 2 the loop had
+not settled from that after 580 ns: the hold caught X2 about 4.7 mV from
+its final value, and the ramps' asymmetry (T_dn - T_up)/(T_dn + T_up)
+read 14 % (code 0: 41 %), where the earlier bench read 4 %. These were scratch runs of 2026-12-25.
+The bench now settles for 2 us, as a trial of the search does.

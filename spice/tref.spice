@@ -29,8 +29,10 @@ XPOFF pb EN VDD VDD sg13_hv_pmos w=0.6u l=0.4u         ; EN low: holds every PMO
 
 * Idle state
 * With EN low the held node and the ladder would float, and a DC operating
-* point of the filter in manual mode could not converge, so both sit at VSS.
-XHOFF hold enb VSS VSS sg13_hv_nmos w=0.3u l=1u        ; long, so its leakage while holding stays far below the droop budget
+* point of the filter in manual mode could not converge. The held node
+* follows X2 through megaohms, so C_H holds X2's voltage when a search
+* begins and does not kick the loop; the ladder sits at VSS.
+XHIDLE X2 EN hold VDD sg13_hv_pmos w=0.3u l=6u         ; weak, its 1 pF behind megaohms loads X2 by under 0.1 fF at the corner
 XZOFF vz enb VSS VSS sg13_hv_nmos w=0.6u l=0.45u       ; VP and VN follow through the ladder
 
 * Ladder

@@ -949,15 +949,20 @@ def write_tuning_case(folder, code, f3, edges):
         out.write(" frequency vdb(out)\n")
         for f, g in zip(freq, butterworth_db(freq, f3)):
             out.write(f" {f:.12e} {g:.12e}\n")
-    time, sel, supply = sel_record(edges, stop=edges[-1] + 20e-9)
+    time, sel, supply = sel_record(edges, step=0.25e-9, stop=edges[-1] + 20e-9)
     with open(folder / f"tuning_ramps_code{code}.txt", "w") as out:
         out.write(" time v(sel) v(vdd)\n")
         for row in zip(time, sel, supply):
             out.write(" " + " ".join(f"{x:.12e}" for x in row) + "\n")
 
 
+def bench_turns(*after_start):
+    """Turns of the ramp at the given times after the tuning bench's start."""
+    return [BENCHES["tuning"]["start"] + t for t in after_start]
+
+
 def test_tuning_figures_of_a_synthetic_run(tmp_path):
-    write_tuning_case(tmp_path, 8, 16e6, [250e-9, 380e-9, 500e-9, 630e-9, 750e-9])
+    write_tuning_case(tmp_path, 8, 16e6, bench_turns(50e-9, 180e-9, 300e-9, 430e-9, 550e-9))
     run = tuning_figures(tmp_path, BENCHES["tuning"])
     assert run["code"] == 8
     assert run["f3"] == pytest.approx(16e6, rel=5e-3)
@@ -965,7 +970,7 @@ def test_tuning_figures_of_a_synthetic_run(tmp_path):
 
 
 def test_tuning_figures_need_one_run(tmp_path):
-    write_tuning_case(tmp_path, 8, 16e6, [250e-9, 380e-9, 500e-9, 630e-9, 750e-9])
-    write_tuning_case(tmp_path, 9, 17e6, [250e-9, 380e-9, 500e-9, 630e-9, 750e-9])
+    write_tuning_case(tmp_path, 8, 16e6, bench_turns(50e-9, 180e-9, 300e-9, 430e-9, 550e-9))
+    write_tuning_case(tmp_path, 9, 17e6, bench_turns(50e-9, 180e-9, 300e-9, 430e-9, 550e-9))
     with pytest.raises(MeasureError, match="2 files match"):
         tuning_figures(tmp_path, BENCHES["tuning"])

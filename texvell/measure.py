@@ -80,7 +80,7 @@ BENCHES = {
         "sel": "v(sel)",
         "supply": "v(vdd)",
         "ref": 100e3,
-        "start": 600e-9,
+        "start": 2.02e-6,
         "ramps": 2,
         "targets": Path(__file__).resolve().parent.parent / "rtl" / "tuner_targets.svh",
     },

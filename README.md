@@ -51,11 +51,12 @@ low-pass's Q. Each follower keeps its wells on its output, so its input
 loads z1 and X2 with about 58 fF.
 
 Texvell has no logic yet. The tuning bits are static pins that switch the
-DAC branches directly. Automatic tuning against a reference clock, with its
-small logic block, is later work and stands on the pending list
-(`signoff/pending`), so no logic bench, Verilog model or digital flow is
-built. The datasheet, `doc/datasheet.rst`, is what an integrator reads
-before placing the IP.
+DAC branches directly. The automatic tuner's analog blocks are built and
+simulated, alone and in tuning mode around the filter (see Automatic
+tuning below), but neither the tuner's logic nor the tuner inside the
+filter's top is built yet, and both stand on the pending list
+(`signoff/pending`). The datasheet, `doc/datasheet.rst`, is what an
+integrator reads before placing the IP.
 
 ## Results
 
@@ -168,6 +169,67 @@ junctions either; `spice/cvcii_wells.spice`, written by `layout/cvcii.py`
 from the drawn wells, carries them, and `spice/cvcii_core.spice` joins it
 to the extracted conveyor.
 
+## Automatic tuning
+
+The tuner will set the DAC to the code whose corner lies nearest a quarter
+of a reference clock. It times the filter's own first integrator rather
+than a replica conveyor, whose R_Y mismatch against the filter's would be
+larger than the whole error budget. This part of the design holds the
+tuner's analog blocks and tuning mode. The logic that counts and searches,
+its flow to standard cells and the tuner inside the filter's top are still
+to be built.
+
+In tuning mode, C_T (three units of C1, 13.4 pF) joins X1. Each trial
+first settles with the loop closed while a hold capacitor tracks X2, which
+the loop holds at the null point V_Z where X1's net current is zero. Then
+the hold opens and YREF1 moves from X2 to a tap of a short floating
+ladder around a buffered copy of V_Z, V_Z + dV while SEL is high and
+V_Z - dV while it is low. X1 ramps at about dV/(Ra 4 C1) until a
+comparator turns it at the other tap. The up and down ramps differ by the
+ramps' offset V_d (the buffer's offset, the hold's step, YREF1's bias
+current through the tap), but their harmonic combination
+T_h = T_up T_dn/(T_up + T_dn) does not depend on V_d while the conveyor
+stays linear, and f3 T_h is nearly the same at every corner.
+
+| Block | Job |
+|---|---|
+| tref | hold switch and 1 pF C_H on X2, a two-stage PMOS-input buffer, and a ladder of two 1.25 kohm rppd resistors carrying 20 uA, so dV = 25 mV |
+| tune_switch | YREF1 from X2, or from VP or VN by SEL while RAMP, with break before make; C_T onto X1 while TUNE; the comparator's reference; all gated by AUTO |
+| comparator | three resistor-loaded preamplifier stages on a constant-gm bias, then gain stages to 3.3 V; SEL is its output |
+| level_up, level_down | 1.2 V logic to 3.3 V and back; level_up's output is low while VDDL is absent |
+| code_select | D0 to D3, or the tuner's code while AUTO is high and TUNE or DONE is high, into the DAC's bits |
+
+The bias block gives the ladder's current as a copy of IREF, not of the
+DAC current, so dV is the same at every trial code. It follows the
+resistor's corner, which cancels, since the comparator's threshold V_H
+uses the same two taps. 25 mV keeps the weak-inversion R_Y at the low codes
+near its small-signal value, where a 100 mV ramp read f3 T_h 14 % apart
+over the corners (design review, finding 23), and it still clears V_d,
+about 1 mV with nominal devices, many times over. The comparator watches C_T's plate rather than X1: at
+each turn X1 steps by 1.5 I R_on (I the ramp current, R_on C_T's switch),
+which would shorten every ramp by a corner-dependent 0.75 R_on/Ra, while
+C_T's plate ramps on without a step.
+
+At a clock four times the corner, a ramp lasts 8 f3 T_h, about 8 to 10
+CLK cycles, and the logic will count 32 ramps of each direction: 250 to
+310 cycles a direction, so that a cycle lost or gained at each end of a
+ramp enters T_h only in second order. The comparator's delay (6 to 9 ns
+over the corners) adds to every ramp and does not cancel. The target table
+takes its value at typical, and only its spread over the corners errs.
+
+The tuning bench, `benches/tuning.spice`, runs the filter with the three
+blocks and C_T, the DAC and bias block in transistors and the extracted
+conveyor in both instances. It first finds the manual-mode operating point
+and the code's -3 dB corner f3 from an .ac. Then, in one transient, a
+trial begins in manual mode, settles for 2 us as a trial of the search
+does, opens the hold and runs a partial ramp and two ramps of each
+direction. It prints the ramp times,
+T_h, f3 T_h and its error against the target table, and the tuner's
+current. The target table, `rtl/tuner_targets.svh`, holds f3 T_h of every
+code from that bench at typical with IN at VDD/2. `make targets` writes it
+with its record (`doc/runs/targets.txt`), and CI makes it afresh and
+compares (`make check-targets`).
+
 ## Use
 
 | Pin | Use |
@@ -178,6 +240,7 @@ to the extracted conveyor.
 | BPP, BPN | band-pass output BPP - BPN, each pin drives 2 pF, both at the input's DC level |
 | IREF | 10 uA sourced into the pin |
 | D0 to D3 | static tuning code at VDD or VSS levels, mid code is 8 |
+| X1, X2, YREF1, TUNE, IBT | the filter netlist's ports for the tuner; in manual mode tie YREF1 to X2 and TUNE and IBT to VSS, as the benches do |
 
 ## Starting a simulation
 
@@ -243,6 +306,9 @@ make test     # the pytest tests, then signoff run on each configuration in sign
 make model    # the model against the filter at codes 0, 8 and 15, recorded in doc/runs
 make follower # the band-pass follower alone at codes 0, 8 and 15 and every corner
 make op-check # a plain .op at every code, corner and crossing, bits direct and through 10 kohm
+make targets  # the tuner's target table from the tuning bench at typical, with its record
+make check-targets  # the same, compared with the committed table, as CI runs it
+make tuning-mismatch  # f3 T_h over 30 fixed-seed samples at codes 2 and 14, typical and ss_cold
 make datasheet  # the datasheet's plots and tables, from the model runs and a sign-off run
 ```
 
@@ -269,12 +335,13 @@ CI prints.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file: cvcii (what Magic extracts of the drawn conveyor), cvcii_wells (generated by layout/cvcii.py), cvcii_core (the conveyor with its wells), tuning_dac (generated by scripts/gen_tuning_dac.py), bias_distribution, follower (the band-pass buffer), lowpass, and probe (the probe cell) |
+| spice/ | one block a file: cvcii (what Magic extracts of the drawn conveyor), cvcii_wells (generated by layout/cvcii.py), cvcii_core (the conveyor with its wells), tuning_dac (generated by scripts/gen_tuning_dac.py), bias_distribution, follower (the band-pass buffer), lowpass, the tuner's tref, tune_switch, comparator, level_up, level_down and code_select, and probe (the probe cell) |
+| rtl/ | tuner_targets.svh, the tuner's target table (generated by scripts/gen_targets.py) |
 | layout/ | cvcii.py, which draws the conveyor; probe.py; rules.py and rings.py, the own layout checks; picture.py, which draws doc/cvcii_layout.png |
 | sims/ | configurations for block runs and crossings, kept outside signoff/ so that CI does not run them |
 | benches/ | one ngspice deck per row, the shared fixture, block decks under blocks/, and the model's block decks under model/ |
 | texvell/ | measure.py, which turns ngspice output into figures; model.py, the model of errors and noise; blocks.py, which runs the model's block decks on signoff's header and cells |
-| scripts/ | gen_tuning_dac.py, approximate.awk, and datasheet_plots.py, which draws the datasheet's plots |
+| scripts/ | gen_tuning_dac.py, gen_targets.py, approximate.awk, tuning_spread.py (the spread of make tuning-mismatch), and datasheet_plots.py, which draws the datasheet's plots |
 | tests/ | pytest tests, their inputs in cases/, planted faults in faults/ |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | the datasheet with its plots and tables under datasheet/, design review, design failures and run records |
