@@ -219,10 +219,10 @@ model-tuning:
 .PHONY: targets check-targets tuning-mismatch
 TARGET_JOBS = 2
 
-targets:
+targets: layout
 	$(PYTHON) scripts/gen_targets.py --jobs $(TARGET_JOBS) --record
 
-check-targets:
+check-targets: layout
 	$(PYTHON) scripts/gen_targets.py --jobs $(TARGET_JOBS) --out build/run/check_targets
 	git diff --exit-code -- rtl/tuner_targets.svh
 
@@ -231,7 +231,7 @@ check-targets:
 MISMATCH_SAMPLES = 30
 MISMATCH_JOBS = 2
 
-tuning-mismatch:
+tuning-mismatch: layout
 	rm -rf build/run/tuning_mismatch && mkdir -p build/run/tuning_mismatch
 	$(SIM) signoff/texvell.toml tuning --corner tt,ss_cold --at code=2,14 --at offset=0 --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) \
 	  --out build/run/tuning_mismatch/sim > build/run/tuning_mismatch/sim.log 2>&1 || true

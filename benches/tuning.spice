@@ -100,25 +100,19 @@ end
 
 * Tuning mode, a few ramps of each direction after the trial has settled
 * The partial first ramp and four whole ones take about nine times 1/f3.
-* Gear integration stopped on the kit's isolbox diode at ff_cold in one case,
-* where the trapezoidal rule ran through, so a short transient is run again
-* that way.
+* Gear integration stopped on the kit's isolbox diodes at ff_cold, code 14,
+* where the trapezoidal rule runs through and reads f3 T_h within 0.06 % of
+* Gear's elsewhere, so the transient uses the trapezoidal rule.
 let tstop = start + 12/f3
 set tstop = "$&tstop"
 save sel x1 x2 in vdd vdd#branch
-foreach method gear trap
-  option method=$method
-  tran 0.5n $tstop 0 1n
-  let reached = time[length(time) - 1]
-  if reached ge $tstop*0.999
-    break
-  end
-  echo transient stopped at $&reached s with $method integration
-end
+option method=trap
+tran 0.5n $tstop 0 1n
+let reached = time[length(time) - 1]
 if reached lt $tstop*0.999
+  echo transient stopped at $&reached s
   quit 1
 end
-echo transient run with $method integration
 * The tuner's own current, more than in manual mode at this code, before the hold opens
 let from = begin + 400n
 let to = start - 30n

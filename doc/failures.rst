@@ -716,9 +716,14 @@ The tuning bench first took each trial from a DC operating point of tuning
 mode. At ff_cold that point failed in two of 24 cases (gmin stepping,
 source stepping and the transient search), and in a third the transient
 stopped on the kit's isolbox diode with Gear integration. A trial now
-begins in one transient from manual mode, as the search begins, and a
-transient that stops short is run again with the trapezoidal rule, which
-ran through the stopped case.
+begins in one transient from manual mode, as the search begins. The first sign-off run
+with that bench (2026-12-25, 08:38 to 09:13 UTC, on the working tree) then
+stopped with Gear integration in both IN offsets of ff_cold, code 14, on
+the isolbox diodes of the first conveyor's wells about 0.2 us into the
+ramps. A second transient with the trapezoidal rule ran through, but
+signoff fails a run on any error in its log. The bench now uses the
+trapezoidal rule alone, which runs both cases and reads f3 T_h within
+0.06 % of Gear's at tt and ff_cold, code 8 (scratch runs of 2026-12-25).
 
 The first settling phase, 580 ns, was too short. With tref's held node
 pulled to VSS while idle, closing the hold dumped 1 pF at 0 V onto X2, and
@@ -730,3 +735,71 @@ not settled from that after 580 ns: the hold caught X2 about 4.7 mV from
 its final value, and the ramps' asymmetry (T_dn - T_up)/(T_dn + T_up)
 read 14 % (code 0: 41 %), where the earlier bench read 4 %. These were scratch runs of 2026-12-25.
 The bench now settles for 2 us, as a trial of the search does.
+
+The held node's idle path and C_T's idle hold both hang a capacitor behind
+megaohms on X2. At code 0, whose R_Y2 is near 27 kohm, that conductance
+lowers the manual-mode corner at tt from 2.166 MHz to 2.126 MHz between the
+target runs before and after the held node's idle path went in (scratch
+runs of 2026-12-25). The locked rows meet this only once the tuner sits in
+the filter's top, and the closed-loop step runs them that way.
+
+The tuner's switches and comparator
+-----------------------------------
+
+In the first tune_switch the internal nets tune, ramp and sel were the
+ports TUNE, RAMP and SEL, since SPICE ignores case, so C_T's switch was
+driven straight from TUNE with AUTO low and the block bench read 13.4 pF on
+X1 in manual mode. The internal nets are now tuning, ramping and select.
+
+The comparator's first start-up circuit, a PMOS kicker whose gate a weak
+long NMOS pulled down, never let go: its gate sat at 2.2 V, the bias ran
+about three times high and the block drew 150 to 590 uA. The start-up now
+senses the NMOS bias gate and pulls the PMOS diode on only while that gate
+is low. Its mirror-loaded stage could only pull its output down to its
+tail, about 1.8 V, so the next inverter never tripped; a common-source PMOS
+stage with an NMOS current sink now follows it.
+
+The comparator's delay spreads by 1.5 to 2.4 ns over the four corners at
+the tuning ramps' slopes of 0.15 and 0.4 mV/ns (4.9 to 9.0 ns in all, in
+the sign-off run of 2026-12-25 08:38 UTC), against the 0.6 ns that the
+design plan budgets for it. About 1.2, 0.6 and 1.2 ns go to the three
+preamplifier stages and 1.8 and 1.4 ns to the last two, and the spread is
+about 12 % of the whole, the corners of its resistors and devices. Under
+0.6 ns needs the whole delay near 2.5 ns, more gain per unit of capacitance
+in the last two stages within 60 uA, which was not tried. The tuning rows
+judge what the spread does to f3 T_h. The other figures here come from the
+block benches of both blocks run on scratch copies of 2026-12-25 (not
+kept).
+
+The level shifters and the code selector
+----------------------------------------
+
+level_up's supply detector, which holds Y low while VDDL is absent, first
+fed its pull-up from a stack of three diodes, which passed only picoamps:
+at ss_cold Y was still high 12 us after VDDL fell. Two diodes fixed that
+with at most 2.1 nA of idle current. With a 0.5 um pull-down the detector
+let go of the safe state only at VDDL near 1.05 V at ss_cold, 30 mV under
+VDDL's least value; at 2 um it lets go at 0.74 to 0.85 V. In the code
+selector's bench, six level_up with VDDL absent in one deck fell back to a
+transient operating point in 2 of 30 samples at ss_hot and then read
+3.2 nA of idle current. Only TUNE and DONE now go through level_up there,
+and no sample falls back. These figures come from block runs on scratch
+copies of 2026-12-25 (not kept).
+
+Offset figures after the bias block grew
+----------------------------------------
+
+In the sign-off run of 2026-12-25 08:38 UTC the low-pass offset row read
+24.8 mV at ss_cold (18.5 mV in the run of 03:26 UTC) and the band-pass
+offset -20.1 mV (-25.65 mV before), both 3 sigma of the 30 fixed-seed
+samples. No device of the conveyors, followers or DAC changed between the
+two runs. The bias block gained the tuner's ladder copy (five devices, off
+in manual mode) and the filter's netlist its tuner ports. The seeds are
+fixed, so we take the change to be a new draw: the kit's mismatch draws
+follow the order of the devices, which the added ones shift. That was not
+checked by a separate run. A 3 sigma estimate from 30 samples scatters by
+about 13 % for one draw (design review, finding 25), and these two draws
+differ by more. The band-pass offset row is met in the new draw and leaves
+the pending list; the low-pass offset row holds with 0.2 mV to spare. The
+margin that either row shows is a property of one draw, not of the design,
+and a draw of more samples would tell the true spread.

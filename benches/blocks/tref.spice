@@ -34,6 +34,13 @@ CR cref 0 20f
 
 XDUT x2 track en vp vn ibt vdd 0 tref
 
+* One ladder resistor alone at the ladder's current, beside an ideal one
+* of the same value, for the kit model's noise and temperature coefficient
+IRES 0 res dc 20u ac 1
+XRES res 0 0 rppd w=2u l=9.5u
+IREF 0 ref dc 20u ac 1
+RREF ref 0 1.25k
+
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear
 
 .control
@@ -119,5 +126,27 @@ echo hold_step_mv = $&hold_step_mv
 echo droop_mv = $&droop_mv
 echo supply_on_ua = $&supply_on_ua
 echo supply_off_na = $&supply_off_na
+
+* Ladder resistor
+* Its noise power over R against an ideal resistor's at the same temperature,
+* and its change from -20 C to 85 C
+op
+let res_ohm = v(res)/20u
+let ref_ohm = v(ref)/20u
+set res_ohm = "$&res_ohm"
+set ref_ohm = "$&ref_ohm"
+* The deck's first and second noise analyses leave their spectra in plots noise1 and noise3
+noise v(res) ires dec 1 100k 1meg
+noise v(ref) iref dec 1 100k 1meg
+let res_noise_ratio = (noise1.onoise_spectrum[0]^2/$res_ohm)/(noise3.onoise_spectrum[0]^2/$ref_ohm)
+echo res_noise_ratio = $&res_noise_ratio
+option temp=-20
+op
+let res_cold = v(res)/20u
+set res_cold = "$&res_cold"
+option temp=85
+op
+let res_tc_pct = 100*(v(res)/20u/$res_cold - 1)
+echo res_tc_pct = $&res_tc_pct
 .endc
 .end

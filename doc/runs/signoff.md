@@ -1,4 +1,4 @@
-<!-- copied from the spec table of signoff run signoff/texvell.toml that ended at 2026-12-25 03:26 UTC on the working tree (SIGNOFF OPEN, bp_offset open on the pending list), extracted conveyor and schematic netlists of the other blocks; signoff labels every row 'on the schematic' for a configuration of kind models -->
+<!-- copied from the spec table of signoff run signoff/texvell.toml of 2026-12-25, 08:38 to 09:13 UTC, on the working tree (SIGNOFF FAIL: the tuning rows had no value at ff_cold, code 14, IN at VDD/2 +- 0.1 V, where Gear integration stopped; the bench has used the trapezoidal rule since), extracted conveyor and schematic netlists of the other blocks; signoff labels every row 'on the schematic' for a configuration of kind models -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | -3 dB corner at code 0 | at most 6 | 3.3478 | MHz | ff_cold | 1.5369 | 3.3478 | met on the schematic |
@@ -7,10 +7,10 @@
 | largest distance from any frequency in 6 to 15 MHz to the nearest code's corner | at most 25 | 22.197 | % | ff_cold | 11.704 | 22.197 | met on the schematic |
 | gain at 100 kHz, at every code | at least -0.5, at most 0.5 | 0.11457 | dB | ss_hot | 0.049645 | 0.11457 | met on the schematic |
 | peaking above the 100 kHz gain, at every code | at most 1 | 0.63451 | dB | ff_cold | 0.1227 | 0.63451 | met on the schematic |
-| input-referred noise from 10 kHz to 10 MHz at code 8, from .noise | at most 200 | 118.16 | uVrms | ss_hot | 70.322 | 118.16 | met on the schematic |
-| input-referred noise from 10 kHz to 10 MHz at code 8 (stretch) | at most 100 | 118.16 | uVrms | ss_hot | 70.322 | 118.16 | missed on the schematic (stretch) |
+| input-referred noise from 10 kHz to 10 MHz at code 8, from .noise | at most 200 | 118.15 | uVrms | ss_hot | 70.321 | 118.15 | met on the schematic |
+| input-referred noise from 10 kHz to 10 MHz at code 8 (stretch) | at most 100 | 118.15 | uVrms | ss_hot | 70.321 | 118.15 | missed on the schematic (stretch) |
 | THD for 0.5 Vpp at 1 MHz, code 8 | at most -40 | -50.553 | dBc | ss_cold | -58.842 | -50.553 | met on the schematic |
-| output offset at code 8, 3 sigma of a fixed-seed mismatch run at each corner, no trim | at least -25, at most 25 | 18.46 | mV | ss_cold, 3sigma of 30 samples | -17.255 | 18.46 | met on the schematic |
+| output offset at code 8, 3 sigma of a fixed-seed mismatch run at each corner, no trim | at least -25, at most 25 | 24.804 | mV | ss_cold, 3sigma of 30 samples | -17.921 | 24.804 | met on the schematic |
 | supply power at typical and code 8 | at most 3.6 | 2.2006 | mW | tt | 2.2006 | 2.2006 | met on the schematic |
 | PSRR at 100 kHz from VDD to the output, code 8 (stretch) | at least 40 | 43.181 | dB | ss_cold | 43.181 | 44.594 | met on the schematic (stretch) |
 | a 100 MHz tone rejected against a 1 MHz tone of equal size, code 8, typical | at least 20 | 38.644 | dB | tt | 38.644 | 38.644 | met on the schematic |
@@ -20,4 +20,46 @@
 | model against transistors on the -3 dB corner at code 8 | at most 5 | 0.71687 | % | ss_cold | 0.016124 | 0.71687 | met on the schematic |
 | band-pass peak against the low-pass corner of the same code, codes 0, 8 and 15 | at least 0.8, at most 1.25 | 0.85765 |  | ff_cold | 0.85765 | 0.93093 | met on the schematic |
 | band-pass peak gain, BPP - BPN against IN, codes 0, 8 and 15 | at least -7.5, at most -4.5 | -4.8849 | dB | ff_cold | -6.4386 | -4.8849 | met on the schematic |
-| BPP - BPN at DC, code 8, 3 sigma of a fixed-seed mismatch run at each corner, no trim | at least -25, at most 25 | -25.649 | mV | ss_cold, 3sigma of 30 samples | -25.649 | 19.936 | missed on the schematic |
+| BPP - BPN at DC, code 8, 3 sigma of a fixed-seed mismatch run at each corner, no trim | at least -25, at most 25 | -20.1 | mV | ss_cold, 3sigma of 30 samples | -20.1 | 15.2 | met on the schematic |
+| f3 times the harmonic ramp time in tuning mode against the target table, IN's DC at VDD/2 and 0.1 V either side | at least -4, at most 4 |  | % |  |  |  | not measured |
+| supply current while tuning, more than in manual mode at the same code | at most 200 |  | uA |  |  |  | not measured |
+| buffer offset, V_Z against the held voltage, nominal devices | at least -5, at most 5 | -0.112 | mV | ss_hot | -0.112 | -0.1 | met on the schematic |
+| buffer offset, 3 sigma of 30 fixed-seed samples | at least -4, at most 4 | -3.3697 | mV | tt, 3sigma of 30 samples | -3.3697 | 3.1053 | met on the schematic |
+| ratio of the upper to the lower tap step, which sets V_H against dV | at least 0.98, at most 1.02 | 1.011 |  | ff_cold | 1.0054 | 1.011 | met on the schematic |
+| YREF1's load settled within 0.1 mV after a tap step | at most 50 | 33.047 | ns | tt | 20.506 | 33.047 | met on the schematic |
+| held voltage's step when TRACK falls | at least -1, at most 1 | -0.081 | mV | ff_cold | -0.081 | -0.043 | met on the schematic |
+| held voltage's drift over 25 us of ramps | at most 1 | 0.09 | mV | ff_cold | 0.073 | 0.09 | met on the schematic |
+| buffer, ladder and bias with EN high | at most 70 | 61.448 | uA | ff_cold | 60.718 | 61.448 | met on the schematic |
+| with EN low | at most 100 | 0.75622 | nA | ff_cold | 0.24629 | 0.75622 | met on the schematic |
+| drop of the YREF1 path from X2 at 2 uA in manual mode, over VDD/2 +- 0.15 V | at most 1 | 0.66992 | mV | ss_hot | 0.21378 | 0.66992 | met on the schematic |
+| C_T's switch at VDD/2 + 0.15 V, its worst point | at most 300 | 291.48 | ohm | ss_hot | 85.852 | 291.48 | met on the schematic |
+| capacitance left on X1 in manual mode | at most 20 | 13.993 | fF | ss_hot | 13.115 | 13.993 | met on the schematic |
+| capacitance left on X2 with YREF1 in manual mode | at most 110 | 94.793 | fF | ff_cold | 89.266 | 94.793 | met on the schematic |
+| gap between X2's switch opening and a tap's closing | at least 0.1 | 0.264 | ns | ff_cold | 0.264 | 0.516 | met on the schematic |
+| gap between a tap's switch opening and X2's closing | at least 0.1 | 0.308 | ns | ff_cold | 0.308 | 0.609 | met on the schematic |
+| YREF1 and REF on the right net in every state of AUTO, TUNE, RAMP and SEL | at most 2 | 0.005 | mV | tt | 0.001 | 0.005 | met on the schematic |
+| static supply current | at most 0.1 | 5.5322e-05 | uA | ss_hot | 1.0061e-05 | 5.5322e-05 | met on the schematic |
+| delay at the slowest ramp, a tenth of the shortest ramp; its spread is judged by the tuning rows | at most 13 | 8.989 | ns | ss_hot | 6.951 | 8.989 | met on the schematic |
+| with EN high | at most 60 | 52.669 | uA | ff_cold | 34.977 | 52.669 | met on the schematic |
+| with EN low | at most 0.1 | 0.00035807 | uA | ss_cold | 8.4294e-06 | 0.00035807 | met on the schematic |
+| OUT with EN low | at most 0.1 | 1.1935e-08 | V | ss_hot | 1.5526e-09 | 1.1935e-08 | met on the schematic |
+| delay of a rising edge into 30 fF | at most 3 | 0.79924 | ns | ss_hot | 0.34627 | 0.79924 | met on the schematic |
+| delay of a falling edge into 30 fF | at most 3 | 1.5073 | ns | ss_hot | 0.64316 | 1.5073 | met on the schematic |
+| static current with A high | at most 100 | 2.1237 | nA | ff_cold | 0.00289 | 2.1237 | met on the schematic |
+| static current with A low | at most 100 | 2.1282 | nA | ff_cold | 0.0028835 | 2.1282 | met on the schematic |
+| static current with VDDL absent | at most 100 | 0.0099588 | nA | ss_hot | 2.0634e-05 | 0.0099588 | met on the schematic |
+| Y with VDDL at 0 V: the safe state, tuning off and the manual code | at most 0.1 | 3.126e-09 | V | ss_hot | 2.3233e-12 | 3.126e-09 | met on the schematic |
+| Y while VDD rises over 10 us with VDDL absent | at most 0.3 | 0.067412 | V | ss_hot | 0.047377 | 0.067412 | met on the schematic |
+| Y's peak while VDDL rises from 0 over 10 us with A low | at most 0.3 | 3.4468e-06 | V | ff_cold | 2.9005e-08 | 3.4468e-06 | met on the schematic |
+| VDDL at which the safe state lets go, below VDDL's least 1.08 V | at most 0.95 | 0.84168 | V | ss_cold | 0.74154 | 0.84168 | met on the schematic |
+| Y after VDDL falls over 1 us with A high | at most 0.1 | 3.126e-09 | V | ss_hot | 2.3151e-12 | 3.126e-09 | met on the schematic |
+| delay of a rising edge into 10 fF | at most 3 | 0.46083 | ns | ss_cold | 0.15152 | 0.46083 | met on the schematic |
+| delay of a falling edge into 10 fF | at most 3 | 0.30529 | ns | ss_hot | 0.21942 | 0.30529 | met on the schematic |
+| rising less falling delay | at least -1, at most 1 | 0.19557 | ns | ss_cold | -0.067901 | 0.19557 | met on the schematic |
+| output swing against VDDL | at least 95 | 100 | % | tt | 100 | 100 | met on the schematic |
+| static current | at most 100 | 0.0023642 | nA | ff_cold | 4.3695e-06 | 0.0023642 | met on the schematic |
+| wrong DAC bits over the eight states of AUTO, TUNE and DONE | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| wrong bits with VDDL at 0 V through level_up, which must give D0 to D3 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| wrong bits with VDDL present and TUNE high, which must give the tuner's code | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| the bits' levels against the rails | at least 95 | 100 | % | ss_hot | 100 | 100 | met on the schematic |
+| static current | at most 100 | 0.23491 | nA | ss_hot | 0.0004124 | 0.23491 | met on the schematic |
