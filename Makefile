@@ -226,14 +226,15 @@ check-targets: layout
 	$(PYTHON) scripts/gen_targets.py --jobs $(TARGET_JOBS) --out build/run/check_targets
 	git diff --exit-code -- rtl/tuner_targets.svh
 
-# 3 sigma of f3 T_h over 30 fixed-seed samples at codes 2 and 14, typical and ss_cold.
+# 3 sigma of f3 T_h over 30 fixed-seed samples at codes 2 and 14, typical and ss_cold,
+# with the operating-point window of a mismatch run.
 # The record keeps the table whether or not every group holds 5%.
 MISMATCH_SAMPLES = 30
 MISMATCH_JOBS = 2
 
 tuning-mismatch: layout
 	rm -rf build/run/tuning_mismatch && mkdir -p build/run/tuning_mismatch
-	$(SIM) signoff/texvell.toml tuning --corner tt,ss_cold --at code=2,14 --at offset=0 --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) \
+	$(SIM) signoff/texvell.toml tuning --corner tt,ss_cold --at code=2,14 --at offset=0 --at window=0.1 --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) \
 	  --out build/run/tuning_mismatch/sim > build/run/tuning_mismatch/sim.log 2>&1 || true
 	{ $(call STAMP,build/run/tuning_mismatch/sim.log); \
 	  $(PYTHON) scripts/tuning_spread.py build/run/tuning_mismatch/sim --samples $(MISMATCH_SAMPLES) || echo "# not every group holds 5%"; } \

@@ -14,10 +14,12 @@
 * IN's DC against VDD/2, the time at which the trial begins and the time
 * at which its ramps start
 .param offset=0
+.param window=0.025
 .param begin=20n
 .param start=2.02u
 .csparam code={code}
 .csparam offset={offset}
+.csparam window={window}
 .csparam begin={begin}
 .csparam start={start}
 
@@ -66,14 +68,15 @@ set case = $&code
 save out in x1 x2 xf.z1 vdd vdd#branch
 
 * Manual mode, the low-pass corner
-* A live state has X1, Z1, X2 and OUT within 25 mV of IN and draws a supply
-* current that a chip can (see the sweep's deck).
+* A live state has X1, Z1, X2 and OUT within 25 mV of IN (100 mV in a
+* mismatch run, window=0.1, where each sample moves them by its offsets) and
+* draws a supply current that a chip can (see the sweep's deck).
 foreach search 1 2
   if $search = 2
     optran 0 0 0 100n 100u 0
   end
   op
-  let live = (abs(v(x1) - v(in)) le 0.025) and (abs(v(xf.z1) - v(in)) le 0.025) and (abs(v(x2) - v(in)) le 0.025) and (abs(v(out) - v(in)) le 0.025) and (-i(vdd) gt 0) and (-i(vdd) le 2e-3)
+  let live = (abs(v(x1) - v(in)) le window) and (abs(v(xf.z1) - v(in)) le window) and (abs(v(x2) - v(in)) le window) and (abs(v(out) - v(in)) le window) and (-i(vdd) gt 0) and (-i(vdd) le 2e-3)
   if live
     break
   end

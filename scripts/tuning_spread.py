@@ -23,7 +23,8 @@ def main(argv=None):
 
     groups = defaultdict(list)
     failures = []
-    folders = sorted(path.parent for path in Path(args.runs).glob("spec/tuning/**/run.log"))
+    # signoff sim also runs each corner and code with nominal devices, in a folder without _sample_
+    folders = sorted(path.parent for path in Path(args.runs).glob("spec/tuning/*_sample_*/run.log"))
     for folder in folders:
         # signoff sim names a sample's folder CORNER_code_CODE_sample_N
         corner = folder.name.split("_code_")[0]
