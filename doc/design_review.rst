@@ -250,8 +250,10 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
      - serious
      - The tuner times the filter's own first integrator in tuning mode.
        No replica, C_R or bias copies for one were built.
-     - ``make tuning-mismatch`` (``doc/runs/tuning_mismatch.txt``); the
-       closed-loop bench is not built yet (pending: closed_loop)
+     - ``make tuning-mismatch`` (``doc/runs/tuning_mismatch.txt``, 3 sigma
+       of f3 T_h 2.5 to 3.6 % at codes 2 and 14, typical and ss_cold,
+       against 5 %); the closed-loop bench is not built yet (pending:
+       closed_loop)
    * - The tuner's current, logic and floorplan budgets broke by their own
        arithmetic (review finding 26)
      - moderate

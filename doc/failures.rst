@@ -803,3 +803,15 @@ differ by more. The band-pass offset row is met in the new draw and leaves
 the pending list; the low-pass offset row holds with 0.2 mV to spare. The
 margin that either row shows is a property of one draw, not of the design,
 and a draw of more samples would tell the true spread.
+
+The tuning bench over mismatch
+------------------------------
+
+``make tuning-mismatch`` (runs that ended at 2026-12-25 09:29 UTC) judged
+each sample's operating point by the nominal window, X1, Z1, X2 and OUT
+within 25 mV of IN. Three live samples at ss_cold whose offsets passed
+25 mV (OUT 25 mV above IN in two) were rejected and gave no figure, and
+the first table also counted each group's nominal run as a sample. The
+bench now takes the window as a parameter, 100 mV in that target as in
+every mismatch run, and the spread counts the samples alone. The record
+keeps the three misses.

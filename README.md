@@ -251,6 +251,15 @@ a delay of about 19 ns added to every ramp would make it, the comparator's
 2.4 ns over the corners, against the 0.6 ns of the design plan, and stays
 on the pending list, since the tuning rows already hold with it.
 
+Over mismatch, 3 sigma of f3 T_h reads 3.4 and 2.5 % at codes 2 and 14 at
+typical and 3.6 and 3.2 % at ss_cold, against the 5 % that the design
+plan allows (`make tuning-mismatch`, runs that ended at 2026-12-25 09:29
+UTC, `doc/runs/tuning_mismatch.txt`). That run is too long for CI, and it
+ran the bench before its last two changes: with Gear integration, and with
+the nominal 25 mV operating-point window, which rejected three of the 60
+samples at ss_cold, so those groups hold 28 and 29 samples. The bench now
+takes a 100 mV window in a mismatch run, as every mismatch bench does.
+
 ## Use
 
 | Pin | Use |
