@@ -105,7 +105,8 @@ end
 * The partial first ramp and four whole ones take about nine times 1/f3.
 * Gear integration stopped on the kit's isolbox diodes at ff_cold, code 14,
 * where the trapezoidal rule runs through and reads f3 T_h within 0.06 % of
-* Gear's elsewhere, so the transient uses the trapezoidal rule.
+* Gear's elsewhere. It too stops at ss_cold, code 8, IN 0.1 V above VDD/2,
+* and with steps of at most 0.5 ns at tt, code 3 (see the design failures).
 let tstop = start + 12/f3
 set tstop = "$&tstop"
 save sel x1 x2 in vdd vdd#branch

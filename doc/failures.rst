@@ -721,9 +721,22 @@ with that bench (2026-12-25, 08:38 to 09:13 UTC, on the working tree) then
 stopped with Gear integration in both IN offsets of ff_cold, code 14, on
 the isolbox diodes of the first conveyor's wells about 0.2 us into the
 ramps. A second transient with the trapezoidal rule ran through, but
-signoff fails a run on any error in its log. The bench now uses the
+signoff fails a run on any error in its log. The bench then used the
 trapezoidal rule alone, which runs both cases and reads f3 T_h within
 0.06 % of Gear's at tt and ff_cold, code 8 (scratch runs of 2026-12-25).
+The next CI run (a clean clone, 09:22 to 10:02 UTC) stopped that way at
+ss_cold, code 8, IN 0.1 V above VDD/2, on the isolbox diode of M5's well,
+0.4 us into the ramps. With the time step held to 0.5 ns the trapezoidal
+rule runs all three stopped cases, and so did a tighter truncation
+tolerance (trtol 1); Gear with its order held to 2 still stopped at
+ff_cold (scratch runs of 2026-12-25). But the target table's run with
+0.5 ns steps then stopped at tt, code 3, on the isolbox diode of M1's well
+(10:11 UTC), where 1 ns steps run every code. So the bench keeps the
+trapezoidal rule with steps of up to 1 ns, and the tuning rows stay on the
+pending list for the one case that stops. The stops name the kit's
+isolbox diodes, whose model also gave the false operating points; the
+node voltages at the stops were not read, and no setting was found that
+runs every case.
 
 The first settling phase, 580 ns, was too short. With tref's held node
 pulled to VSS while idle, closing the hold dumped 1 pF at 0 V onto X2, and

@@ -68,8 +68,9 @@ capacitors. It ended in SIGNOFF FAIL for one reason: in both IN offsets of
 ff_cold, code 14, the tuning bench's transient stopped on the kit's
 isolbox diodes with Gear integration, so the tuning rows had no value
 there. The bench now uses the trapezoidal rule, which runs those two cases
-(figures below, from a scratch run of the same bench), and every other
-row holds. Its spec table is kept as `doc/runs/signoff.md`.
+(figures below, from scratch runs of the bench) but stops in another,
+ss_cold, code 8, IN 0.1 V above VDD/2, so the two tuning rows stand on the
+pending list for that case. Every other row holds. Its spec table is kept as `doc/runs/signoff.md`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
