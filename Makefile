@@ -224,7 +224,7 @@ targets: layout
 
 check-targets: layout
 	$(PYTHON) scripts/gen_targets.py --jobs $(TARGET_JOBS) --out build/run/check_targets
-	git diff --exit-code -- rtl/tuner_targets.svh
+	git diff --exit-code -- rtl/tuner_targets.svh tests/cases/logic/ramps_tt.svh
 
 # 3 sigma of f3 T_h over 30 fixed-seed samples at codes 2 and 14, typical and ss_cold,
 # with the operating-point window of a mismatch run.
@@ -254,3 +254,20 @@ layout:
 
 clean:
 	rm -rf build
+
+# The tuner's logic: its Icarus benches against the ramp model, and its flow
+# through OpenROAD to routed standard cells (left in build/flow, not committed).
+# Both are command benches of the sign-off as well; these record their figures.
+.PHONY: logic flow
+
+logic:
+	rm -rf build/run/logic && mkdir -p build/run/logic
+	SIGNOFF_DIR=build/run/logic $(PYTHON) -m texvell.logic > build/run/logic/figures.txt
+	{ echo "# written by make $@ on $$(date -u '+%F %H:%M') UTC from python3 -m texvell.logic on rtl/tuner.sv"; \
+	  cat build/run/logic/figures.txt; } > $(RUNS)/logic.txt
+
+flow:
+	mkdir -p build/flow
+	flow/run.sh build/flow > build/flow/figures.txt
+	{ echo "# written by make $@ on $$(date -u '+%F %H:%M') UTC from flow/run.sh on rtl/tuner.sv"; \
+	  cat build/flow/figures.txt; } > $(RUNS)/flow.txt

@@ -105,12 +105,13 @@ end
 * The partial first ramp and four whole ones take about nine times 1/f3.
 * Gear integration stopped on the kit's isolbox diodes at ff_cold, code 14,
 * where the trapezoidal rule runs through and reads f3 T_h within 0.06 % of
-* Gear's elsewhere. It too stops at ss_cold, code 8, IN 0.1 V above VDD/2,
-* and with steps of at most 0.5 ns at tt, code 3 (see the design failures).
+* Gear's elsewhere. With the default truncation tolerance it too stopped at
+* ss_cold, code 8, IN 0.1 V above VDD/2, and with steps of at most 0.5 ns at
+* tt, code 3; trtol 1 runs both (see the design failures).
 let tstop = start + 12/f3
 set tstop = "$&tstop"
 save sel x1 x2 in vdd vdd#branch
-option method=trap
+option method=trap trtol=1
 tran 0.5n $tstop 0 1n
 let reached = time[length(time) - 1]
 if reached lt $tstop*0.999

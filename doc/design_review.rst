@@ -243,8 +243,9 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
        harmonically, C_T on X1 for ramps of 8 to 10 clock cycles, and
        per-code targets from the tuning bench at typical
        (``rtl/tuner_targets.svh``, made afresh in CI).
-     - tuning_fth row; ``make check-targets``; the logic's offset cases
-       are not built yet (pending: logic)
+     - tuning_fth row; ``make check-targets``; logic_excess row of the
+       logic's Icarus bench, whose 1512 cases draw the ramps' offset up to
+       a quarter of dV (``make logic``, ``doc/runs/logic.txt``)
    * - A replica conveyor cannot follow the filter's own R_Y mismatch
        (review finding 24)
      - serious
@@ -258,8 +259,17 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
        arithmetic (review finding 26)
      - moderate
      - The tuner adds tref, the comparator, tune_switch's drivers and the
-       shifters, with no replica. Shift-and-add products and the floorplan
-       belong to the logic and the macro.
-     - tuning_current row (at most 0.2 mA more than manual mode); the
-       flow's cell count and the macro are not built yet (pending: flow,
-       macro)
+       shifters, with no replica. The logic makes its products by shift and
+       add on one adder, but the nearest choice needs a divide too, and the
+       routed logic has 1252 cells and 102 flip-flops against 500 and 55.
+     - tuning_current row (at most 0.2 mA more than manual mode);
+       flow_cells row, pending after three recorded versions (design
+       failures, Size of the tuner's logic); the macro is not built yet
+       (pending: macro)
+   * - Whole-cycle counts of the ramps lock when a ramp pair lasts a whole
+       number of cycles, and their split error then enters H in first
+       order with the ramps' offset
+     - serious
+     - SEL is sampled on both clock edges and the counts are in half
+       cycles, which halves that error.
+     - logic_excess row (design failures, Counting in whole cycles)

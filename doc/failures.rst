@@ -735,8 +735,14 @@ ff_cold (scratch runs of 2026-12-25). But the target table's run with
 trapezoidal rule with steps of up to 1 ns, and the tuning rows stay on the
 pending list for the one case that stops. The stops name the kit's
 isolbox diodes, whose model also gave the false operating points; the
-node voltages at the stops were not read, and no setting was found that
-runs every case.
+node voltages at the stops were not read.
+
+The bench now keeps those steps and tightens the truncation tolerance to
+trtol 1. That ran the stopped case at ss_cold, code 8, IN 0.1 V above
+VDD/2 (f3 T_h -0.60 % from the table, a scratch run of 2026-12-25 11:32
+UTC) and every code of the target table at tt (``make targets``, 11:47
+UTC), whose values moved by at most one unit of 1/2048 at five codes. The
+other corners and IN offsets ran with it first in the CI run that follows.
 
 The first settling phase, 580 ns, was too short. With tref's held node
 pulled to VSS while idle, closing the hold dumped 1 pF at 0 V onto X2, and
@@ -828,3 +834,73 @@ the first table also counted each group's nominal run as a sample. The
 bench now takes the window as a parameter, 100 mV in that target as in
 every mismatch run, and the spread counts the samples alone. The record
 keeps the three misses.
+
+Counting in whole cycles
+------------------------
+
+The first cut of the logic counted whole CLK cycles with SEL high and with
+SEL low. Against the ramp model it chose a code other than the nearest in
+7 of 1512 cases, the worst 1.243 % farther in ratio than the nearest,
+against the row's 1 % (the bench's first run, on the RTL of 2026-12-25
+11:29 UTC), and a scratch run of 4000 cases a clock found one 2.93 %
+farther, at 40 MHz with the ramps' offset x = V_d/dV at -0.24. Each ramp's
+count errs by up to a cycle, split between the up and the down count. When
+a ramp pair lasts a whole number of cycles, every edge falls at the same
+phase of the clock, so that error repeats over all 32 ramps instead of
+averaging out. It then moves H = U D/(U + D) by about x times the error
+over T_h, first order in the offset, where the design plan took the split
+to enter in second order only: with T_h near 4.6 cycles and x = 0.25, a
+cycle a ramp moves H by some 5 %. More ramps do not help a locked split.
+SEL is now also sampled on the falling clock edge and the counts are in
+half cycles, which halves the split's error. The same bench then read 8
+misses, the worst 0.405 % farther (scratch run of 11:39 UTC;
+``make logic`` of 12:08 UTC, on the table made again with trtol 1, reads
+11 misses and the same worst case). A count now moves by up to two a cycle,
+so it no longer passes through its all-ones value: the first version of
+that change never saw a stuck ramp saturate, and the bench's stuck-SEL
+cases caught it. Saturation now takes either of the two top values.
+
+Size of the tuner's logic
+-------------------------
+
+The design plan budgets the logic at under 500 cells with about 55
+flip-flops. Its nearest choice compares h(c) h(c + 1) with the product of
+their targets, and each h = 2^k U D/(U + D) needs a divide as well as a
+multiply, which the budget did not count. Three versions were synthesised
+with Yosys and ABC on the kit's typical Liberty (scratch runs of
+2026-12-25, whole-cycle counts of 11 bits):
+
+- a shift-and-add product U D, a prescale and a divide by U + D: 935
+  cells, 101 flip-flops;
+- the divide first, q = 4096 D/(U + D), then U q, with no prescale
+  stage: 868 cells, 94 flip-flops;
+- the early bound and the decision through the shared adder instead of two
+  comparators: 872 cells, so the comparators cost what the adder's wider
+  operand selection saves.
+
+With the counts in half cycles (12 bits) and the reset's synchroniser, the
+flow gives 1252 cells, 102 flip-flops and 15,152 um² of cells (``make
+flow`` of 2026-12-25 12:16 UTC), 83 of them timing-repair buffers
+and 33 on the clock tree. The two counts (the second then holds U + D),
+the divide's remainder and quotient, and the held value of the lower trial
+take 63 of the flip-flops,
+and the counters and the state machine alone came to about 160 cells in a
+scratch synthesis. An incremental form, which accumulates
+2^k U D - f3_th (U + D) as the counts grow, decides a trial with no divide
+but needs a 26-bit accumulator and still a divide for the nearest choice,
+so it was not built. The row stays on the pending list with 1252 cells.
+
+Timing the logic's asynchronous inputs
+--------------------------------------
+
+The flow's first constraints bounded AUTO, SEL and RST_N by a maximum
+delay from each pin alone, which also covered AUTO's gate into TUNE and
+RAMP, a path from port to port. OpenSTA took the output delay off that
+2 ns bound and gave -2.33 ns, which no repair can mend; the bound now ends
+at the registers, and AUTO's gate is timed as an output. Input delays
+taken from the clock's mean arrival at a reference pin then made the bound
+count the tree's latency there, about 0.56 ns, and repair after the tree
+saw 60 paths at -0.22 ns; those three inputs now take a plain delay at
+the clock. The same runs showed RST_N releasing every register directly,
+at any phase of the clock. The logic now has a reset synchroniser, which
+clears at once and releases two clock edges after RST_N rises.

@@ -12,16 +12,16 @@ function automatic logic [11:0] f3_th(input logic [3:0] code);
     4'd3: f3_th = 12'd2228;
     4'd4: f3_th = 12'd2265;
     4'd5: f3_th = 12'd2297;
-    4'd6: f3_th = 12'd2323;
+    4'd6: f3_th = 12'd2322;
     4'd7: f3_th = 12'd2346;
     4'd8: f3_th = 12'd2367;
     4'd9: f3_th = 12'd2386;
     4'd10: f3_th = 12'd2404;
-    4'd11: f3_th = 12'd2422;
-    4'd12: f3_th = 12'd2437;
+    4'd11: f3_th = 12'd2421;
+    4'd12: f3_th = 12'd2436;
     4'd13: f3_th = 12'd2452;
-    4'd14: f3_th = 12'd2467;
-    4'd15: f3_th = 12'd2479;
+    4'd14: f3_th = 12'd2466;
+    4'd15: f3_th = 12'd2478;
     default: f3_th = 12'd0;
   endcase
 endfunction

@@ -184,8 +184,8 @@ The tuner will set the DAC to the code whose corner lies nearest a quarter
 of a reference clock. It times the filter's own first integrator rather
 than a replica conveyor, whose R_Y mismatch against the filter's would be
 larger than the whole error budget. This part of the design holds the
-tuner's analog blocks and tuning mode. The logic that counts and searches,
-its flow to standard cells and the tuner inside the filter's top are still
+tuner's analog blocks, tuning mode, and the logic that counts and searches
+with its flow to standard cells. The tuner inside the filter's top is still
 to be built.
 
 In tuning mode, C_T (three units of C1, 13.4 pF) joins X1. Each trial
@@ -220,9 +220,8 @@ which would shorten every ramp by a corner-dependent 0.75 R_on/Ra, while
 C_T's plate ramps on without a step.
 
 At a clock four times the corner, a ramp lasts 8 f3 T_h, about 8 to 10
-CLK cycles, and the logic will count 32 ramps of each direction: 250 to
-310 cycles a direction, so that a cycle lost or gained at each end of a
-ramp enters T_h only in second order. The comparator's delay (6 to 9 ns
+CLK cycles, and the logic counts 32 ramps of each direction, 250 to 310
+cycles a direction. The comparator's delay (6 to 9 ns
 over the corners) adds to every ramp and does not cancel. The target table
 takes its value at typical, and only its spread over the corners errs.
 
@@ -260,6 +259,81 @@ ran the bench before its last two changes: with Gear integration, and with
 the nominal 25 mV operating-point window, which rejected three of the 60
 samples at ss_cold, so those groups hold 28 and 29 samples. The bench now
 takes a 100 mV window in a mismatch run, as every mismatch bench does.
+
+### The tuner's logic
+
+`rtl/tuner.sv` is the search, synthesisable SystemVerilog for the kit's
+1.2 V standard cells. A rising RST_N, or AUTO rising after reset, with AUTO
+high starts a search. TUNE stays high for the whole search. Each trial puts
+its code on CODE, holds RAMP low for 128 cycles while the loop settles
+(2.1 us at 60 MHz, 5.3 us at 24 MHz), then raises RAMP, discards two ramps
+and counts SEL high and SEL low apart over 32 ramps of each direction. A
+binary search from code 8 finds the largest code c whose corner lies below
+CLK/4, stopping a trial early once both counts pass a bound that shows it
+alone, and then
+two whole trials at c and c + 1 pick the nearer in ratio. DONE rises with
+the code held. A count that saturates (a ramp that does not turn) ends the
+search with ERR, and AUTO low ends or clears a search at once, so the
+code selector takes D0 to D3 in both cases.
+
+The logic works in h = 256 H/32, where H = U D/(U + D) is the harmonic
+count of the up and down counts; the target table gives h at the corner
+for every code. It forms h by shift and subtract, q = 4096 D/(U + D), and
+then by shift and add, U q, on one adder, and compares it with the table.
+The nearest choice keeps c + 1 when h(c) h(c + 1) exceeds the product of
+their targets, as h(c + 1) against the limit f3_th(c) f3_th(c + 1)/h(c),
+which the same adder makes while the upper trial settles. The ramp count,
+the count width and the settling time are parameters; the product keeps 32
+ramps, and the closed-loop bench will run 8.
+
+SEL is sampled on both clock edges, so the counts are in half cycles. With
+whole cycles, the split between up and down ramps errs by up to a cycle a
+ramp, and when a ramp pair lasts a whole number of cycles that error
+repeats over every ramp instead of averaging out. It then enters H in
+first order with the ramps' offset, not in second order as the design plan
+takes it (doc/failures.rst, Counting in whole cycles).
+
+Its Icarus bench, `tests/logic/`, runs the RTL against a model of the
+ramps built on each code's corner and ramp times at typical
+(`tests/cases/logic/ramps_tt.svh`, written with the target table). Each of
+500 cases at CLK 24, 40 and 60 MHz draws a corner (every code's corner
+scaled by 0.72 to 1.4 with a 2.5 % spread between codes, the ramps
+divided alike), an offset V_d of up to a quarter of dV and the clock's
+phase, and four more put the target just beyond code 0's or code 15's
+corner. A second bench holds every register unknown through reset and runs
+the mode cases: AUTO or RST_N low at six points of a search, a clock that
+stops at three, and SEL stuck at five. `make logic` (record of 2026-12-25
+12:08 UTC, `doc/runs/logic.txt`) chose a code other than the nearest in 11
+of 1512 cases, the worst 0.405 % farther in ratio than the nearest, against
+the row's 1 %. The longest search took 177.9 us at 24 MHz against 200, no
+search ended in ERR or without DONE, no output was unknown after reset, and
+every mode case ended as it should. The same bench runs as the command bench
+`logic` of the sign-off, and its planted fault
+(`tests/faults/nearest_choice.patch`) turns the final choice round.
+
+### The logic's flow
+
+`flow/run.sh` runs the stock OpenROAD flow scripts for the ihp-sg13g2
+platform on `rtl/tuner.sv` (`flow/config.mk`, `flow/tuner.sdc`): CLK at
+60 MHz with a 5 % derate, the kit's slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty in one run, and the measures that `signoff help closing`
+lists for this kit (clock-tree clusters of 8, the tracks' pitches, fill
+without decap). AUTO, SEL and RST_N have no timing relation to CLK; each is
+bounded by 2 ns to the registers in place of setup and recovery checks.
+It prints the cell count (fill left out), the cell area, the worst setup
+and hold slack over both corners, and the violations left by detailed
+routing and the antenna check. `make flow` runs it into `build/flow`, which
+is not committed, and records the figures in `doc/runs/flow.txt`; it also
+runs as the command bench `flow` of the sign-off, in about four minutes.
+
+In `make flow` of 2026-12-25 12:16 UTC (`doc/runs/flow.txt`) the routed logic has
+1252 cells and 102 flip-flops in 15,152 um² of cells, setup slack 1.63 ns,
+hold slack 0.12 ns and no routing or antenna violation. The cell count
+misses the design plan's 500: the exact nearest choice needs a divide as
+well as the products, and the row stays on the pending list after three
+recorded versions (doc/failures.rst, Size of the tuner's logic). The stock
+power grid's ring makes the block's die 197 um square; the macro will draw
+its own.
 
 ## Use
 
@@ -341,6 +415,8 @@ make targets  # the tuner's target table from the tuning bench at typical, with 
 make check-targets  # the same, compared with the committed table, as CI runs it
 make tuning-mismatch  # f3 T_h over 30 fixed-seed samples at codes 2 and 14, typical and ss_cold
 make datasheet  # the datasheet's plots and tables, from the model runs and a sign-off run
+make logic    # the tuner logic's Icarus benches against the ramp model, recorded in doc/runs
+make flow     # the tuner logic through OpenROAD into build/flow, its figures recorded in doc/runs
 ```
 
 `make test` runs the pytest tests and then `signoff run` on
@@ -355,7 +431,8 @@ the last `signoff run signoff/texvell.toml` in `build/signoff`, and writes
 the plots and tables under `doc/datasheet`, with `runs.txt` naming the runs.
 
 The project needs ngspice (45), KLayout with its Python module, the IHP
-SG13G2 kit under `$PDK_ROOT`, Python 3.11 with NumPy and pytest (and
+SG13G2 kit under `$PDK_ROOT`, Icarus Verilog (13), Yosys with read_slang,
+OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11 with NumPy and pytest (and
 matplotlib for `make datasheet`, which installs it from PyPI), and
 `signoff`, the sign-off tool installed on the machine. Only a last line of
 `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
@@ -367,12 +444,13 @@ CI prints.
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file: cvcii (what Magic extracts of the drawn conveyor), cvcii_wells (generated by layout/cvcii.py), cvcii_core (the conveyor with its wells), tuning_dac (generated by scripts/gen_tuning_dac.py), bias_distribution, follower (the band-pass buffer), lowpass, the tuner's tref, tune_switch, comparator, level_up, level_down and code_select, and probe (the probe cell) |
-| rtl/ | tuner_targets.svh, the tuner's target table (generated by scripts/gen_targets.py) |
+| rtl/ | tuner.sv, the tuner's logic; tuner_targets.svh, its target table (generated by scripts/gen_targets.py) |
+| flow/ | run.sh, the logic's OpenROAD flow, with its design configuration, constraints and step scripts |
 | layout/ | cvcii.py, which draws the conveyor; probe.py; rules.py and rings.py, the own layout checks; picture.py, which draws doc/cvcii_layout.png |
 | sims/ | configurations for block runs and crossings, kept outside signoff/ so that CI does not run them |
 | benches/ | one ngspice deck per row, the shared fixture, block decks under blocks/, and the model's block decks under model/ |
-| texvell/ | measure.py, which turns ngspice output into figures; model.py, the model of errors and noise; blocks.py, which runs the model's block decks on signoff's header and cells |
+| texvell/ | measure.py, which turns ngspice output into figures; model.py, the model of errors and noise; blocks.py, which runs the model's block decks on signoff's header and cells; logic.py, which runs the logic's Icarus benches |
 | scripts/ | gen_tuning_dac.py, gen_targets.py, approximate.awk, tuning_spread.py (the spread of make tuning-mismatch), and datasheet_plots.py, which draws the datasheet's plots |
-| tests/ | pytest tests, their inputs in cases/, planted faults in faults/ |
+| tests/ | pytest tests, their inputs in cases/ (cases/logic/ramps_tt.svh generated by scripts/gen_targets.py), planted faults in faults/, the logic's Icarus benches in logic/ |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | the datasheet with its plots and tables under datasheet/, design review, design failures and run records |
