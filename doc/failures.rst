@@ -741,8 +741,10 @@ The bench now keeps those steps and tightens the truncation tolerance to
 trtol 1. That ran the stopped case at ss_cold, code 8, IN 0.1 V above
 VDD/2 (f3 T_h -0.60 % from the table, a scratch run of 2026-12-25 11:32
 UTC) and every code of the target table at tt (``make targets``, 11:47
-UTC), whose values moved by at most one unit of 1/2048 at five codes. The
-other corners and IN offsets ran with it first in the CI run that follows.
+UTC), whose values moved by at most one unit of 1/2048 at five codes. In
+the next CI run (a clean clone of commit b9f0111, 12:17 to 12:58 UTC) all
+36 cases of the tuning rows ran, from -3.32 to +3.37 %, and the two rows
+left the pending list.
 
 The first settling phase, 580 ns, was too short. With tref's held node
 pulled to VSS while idle, closing the hold dumped 1 pF at 0 V onto X2, and
@@ -904,3 +906,14 @@ saw 60 paths at -0.22 ns; those three inputs now take a plain delay at
 the clock. The same runs showed RST_N releasing every register directly,
 at any phase of the clock. The logic now has a reset synchroniser, which
 clears at once and releases two clock edges after RST_N rises.
+
+The logic bench's failed cases
+------------------------------
+
+The logic bench first printed each failed case on a line that began with
+'error:'. signoff takes such a line from a command bench for a failed run,
+so in the CI run of 2026-12-25 12:17 UTC the planted fault, whose mode
+cases fail too, gave no value for the excess row and was not counted as
+caught. Those lines now begin with 'wrong:'. The same patch on a scratch
+copy then read a worst excess of 90.4 % and 15 failed mode cases in
+``signoff sim`` of the logic bench.

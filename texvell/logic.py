@@ -20,7 +20,7 @@ MODES = ("tuner_modes_tb", "tests/logic/tuner_modes_tb.sv")
 CLOCKS_MHZ = (24, 40, 60)
 
 FIGURE = re.compile(r"^(logic_[a-z0-9_]+) = (-?[0-9]+(?:\.[0-9]+)?)$")
-DETAIL = re.compile(r"^(miss|error|note): \S")
+DETAIL = re.compile(r"^(miss|wrong|note): \S")
 
 # Figures of one clock's sweep, and how the clocks combine
 SWEEP_FIGURES = {

@@ -151,7 +151,7 @@ module tuner_modes_tb;
       auto_restart_failures++;
     {at_once, after, restart} = {auto_high_at_once - at_once, auto_high_after - after, auto_restart_failures - restart};
     if (at_once || after || restart)
-      $display("error: AUTO low at %s: outputs high %0d at once and %0d after, restart failed %0d",
+      $display("wrong: AUTO low at %s: outputs high %0d at once and %0d after, restart failed %0d",
                moment.name(), at_once, after, restart);
   endtask
 
@@ -174,7 +174,7 @@ module tuner_modes_tb;
       reset_restart_failures++;
     {wrong, restart} = {reset_search_high_bits - wrong, reset_restart_failures - restart};
     if (wrong || restart)
-      $display("error: RST_N low at %s: %0d output bits not at reset, restart failed %0d",
+      $display("wrong: RST_N low at %s: %0d output bits not at reset, restart failed %0d",
                moment.name(), wrong, restart);
   endtask
 
@@ -205,7 +205,7 @@ module tuner_modes_tb;
       stop_restart_failures++;
     {done, high, restart} = {stop_done_high - done, stop_high_outputs - high, stop_restart_failures - restart};
     if (done || high || restart)
-      $display("error: clock stopped at %s: DONE not low in %0d samples, outputs high %0d after AUTO fell, restart failed %0d",
+      $display("wrong: clock stopped at %s: DONE not low in %0d samples, outputs high %0d after AUTO fell, restart failed %0d",
                moment.name(), done, high, restart);
   endtask
 
@@ -236,7 +236,7 @@ module tuner_modes_tb;
     stuck_trial = 0;
     if (failed) begin
       stuck_failures++;
-      $display("error: stuck SEL at %0.0f MHz, trial %0d after %0d turns, ERR %b, DONE %b, TUNE %b, RAMP %b in trial %0d after %0.1f us",
+      $display("wrong: stuck SEL at %0.0f MHz, trial %0d after %0d turns, ERR %b, DONE %b, TUNE %b, RAMP %b in trial %0d after %0.1f us",
                1000.0 / clock_ns, trial, edges, outcome[3], outcome[2], outcome[1], outcome[0], trials, took_us);
     end else if (took_us > stuck_us_max) begin
       stuck_us_max = took_us;

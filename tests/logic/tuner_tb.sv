@@ -122,7 +122,7 @@ module tuner_tb;
     if (failed) begin
       errors++;
       if (printed < PRINTED)
-        $display("error: clock %0.0f MHz, case seed %0d, kind %0d (%s), DONE %b, ERR %b, TUNE %b, CODE %b after %0.1f us, nearest %0d",
+        $display("wrong: clock %0.0f MHz, case seed %0d, kind %0d (%s), DONE %b, ERR %b, TUNE %b, CODE %b after %0.1f us, nearest %0d",
                  1000.0 / clock_ns, seed, kind, what, DONE, ERR, TUNE, CODE, search_us, nearest);
       printed++;
     end else if (chosen != nearest) begin

@@ -50,27 +50,27 @@ input. It peaks near the low-pass corner at about -5 to -6 dB, with the
 low-pass's Q. Each follower keeps its wells on its output, so its input
 loads z1 and X2 with about 58 fF.
 
-Texvell has no logic yet. The tuning bits are static pins that switch the
-DAC branches directly. The automatic tuner's analog blocks are built and
-simulated, alone and in tuning mode around the filter (see Automatic
-tuning below), but neither the tuner's logic nor the tuner inside the
-filter's top is built yet, and both stand on the pending list
-(`signoff/pending`). The datasheet, `doc/datasheet.rst`, is what an
-integrator reads before placing the IP.
+In the filter as delivered, the tuning bits are static pins that switch
+the DAC branches directly. The automatic tuner's analog blocks are built
+and simulated, alone and in tuning mode around the filter, and its logic
+is built with its Icarus benches and routed to standard cells (see
+Automatic tuning below), but the tuner inside the filter's top is not built
+yet and stands on the pending list (`signoff/pending`). The datasheet,
+`doc/datasheet.rst`, is what an integrator reads before placing the IP.
 
 ## Results
 
-Every row below comes from `signoff run signoff/texvell.toml` that ran
-from 08:38 to 09:13 UTC on 2026-12-25, on the working tree with the
-extracted conveyor in both instances and the schematic netlists of the
-DAC, the bias block, the followers, the tuner's blocks and the
-capacitors. It ended in SIGNOFF FAIL for one reason: in both IN offsets of
-ff_cold, code 14, the tuning bench's transient stopped on the kit's
-isolbox diodes with Gear integration, so the tuning rows had no value
-there. The bench now uses the trapezoidal rule, which runs those two cases
-(figures below, from scratch runs of the bench) but stops in another,
-ss_cold, code 8, IN 0.1 V above VDD/2, so the two tuning rows stand on the
-pending list for that case. Every other row holds. Its spec table is kept as `doc/runs/signoff.md`.
+Every row below comes from `signoff run signoff/texvell.toml` in the CI
+run on a clean clone of commit b9f0111 (2026-12-25, 12:17 to 12:58 UTC),
+with the extracted conveyor in both instances and the schematic netlists of
+the DAC, the bias block, the followers, the tuner's blocks and the
+capacitors. Every row holds but the logic's cell count, which is on the
+pending list. The run ended in SIGNOFF FAIL for one reason: the logic
+bench printed the failed mode cases of its planted fault on lines that
+began with 'error:', which signoff takes for a failed run, so the fault
+gave no value; those lines now begin with 'wrong:', and the patched bench
+then misses the excess row by 90.4 % (a scratch `signoff sim` on a patched
+copy). Its spec table is kept as `doc/runs/signoff.md`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -94,12 +94,18 @@ pending list for that case. Every other row holds. Its spec table is kept as `do
 | band-pass peak against the low-pass corner, codes 0, 8, 15 | 0.8 to 1.25 | 0.858 to 0.931 | ff_cold, ss_hot | met |
 | band-pass peak gain, codes 0, 8, 15 | -7.5 to -4.5 dB | -6.44 to -4.88 dB | ss_hot, ff_cold | met |
 | band-pass offset BPP - BPN, 3 sigma of 30 samples, each corner | +-25 mV | -20.1 to +15.2 mV | ss_cold | met |
-| tuning: f3 T_h against the target table, codes 2, 8, 14, IN at VDD/2 and +-0.1 V | +-4 % | -3.30 to +3.36 % | ss_hot, ff_cold | met (ff_cold, code 14, +-0.1 V: +3.24 and +2.91 % in the scratch run) |
+| tuning: f3 T_h against the target table, codes 2, 8, 14, IN at VDD/2 and +-0.1 V | +-4 % | -3.32 to +3.37 % | ss_hot, ff_cold | met |
 | tuning: supply current more than manual mode | at most 200 uA | 130 uA | ff_cold | met |
 | tuner's blocks: the rows on tref, tune_switch, comparator, level_up, level_down and code_select | the project's own | see doc/runs/signoff.md | | all met |
+| logic: error beyond the nearest code, 1512 drawn cases | at most 1 % | 0.405 % | CLK 60 MHz | met |
+| logic: failed searches, trials, unknown outputs after reset, mode cases | none | none | | met |
+| logic: longest search | at most 200 us | 177.9 us | CLK 24 MHz | met |
+| flow: standard cells of the routed logic | fewer than 500 | 1252 | | missed, pending |
+| flow: worst setup and hold slack, 60 MHz, 5 % derate | at least 0 | 1.631 and 0.121 ns | slow, fast | met |
+| flow: routing and antenna violations | none | none | | met |
 
-The band-pass, tuning and block rows are the project's own, in
-`signoff/texvell.toml`; the others are the locked rows of the
+The band-pass, tuning, block, logic and flow rows are the project's own,
+in `signoff/texvell.toml`; the others are the locked rows of the
 specification. The three circuit faults were caught in the same run: the
 swapped integrating capacitors by the peaking row, the second conveyor's
 IB2 copy at the IB1 copies' size by the model's agreement row, and the BPN
@@ -108,13 +114,13 @@ analyses of that run (the sweep, band-pass, noise, PSRR, tuning and model
 benches) started from a transient operating point, by
 `scripts/approximate.awk` run on its logs as .ci/run runs it.
 
-The two offset rows moved between this run and the one before (03:26 UTC)
-with no change to any device that sets them: the low-pass offset from 18.5
-to 24.8 mV at ss_cold and the band-pass offset from -25.6 to -20.1 mV. The
-bias block gained five devices, which shifts the fixed-seed mismatch draws,
-and a 3 sigma estimate from 30 samples scatters that much between draws
-(`doc/failures.rst`, Offset figures after the bias block grew). The
-band-pass offset row is met in this draw and has left the pending list.
+The two offset rows moved between the sign-off run of 08:38 UTC and the
+one before (03:26 UTC) with no change to any device that sets them: the
+low-pass offset from 18.5 to 24.8 mV at ss_cold and the band-pass offset
+from -25.6 to -20.1 mV. The bias block gained five devices, which shifts
+the fixed-seed mismatch draws, and a 3 sigma estimate from 30 samples
+scatters that much between draws (`doc/failures.rst`, Offset figures after
+the bias block grew). Both read the same in this run.
 
 The conveyor alone (`signoff run signoff/cvcii.toml` of 2026-12-25):
 DRC clean, LVS 44 devices and 8 ports matched, conveyor_function 4.9 % at
@@ -238,13 +244,18 @@ code from that bench at typical with IN at VDD/2. `make targets` writes it
 with its record (`doc/runs/targets.txt`), and CI makes it afresh and
 compares (`make check-targets`).
 
-In the sign-off run of 2026-12-25 08:38 UTC, f3 T_h lay within -3.30 to
-+3.36 % of the table at codes 2, 8 and 14, every corner and IN at VDD/2
-and 0.1 V either side, against the row's 4 %: ss_hot reads about 2.3 %
-low and ff_cold about 3 % high at every code, so the error tracks the
-corner rather than the code. The up and down ramps differed by 1 to 6 %
-(V_d of 0.3 to 1.5 mV), and the tuner drew 91 to 130 uA more than manual
-mode. f3 T_h rises from 0.95 at code 0 to 1.21 at code 15 at typical
+In the sign-off run of the CI run of 2026-12-25 12:17 UTC, f3 T_h lay
+within -3.32 to +3.37 % of the table at codes 2, 8 and 14, every corner
+and IN at VDD/2 and 0.1 V either side, against the row's 4 %: ss_hot reads
+about 2.3 % low and ff_cold about 3 % high at every code, so the error
+tracks the corner rather than the code. The tuner drew 91 to 130 uA more
+than manual mode. In the sign-off run of 08:38 UTC the up and down ramps
+differed by 1 to 6 % (V_d of 0.3 to 1.5 mV). The bench integrates with the
+trapezoidal rule, steps of up to 1 ns and a truncation tolerance of 1,
+where Gear and the default tolerance each stopped one case on the kit's
+isolbox diodes (doc/failures.rst, Settling of the first trial).
+
+f3 T_h rises from 0.95 at code 0 to 1.21 at code 15 at typical
 (`doc/runs/targets.txt`): T_h grows by about 9.4 ns over its ideal, as
 a delay of about 19 ns added to every ramp would make it, the comparator's
 5 to 9 ns and the taps' settling after each turn the rest. The comparator's delay spreads by 1.5 to
