@@ -235,7 +235,6 @@ module tuner #(
           if (steps == STEP_BITS'(WIDTH - 1)) begin
             state <= MULTIPLY;
             acc <= '0;
-            low <= {low[WIDTH-2:0], fits};
             steps <= '0;
           end
         end
