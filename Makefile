@@ -43,7 +43,7 @@ comma = ,
 empty =
 space = $(empty) $(empty)
 
-.PHONY: op-check op-kick startup-cases crossings model model-tuning datasheet
+.PHONY: op-check op-kick startup-cases overload-cases damping crossings model model-tuning datasheet
 
 # Headroom reads device parameters by instance name, which holds on the schematic alone
 headroom:
@@ -171,6 +171,41 @@ startup-cases:
 	  cp build/run/startup_cases/table.txt $(RUNS)/startup_cases.txt; \
 	  cat $(RUNS)/startup_cases.txt; \
 	  [ "$$passed" = 36 ]
+
+# Describing functions of the loop's two current paths at code 0 and every
+# corner, with and without the damper (benches/blocks/damping.spice)
+damping:
+	rm -rf build/run/damping && mkdir -p build/run/damping
+	$(SIM) $(BLOCKS) damping --corner $(CORNERS) -j 2 --out build/run/damping/sim | tee build/run/damping/sim.log
+	{ $(call STAMP,build/run/damping/sim.log); \
+	  for corner in $(subst $(comma),$(space),$(CORNERS)); do echo "\# $$corner"; \
+	    grep -a -E '^(at amp_mv|g[123]_us|ratio[123]|phase[123])' build/run/damping/sim/spec/damping/$$corner/run.log; done; } > $(RUNS)/damping.txt
+	[ "$$(grep -c '^g3_us' $(RUNS)/damping.txt)" = 20 ]
+
+# Overload recovery: a square (kind 1) and a sine (kind 2) burst between VSS
+# and VDD, and a late reference with no burst (kind 0, IREF 3, 10 and 30 us
+# after a 1 us ramp), at codes 0, 1, 2, 8 and 15 and every corner. Each case
+# is judged against the overload rows: OUT within 25 mV of IN 20 us after the
+# burst (25 us after IREF with no burst), and at most 10 mV peak-to-peak over
+# the last 5 us.
+OVERLOAD_CODES = 0 1 2 8 15
+OVERLOAD_JOBS = 4
+OVERLOAD_CASES = 100
+
+overload-cases:
+	rm -rf build/run/overload_cases && mkdir -p build/run/overload_cases
+	{ $(SIM) $(BLOCKS) overload --corner $(CORNERS) --at code=$(subst $(space),$(comma),$(OVERLOAD_CODES)) \
+	    --at kind=1,2 -j $(OVERLOAD_JOBS) --out build/run/overload_cases/burst || true; \
+	  $(SIM) $(BLOCKS) overload --corner $(CORNERS) --at code=$(subst $(space),$(comma),$(OVERLOAD_CODES)) \
+	    --at kind=0 --at delay=3u,10u,30u -j $(OVERLOAD_JOBS) --out build/run/overload_cases/late || true; } \
+	  > build/run/overload_cases/sim.log 2>&1
+	{ $(call STAMP,build/run/overload_cases/sim.log); \
+	  awk -f scripts/overload_table.awk build/run/overload_cases/sim.log; } > build/run/overload_cases/table.txt
+	passed=$$(grep -c ' pass$$' build/run/overload_cases/table.txt || true); \
+	  echo "$$passed of $(OVERLOAD_CASES) cases pass" >> build/run/overload_cases/table.txt; \
+	  cp build/run/overload_cases/table.txt $(RUNS)/overload_cases.txt; \
+	  cat $(RUNS)/overload_cases.txt; \
+	  [ "$$passed" = $(OVERLOAD_CASES) ]
 
 # Crossings of the specification's ranges, outside CI (sims/crossings.toml).
 # signoff sim judges every row at each crossing it runs. The offset runs with

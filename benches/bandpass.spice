@@ -1,11 +1,20 @@
 * Texvell band-pass: BPP - BPN against the low-pass output, and the Y2 node's pole, at codes 0, 8 and 15
 .include ../spice/lowpass.spice
+.include ../spice/damper.spice
 .include ../spice/cvcii_core.spice
 .include ../spice/cvcii.spice
 .include ../spice/cvcii_wells.spice
 .include ../spice/tuning_dac.spice
 .include ../spice/bias_distribution.spice
 .include ../spice/follower.spice
+.include ../spice/tref.spice
+.include ../spice/tune_switch.spice
+.include ../spice/comparator.spice
+.include ../spice/level_up.spice
+.include ../spice/level_down.spice
+.include ../spice/code_select.spice
+.include ../spice/tuner_analog.spice
+.include ../spice/texvell.spice
 .include fixture.spice
 
 VDD vdd 0 {vdd}
@@ -13,7 +22,7 @@ VS src 0 dc {vdd/2} ac 1
 RS src in 50
 
 * Test current into Y2, off for the response
-IZ 0 xf.z1 dc 0 ac 0
+IZ 0 xf.xlp.z1 dc 0 ac 0
 
 * The sweep's tolerance, without which its DC search failed at ff_cold, codes 0 and 1
 .option reltol=1e-4
@@ -22,7 +31,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save out bpp bpn xf.z1
+save out bpp bpn xf.xlp.z1
 foreach code 0 8 15
   alterparam code = $code
   reset
@@ -36,15 +45,15 @@ foreach code 0 8 15
       optran 0 0 0 100n 100u 0
     end
     op
-    let live = (abs(v(x1) - v(in)) le 0.025) and (abs(v(xf.z1) - v(in)) le 0.025) and (abs(v(x2) - v(in)) le 0.025) and (abs(v(out) - v(in)) le 0.025) and (-i(vdd) gt 0) and (-i(vdd) le 2e-3)
+    let live = (abs(v(xf.x1) - v(in)) le 0.025) and (abs(v(xf.xlp.z1) - v(in)) le 0.025) and (abs(v(xf.x2) - v(in)) le 0.025) and (abs(v(out) - v(in)) le 0.025) and (-i(vdd) gt 0) and (-i(vdd) le 2e-3)
     if live
       break
     end
   end
   if live = 0
-    let x1_v = v(x1)
-    let z1_v = v(xf.z1)
-    let x2_v = v(x2)
+    let x1_v = v(xf.x1)
+    let z1_v = v(xf.xlp.z1)
+    let x2_v = v(xf.x2)
     let supply_ma = -1000*i(vdd)
     echo code $code: operating point rejected: IN $&in V, OUT $&out V, X1 $&x1_v V, Z1 $&z1_v V, X2 $&x2_v V, supply $&supply_ma mA
   else
@@ -65,8 +74,8 @@ foreach code 0 8 15
     alter VS ac = 0
     alter IZ ac = 1
     ac dec 40 10k 10g
-    let y2_ohm = mag(v(xf.z1))
-    let y2_deg = 180/pi*cph(v(xf.z1))
+    let y2_ohm = mag(v(xf.xlp.z1))
+    let y2_deg = 180/pi*cph(v(xf.xlp.z1))
     if c < 10
       wrdata y2_code0{$code}.txt y2_ohm y2_deg
     else

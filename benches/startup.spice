@@ -1,11 +1,20 @@
 * Texvell startup: output against input 20 us after a 1 us supply ramp, code 8
 .include ../spice/lowpass.spice
+.include ../spice/damper.spice
 .include ../spice/cvcii_core.spice
 .include ../spice/cvcii.spice
 .include ../spice/cvcii_wells.spice
 .include ../spice/tuning_dac.spice
 .include ../spice/bias_distribution.spice
 .include ../spice/follower.spice
+.include ../spice/tref.spice
+.include ../spice/tune_switch.spice
+.include ../spice/comparator.spice
+.include ../spice/level_up.spice
+.include ../spice/level_down.spice
+.include ../spice/code_select.spice
+.include ../spice/tuner_analog.spice
+.include ../spice/texvell.spice
 .include fixture.spice
 
 VDD vdd 0 pwl(0 0 1u {vdd})

@@ -25,6 +25,7 @@ XMST pb sn VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1          ; off once sn falls
 XMOB nb en_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMOP pb EN VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1
 XMOS sn en_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMO5 o5 en_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1        ; o5 floats once both its drivers are off, and at ss_hot it sat at 1.2 V with 23 uA through the output gate
 
 * Preamplifier, stage 1
 XM1A c1n INP t1 VSS sg13_hv_nmos w=16u l=1u ng=4             ; 16 um2 for about 2.5 mV sigma of offset

@@ -13,9 +13,16 @@ XBIAS iout ib1a ib2a ib1b ib2b ibp ibn IREF TUNE IBT VDD VSS bias_distribution
 XCV1 IN YREF1 x1 z1 ib1a ib2a VDD VSS cvcii_core
 XCV2 z1 x2 x2 OUT ib1b ib2b VDD VSS cvcii_core
 
-* Integrating capacitors, 2.7:1, the conveyors and the followers add Q
-XC1 x1 VSS cap_cmim w=54.6u l=54.6u                     ; 4.47 pF
-XC2 x2 VSS cap_cmim w=33.25u l=33.25u                   ; 1.66 pF
+* Integrating capacitors, 3.0:1, trimmed in the filter's top with the
+* tuner's load on X1 and X2 for code 15 at 16.5 MHz or more at ss_hot, the
+* coverage gap at 22.5 % or less at ff_cold and the band-pass gain inside
+* -7.2 to -4.8 dB at every corner (design failures, Margins with the
+* tuner's blocks)
+XC1 x1 VSS cap_cmim w=54.1u l=54.1u                     ; 4.40 pF, C_T's unit
+XC2 x2 VSS cap_cmim w=31.3u l=31.3u                     ; 1.47 pF
+
+* Damping at large amplitude, a diode each way between X1 and X2
+XD x1 x2 VSS damper
 
 * Band-pass output, BPP - BPN = V(z1) - V(x2)
 XBPP z1 BPP ibp VDD VSS follower

@@ -5,7 +5,7 @@
 * at mid-supply an hv PMOS conducts about five times less per um than an hv
 * NMOS for about the same junction, and the PMOS only helps at the top of the range.
 
-.subckt tune_switch X1 X2 YREF1 CT VP VN REF SEL TUNE RAMP AUTO VDD VSS
+.subckt tune_switch X1 X2 YREF1 CT VP VN REF SEL TUNE RAMP AUTO TUNING TRACK VDD VSS
 
 * tuning = TUNE and AUTO
 XNTA tuning_n TUNE ntm VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
@@ -14,6 +14,18 @@ XPTA tuning_n TUNE VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1
 XPTB tuning_n AUTO VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1
 XNTI tuning tuning_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPTI tuning tuning_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+
+* TUNING out, for tref, the comparator and the bias block's ladder copy
+XNTO TUNING tuning_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XPTO TUNING tuning_n VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+
+* TRACK = tuning and not RAMP, the hold's gate
+* It falls one gate after ramping rises, two before the X2 switch opens, so
+* C_H has let go of X2 before YREF1 leaves it.
+XNKA TRACK tuning_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1    ; NOR2 of tuning_n and ramping
+XNKB TRACK ramping VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XPKA pk1 tuning_n VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XPKB TRACK ramping pk1 VDD sg13_hv_pmos w=1u l=0.4u ng=1
 
 * ramping = RAMP and tuning
 XNRA ramping_n RAMP nrm VSS sg13_hv_nmos w=0.5u l=0.45u ng=1

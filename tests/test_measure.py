@@ -951,7 +951,7 @@ def write_tuning_case(folder, code, f3, edges):
             out.write(f" {f:.12e} {g:.12e}\n")
     time, sel, supply = sel_record(edges, step=0.25e-9, stop=edges[-1] + 20e-9)
     with open(folder / f"tuning_ramps_code{code}.txt", "w") as out:
-        out.write(" time v(sel) v(vdd)\n")
+        out.write(" time v(sel) v(vddl)\n")
         for row in zip(time, sel, supply):
             out.write(" " + " ".join(f"{x:.12e}" for x in row) + "\n")
 

@@ -78,7 +78,7 @@ BENCHES = {
         "signal": "vdb(out)",
         "time": "time",
         "sel": "v(sel)",
-        "supply": "v(vdd)",
+        "supply": "v(vddl)",
         "ref": 100e3,
         "start": 2.02e-6,
         "ramps": 2,

@@ -1,5 +1,6 @@
 * Texvell operating point from a plain .op at one code, with no nodeset
 .include ../../spice/lowpass.spice
+.include ../../spice/damper.spice
 .include ../../spice/cvcii_core.spice
 .include ../../spice/cvcii.spice
 .include ../../spice/cvcii_wells.spice

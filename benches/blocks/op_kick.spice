@@ -1,5 +1,6 @@
 * Texvell kick: transient from the plain operating point, IN stepped by 10 mV for 20 ns
 .include ../../spice/lowpass.spice
+.include ../../spice/damper.spice
 .include ../../spice/cvcii_core.spice
 .include ../../spice/cvcii.spice
 .include ../../spice/cvcii_wells.spice

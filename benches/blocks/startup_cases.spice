@@ -1,11 +1,20 @@
 * Texvell start-up cases: supply ramp and late reference, output against input at the end
 .include ../../spice/lowpass.spice
+.include ../../spice/damper.spice
 .include ../../spice/cvcii_core.spice
 .include ../../spice/cvcii.spice
 .include ../../spice/cvcii_wells.spice
 .include ../../spice/tuning_dac.spice
 .include ../../spice/bias_distribution.spice
 .include ../../spice/follower.spice
+.include ../../spice/tref.spice
+.include ../../spice/tune_switch.spice
+.include ../../spice/comparator.spice
+.include ../../spice/level_up.spice
+.include ../../spice/level_down.spice
+.include ../../spice/code_select.spice
+.include ../../spice/tuner_analog.spice
+.include ../../spice/texvell.spice
 
 * Tuning code, supply ramp and the reference's delay after the ramp
 .param code=8 ramp=1u delay=0
@@ -37,13 +46,15 @@ IREF vdd iref pwl(0 {iref_start} {ramp + delay} {iref_start} {ramp + delay + 100
 * Input at half the supply, filter and load
 ES src 0 vdd 0 0.5
 RS src in 50
-XF in out bpp bpn iref d0 d1 d2 d3 0 0 x1 x2 x2 vdd 0 lowpass
+* Manual mode, VDDL there from the start
+VDDL vddl 0 {vddl}
+XF in out bpp bpn iref d0 d1 d2 d3 0 0 0 0 0 0 0 0 sel vddl vdd 0 texvell
 CL out 0 2p
 CBPP bpp 0 2p
 CBPN bpn 0 2p
 
 * Start from a dead chip, every node at ground
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save out in

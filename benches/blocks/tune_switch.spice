@@ -23,7 +23,7 @@ VRSEL rsel 0 0
 VRTUNE rtune 0 0
 VRRAMP rramp 0 0
 VRAUTO rauto 0 0
-XR rx1 rx2 ry rct rvp rvn rref rsel rtune rramp rauto rdd 0 tune_switch
+XR rx1 rx2 ry rct rvp rvn rref rsel rtune rramp rauto rtuning rtrack rdd 0 tune_switch
 
 * Manual mode: 2 uA out of YREF1, C_T on CT
 VDDD ddd 0 {vdd}
@@ -34,10 +34,10 @@ VDX2 dx2 dcm 0
 IDY dy 0 2u
 VDVP dvp 0 {vmid+dv}
 VDVN dvn 0 {vmid-dv}
-XD dx1 dx2 dy dct dvp dvn dref 0 0 0 0 ddd 0 tune_switch
-XDT1 dct 0 cap_cmim w=54.6u l=54.6u                      ; C_T, three units of C1
-XDT2 dct 0 cap_cmim w=54.6u l=54.6u
-XDT3 dct 0 cap_cmim w=54.6u l=54.6u
+XD dx1 dx2 dy dct dvp dvn dref 0 0 0 0 dtuning dtrack ddd 0 tune_switch
+XDT1 dct 0 cap_cmim w=54.1u l=54.1u                      ; C_T, three units of C1
+XDT2 dct 0 cap_cmim w=54.1u l=54.1u
+XDT3 dct 0 cap_cmim w=54.1u l=54.1u
 
 * Manual mode admittances, TUNE and RAMP high to show that AUTO gates them
 VDDC cdd 0 {vdd}
@@ -47,10 +47,10 @@ VCY cy 0 {vmid} ac 0
 VCVP cvp 0 {vmid+dv}
 VCVN cvn 0 {vmid-dv}
 VCON con 0 {vdd}
-XC cx1 cx2 cy cct cvp cvn cref 0 con con 0 cdd 0 tune_switch
-XCT1 cct 0 cap_cmim w=54.6u l=54.6u
-XCT2 cct 0 cap_cmim w=54.6u l=54.6u
-XCT3 cct 0 cap_cmim w=54.6u l=54.6u
+XC cx1 cx2 cy cct cvp cvn cref 0 con con 0 ctuning ctrack cdd 0 tune_switch
+XCT1 cct 0 cap_cmim w=54.1u l=54.1u
+XCT2 cct 0 cap_cmim w=54.1u l=54.1u
+XCT3 cct 0 cap_cmim w=54.1u l=54.1u
 
 * Manual mode as the filter has it: YREF1 hangs on X2 through its switch
 VDDF fdd 0 {vdd}
@@ -58,10 +58,10 @@ VFX1 fx1 0 {vmid}
 VFX2 fx2 0 {vmid} ac 1
 VFVP fvp 0 {vmid+dv}
 VFVN fvn 0 {vmid-dv}
-XF fx1 fx2 fy fct fvp fvn fref 0 0 0 0 fdd 0 tune_switch
-XFT1 fct 0 cap_cmim w=54.6u l=54.6u
-XFT2 fct 0 cap_cmim w=54.6u l=54.6u
-XFT3 fct 0 cap_cmim w=54.6u l=54.6u
+XF fx1 fx2 fy fct fvp fvn fref 0 0 0 0 ftuning ftrack fdd 0 tune_switch
+XFT1 fct 0 cap_cmim w=54.1u l=54.1u
+XFT2 fct 0 cap_cmim w=54.1u l=54.1u
+XFT3 fct 0 cap_cmim w=54.1u l=54.1u
 
 * Sequence: manual, settling, ramp with SEL high, SEL low, settling, manual
 * YREF1 and REF float on their loads, so their levels show which switch is on.
@@ -74,12 +74,12 @@ VTAUTO tauto 0 pwl(0 0 1u 0 1.0005u {vdd})
 VTTUNE ttune 0 pwl(0 0 2u 0 2.0005u {vdd} 9u {vdd} 9.0005u 0)
 VTRAMP tramp 0 pwl(0 0 4u 0 4.0005u {vdd} 8u {vdd} 8.0005u 0)
 VTSEL tsel 0 pwl(0 {vdd} 6u {vdd} 6.0005u 0)
-XT tx1 tx2 ty tct tvp tvn tref tsel ttune tramp tauto tdd 0 tune_switch
+XT tx1 tx2 ty tct tvp tvn tref tsel ttune tramp tauto ttuning ttrack tdd 0 tune_switch
 CTY ty 0 100f                                           ; the first conveyor's YREF and wiring
 CTREF tref 0 30f                                        ; the comparator's input
-XTT1 tct 0 cap_cmim w=54.6u l=54.6u
-XTT2 tct 0 cap_cmim w=54.6u l=54.6u
-XTT3 tct 0 cap_cmim w=54.6u l=54.6u
+XTT1 tct 0 cap_cmim w=54.1u l=54.1u
+XTT2 tct 0 cap_cmim w=54.1u l=54.1u
+XTT3 tct 0 cap_cmim w=54.1u l=54.1u
 
 .control
 set num_threads=1

@@ -1,11 +1,20 @@
 * Model block: the filter's magnitude response at one code, for the model's agreement
 .include ../../spice/lowpass.spice
+.include ../../spice/damper.spice
 .include ../../spice/cvcii_core.spice
 .include ../../spice/cvcii.spice
 .include ../../spice/cvcii_wells.spice
 .include ../../spice/tuning_dac.spice
 .include ../../spice/bias_distribution.spice
 .include ../../spice/follower.spice
+.include ../../spice/tref.spice
+.include ../../spice/tune_switch.spice
+.include ../../spice/comparator.spice
+.include ../../spice/level_up.spice
+.include ../../spice/level_down.spice
+.include ../../spice/code_select.spice
+.include ../../spice/tuner_analog.spice
+.include ../../spice/texvell.spice
 .include ../fixture.spice
 
 VDD vdd 0 {vdd}
@@ -30,15 +39,15 @@ foreach search 1 2
     optran 0 0 0 100n 100u 0
   end
   op
-  let live = (abs(v(x1) - v(in)) le $window) and (abs(v(xf.z1) - v(in)) le $window) and (abs(v(x2) - v(in)) le $window) and (abs(v(out) - v(in)) le $window) and (-i(vdd) gt 0) and (-i(vdd) le 2e-3)
+  let live = (abs(v(xf.x1) - v(in)) le $window) and (abs(v(xf.xlp.z1) - v(in)) le $window) and (abs(v(xf.x2) - v(in)) le $window) and (abs(v(out) - v(in)) le $window) and (-i(vdd) gt 0) and (-i(vdd) le 2e-3)
   if live
     break
   end
 end
 if live = 0
-  let x1_v = v(x1)
-  let z1_v = v(xf.z1)
-  let x2_v = v(x2)
+  let x1_v = v(xf.x1)
+  let z1_v = v(xf.xlp.z1)
+  let x2_v = v(xf.x2)
   let supply_ma = -1000*i(vdd)
   echo operating point rejected: IN $&in V, OUT $&out V, X1 $&x1_v V, Z1 $&z1_v V, X2 $&x2_v V, supply $&supply_ma mA
 else
