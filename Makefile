@@ -43,7 +43,7 @@ comma = ,
 empty =
 space = $(empty) $(empty)
 
-.PHONY: op-check op-kick startup-cases overload-cases damping crossings model model-tuning datasheet
+.PHONY: op-check op-kick startup-cases overload-cases damping idle-crossing crossings model model-tuning datasheet
 
 # Headroom reads device parameters by instance name, which holds on the schematic alone
 headroom:
@@ -206,6 +206,13 @@ overload-cases:
 	  cp build/run/overload_cases/table.txt $(RUNS)/overload_cases.txt; \
 	  cat $(RUNS)/overload_cases.txt; \
 	  [ "$$passed" = $(OVERLOAD_CASES) ]
+
+# The tuner's idle current at the supplies' crossing: ff, 85 C, VDD 3.6 V, VDDL 1.08 V
+idle-crossing:
+	rm -rf build/run/idle_crossing && mkdir -p build/run/idle_crossing
+	$(SIM) sims/crossings.toml idle --corner ff_hot_high_vddl_low --out build/run/idle_crossing/sim | tee build/run/idle_crossing/sim.log
+	{ $(call STAMP,build/run/idle_crossing/sim.log); $(FIGURES) build/run/idle_crossing/sim.log; } > $(RUNS)/idle_crossing.txt
+	! grep -q -i -E 'missed|not measured' $(RUNS)/idle_crossing.txt
 
 # Crossings of the specification's ranges, outside CI (sims/crossings.toml).
 # signoff sim judges every row at each crossing it runs. The offset runs with

@@ -4,66 +4,66 @@
 
 function automatic real tt_f3_mhz(input integer code);
   case (code)
-    0: tt_f3_mhz = 2.1256;
-    1: tt_f3_mhz = 5.1806;
-    2: tt_f3_mhz = 7.4984;
-    3: tt_f3_mhz = 9.4257;
-    4: tt_f3_mhz = 11.1030;
-    5: tt_f3_mhz = 12.6149;
-    6: tt_f3_mhz = 13.9806;
-    7: tt_f3_mhz = 15.2464;
-    8: tt_f3_mhz = 16.4231;
-    9: tt_f3_mhz = 17.5308;
-    10: tt_f3_mhz = 18.5734;
-    11: tt_f3_mhz = 19.5585;
-    12: tt_f3_mhz = 20.4958;
-    13: tt_f3_mhz = 21.3955;
-    14: tt_f3_mhz = 22.2457;
-    15: tt_f3_mhz = 23.0509;
+    0: tt_f3_mhz = 2.1547;
+    1: tt_f3_mhz = 5.2721;
+    2: tt_f3_mhz = 7.6325;
+    3: tt_f3_mhz = 9.6009;
+    4: tt_f3_mhz = 11.3209;
+    5: tt_f3_mhz = 12.8540;
+    6: tt_f3_mhz = 14.2612;
+    7: tt_f3_mhz = 15.5482;
+    8: tt_f3_mhz = 16.7620;
+    9: tt_f3_mhz = 17.8939;
+    10: tt_f3_mhz = 18.9593;
+    11: tt_f3_mhz = 19.9688;
+    12: tt_f3_mhz = 20.9169;
+    13: tt_f3_mhz = 21.8236;
+    14: tt_f3_mhz = 22.7003;
+    15: tt_f3_mhz = 23.5293;
     default: tt_f3_mhz = 0.0;
   endcase
 endfunction
 
 function automatic real tt_t_up_ns(input integer code);
   case (code)
-    0: tt_t_up_ns = 910.0141;
-    1: tt_t_up_ns = 412.8111;
-    2: tt_t_up_ns = 295.1954;
-    3: tt_t_up_ns = 239.7511;
-    4: tt_t_up_ns = 206.5992;
-    5: tt_t_up_ns = 184.1814;
-    6: tt_t_up_ns = 167.8439;
-    7: tt_t_up_ns = 155.3134;
-    8: tt_t_up_ns = 145.3421;
-    9: tt_t_up_ns = 137.1851;
-    10: tt_t_up_ns = 130.3648;
-    11: tt_t_up_ns = 124.5626;
-    12: tt_t_up_ns = 119.5577;
-    13: tt_t_up_ns = 115.1921;
-    14: tt_t_up_ns = 111.3434;
-    15: tt_t_up_ns = 107.9219;
+    0: tt_t_up_ns = 898.0664;
+    1: tt_t_up_ns = 407.1509;
+    2: tt_t_up_ns = 291.2849;
+    3: tt_t_up_ns = 236.6639;
+    4: tt_t_up_ns = 203.9964;
+    5: tt_t_up_ns = 181.9096;
+    6: tt_t_up_ns = 165.8134;
+    7: tt_t_up_ns = 153.4660;
+    8: tt_t_up_ns = 143.6386;
+    9: tt_t_up_ns = 135.6006;
+    10: tt_t_up_ns = 128.8794;
+    11: tt_t_up_ns = 123.1671;
+    12: tt_t_up_ns = 118.2358;
+    13: tt_t_up_ns = 113.9322;
+    14: tt_t_up_ns = 110.1403;
+    15: tt_t_up_ns = 106.7707;
     default: tt_t_up_ns = 0.0;
   endcase
 endfunction
 
 function automatic real tt_t_dn_ns(input integer code);
   case (code)
-    0: tt_t_dn_ns = 869.6728;
-    1: tt_t_dn_ns = 381.3201;
-    2: tt_t_dn_ns = 273.2498;
-    3: tt_t_dn_ns = 222.5969;
-    4: tt_t_dn_ns = 192.3544;
-    5: tt_t_dn_ns = 171.8986;
-    6: tt_t_dn_ns = 156.9775;
-    7: tt_t_dn_ns = 145.5234;
-    8: tt_t_dn_ns = 136.4006;
-    9: tt_t_dn_ns = 128.9335;
-    10: tt_t_dn_ns = 122.6897;
-    11: tt_t_dn_ns = 117.3797;
-    12: tt_t_dn_ns = 112.8056;
-    13: tt_t_dn_ns = 108.8224;
-    14: tt_t_dn_ns = 105.3210;
-    15: tt_t_dn_ns = 102.2204;
+    0: tt_t_dn_ns = 855.5932;
+    1: tt_t_dn_ns = 375.8981;
+    2: tt_t_dn_ns = 269.4896;
+    3: tt_t_dn_ns = 219.6177;
+    4: tt_t_dn_ns = 189.8351;
+    5: tt_t_dn_ns = 169.6926;
+    6: tt_t_dn_ns = 155.0004;
+    7: tt_t_dn_ns = 143.7190;
+    8: tt_t_dn_ns = 134.7342;
+    9: tt_t_dn_ns = 127.3789;
+    10: tt_t_dn_ns = 121.2331;
+    11: tt_t_dn_ns = 116.0077;
+    12: tt_t_dn_ns = 111.5021;
+    13: tt_t_dn_ns = 107.5794;
+    14: tt_t_dn_ns = 104.1321;
+    15: tt_t_dn_ns = 101.0824;
     default: tt_t_dn_ns = 0.0;
   endcase
 endfunction
