@@ -28,18 +28,26 @@ conveyors, so the corner follows the code::
                    +--->| YREF  X     |  | +>| YREF  X    |
                    |    +-------+-----+  | | +-------+----+
                    |            |        | |         |
-                   |           C1        | |        C2
+                   |           C1-damper-C2      |
                    +---------------------|-+---------+
-                     X2 drives both YREF |           |
+          YREF1 from X2 through a switch |           |
                                    +-----v----+ +----v-----+
                                    | follower | | follower |
                                    +-----+----+ +----+-----+
                                          v BPP       v BPN
 
-The block contains no logic yet. The tuning bits are static pins that
-switch the DAC branches directly. The automatic tuner's analog blocks are
-built and simulated alone and in tuning mode, but they are not yet part
-of the filter's top (see the overview's section Automatic tuning).
+The damper, two PMOS diodes between X1 and X2, conducts only past about
+0.6 V between them and gives the loop a damping path that grows with the
+amplitude, so that the filter recovers from an input overload at every
+code (see Overload below).
+
+The filter's top, ``spice/texvell.spice``, also holds C_T and the
+automatic tuner's analog blocks (tref, tune_switch, the comparator, the
+level shifters and the code selector). This datasheet describes manual
+mode, AUTO low, in which the tuning bits are static pins that reach the
+DAC through the code selector and the tuner's blocks draw under 1 uA. The
+tuner in closed loop and power-down are not built yet (see the overview's
+section Automatic tuning).
 
 Pins
 ----
@@ -85,13 +93,21 @@ Pins
      - input
      - Static tuning code at VDD or VSS levels (D0 is the LSB). Mid code
        is 8. The benches drive each bit through 10 kohm.
-   * - X1, X2, YREF1, TUNE, IBT
-     - tuner
-     - Ports of the filter's netlist that the automatic tuner will use:
-       the two integrating nodes, the first conveyor's YREF, the bias
-       block's enable of the tuner's ladder current and that current.
-       In manual mode tie YREF1 to X2 and TUNE and IBT to VSS, as the
-       benches do, and leave X1 and X2 unloaded.
+   * - AUTO
+     - input
+     - Low for manual mode (3.3 V levels). Closed-loop tuning is not
+       built yet.
+   * - VDDL
+     - supply
+     - The tuner's logic supply, 1.08 to 1.32 V. In manual mode the
+       shifters draw nA from it.
+   * - CODE0 to CODE3, TUNE, RAMP, DONE
+     - input
+     - From the tuner's logic at VDDL levels. Tie them low in manual
+       mode, as the benches do.
+   * - SEL
+     - output
+     - To the tuner's logic at VDDL levels; low in manual mode.
 
 Operating range
 ---------------

@@ -3,7 +3,8 @@ Design review
 
 The findings of the Design review (its parts Review of the architecture,
 Review of the first circuit, Review of the layout plan, Review of the
-signed-off filter and Review of the plan beyond the specification), and the
+signed-off filter, Review of the plan beyond the specification, Review of
+the band-pass output and the tuner's parts and Review of steps 3 to 6), and the
 cases found while building the circuit and drawing the conveyor. Each row names the failing case, its severity, what was done
 and the test or run that covers it. Run records are kept in ``doc/runs``.
 
@@ -273,3 +274,99 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
      - SEL is sampled on both clock edges and the counts are in half
        cycles, which halves that error.
      - logic_excess row (design failures, Counting in whole cycles)
+   * - The low-pass and band-pass offsets sit at their limit in one
+       30-sample draw (review finding 27)
+     - serious
+     - Not built yet: the offsets' true spread over 200 samples and the
+       conveyor revised for 3 sigma within +-20 mV come with the next step
+       of the plan's section Margins before the tuner closes its loop.
+     - offset and bp_offset rows (30 samples, every corner); ``make
+       offset-spread`` is not built yet
+   * - At ff_cold and code 0 an input overload or a late reference leaves a
+       sustained limit cycle (review finding 28)
+     - serious
+     - The damping bench's describing functions show the first conveyor's
+       class-AB current growing about three times at large amplitude while
+       the second path collapses as Z1 clips at the follower's headroom,
+       lagging up to 47 degrees. The damper (two PMOS diodes between X1 and
+       X2) gives the second integrator a path that grows with the amplitude
+       (design failures, Overload limit cycle at code 0).
+     - overload_distance and overload_ripple rows at every corner, code 0;
+       the no_damper fault; ``make overload-cases``
+       (``doc/runs/overload_cases.txt``), ``make damping``
+       (``doc/runs/damping.txt``), ``make startup-cases``
+       (``doc/runs/startup_cases.txt``)
+   * - The logic's and the flow's rows ran at all four corners (review
+       finding 29)
+     - minor
+     - Those rows run at typical alone, with the reason: Icarus draws its
+       own corners in the ramp model, and the flow times the slow and fast
+       Liberty in one run.
+     - the CI run's length
+   * - The plan put the count's split error in second order (review
+       finding 30)
+     - moderate
+     - Made in the logic, which samples SEL on both clock edges and counts
+       half cycles (the row above on whole-cycle counts).
+     - logic_excess row
+   * - The plan's logic budget left out the divide (review finding 31)
+     - moderate
+     - The row stays pending with its three recorded versions; the macro's
+       budget is to take the routed block.
+     - flow_cells row (pending); the macro is not built yet (pending:
+       macro)
+   * - The tuner's load on X2 puts the band-pass gain at its limit at
+       ff_cold (review finding 32)
+     - serious
+     - Every manual-mode bench and the tuning bench instantiate the
+       filter's top, spice/texvell.spice, with C_T and the tuner's analog
+       blocks; on it the band-pass gain read -4.52 dB at ff_cold. C1 and C2
+       were trimmed on the top, with the damper in place (design failures,
+       Margins with the tuner's blocks).
+     - sweep and bandpass rows at every corner on the top; the macro's
+       rows are not built yet (pending: macro)
+   * - The error beyond the nearest code is twice the tuner's timing error
+       (review finding 33)
+     - serious
+     - Not built yet: comes with the closed loop.
+     - tuning_fth row; the closed-loop bench is not built yet (pending:
+       closed_loop)
+   * - The logic draws 64 to 161 uA from VDDL in every mode (review
+       finding 34)
+     - serious
+     - Not built yet: the clock gate and the flow's VDDL power come with
+       the closed loop and power-down.
+     - not built yet (pending: closed_loop, power_down)
+   * - An interrupted search can end with DONE high on a wrong code (review
+       finding 35)
+     - serious
+     - Not built yet: the aborts that clear the search's state come with
+       the closed loop's mode cases.
+     - not built yet (pending: closed_loop)
+   * - More area in M1 to M4 alone cannot bring the offsets within +-20 mV
+       (review finding 36)
+     - serious
+     - Not built yet: comes with the offset's split by device group and
+       the conveyor revised, the next step.
+     - offset rows; ``make offset-spread`` is not built yet
+   * - The closed loop's and CI's CPU time are underestimated (review
+       finding 37)
+     - moderate
+     - The length of the first CI run on the top and of each bench in it
+       is recorded in the README; the closed-loop bench at 60 MHz is not
+       built yet.
+     - the CI run's length (README, Results)
+   * - Idle and power-down current at VDD 3.6 V, VDDL 1.08 V and 85 C are
+       never simulated (review finding 38)
+     - moderate
+     - The idle bench draws the tuner's analog blocks and shifters in
+       manual mode at every corner, and once at that crossing: 0.466 uA
+       against 1 uA. Power-down is not built yet.
+     - tuner_idle row at every corner; ``make idle-crossing``
+       (``doc/runs/idle_crossing.txt``); power-down not built yet
+       (pending: power_down)
+   * - The macro's area budget counts the logic's cells, not its routed
+       block (review finding 39)
+     - moderate
+     - Not built yet: comes with the macro.
+     - not built yet (pending: macro)

@@ -659,6 +659,13 @@ live state at code 0. More IB2 at the low codes moved the earlier limit
 cycle away, and it is what we would try next, with every row run again.
 The case stays on the pending list.
 
+The design review then showed that this case is the overload limit cycle,
+a stable oscillation at about 3.7 MHz rather than a slow slewing cycle (see
+Overload limit cycle at code 0). With the damper in the filter's top,
+``make startup-cases`` of 2026-12-25 18:34 UTC passes all 36 cases, the
+late reference at ff_cold and code 0 at 2.07 mV
+(``doc/runs/startup_cases.txt``).
+
 The tuner's reference block
 ---------------------------
 
@@ -917,3 +924,119 @@ cases fail too, gave no value for the excess row and was not counted as
 caught. Those lines now begin with 'wrong:'. The same patch on a scratch
 copy then read a worst excess of 90.4 % and 15 failed mode cases in
 ``signoff sim`` of the logic bench.
+
+Overload limit cycle at code 0
+------------------------------
+
+The design review found that at ff_cold and code 0 an input overload
+(a square wave between 0 V and VDD through 50 ohm, 2 us a level, from 2 to
+12 us) left the filter oscillating to the end of a 200 us run, and that a
+late reference did the same. The same case on the filter's top, before the
+capacitors were trimmed (a scratch run of the overload deck with X1, X2 and
+z1 saved, 60 us, not kept), oscillated at 3.59 MHz against a small-signal
+corner of 3.1 MHz: X1 from 0.27 to 3.34 V, X2 from 1.05 to 2.53 V, z1 from
+0.99 to 2.64 V, OUT from 1.06 to 2.52 V, IN drawing up to 153 uA. The
+start-up record's 650 mV error at ff_cold, code 0, with IREF 10 us late, is
+the same oscillation (see Start-up at code 0 with a late reference, again).
+
+The damping bench (``make damping``, ``doc/runs/damping.txt``) shows the
+mechanism. It drives each of the loop's two current paths at code 0 with a
+3.7 MHz sine around VDD/2 and reads the fundamental of the current that
+the path delivers into a held node, over the smallest amplitude's value.
+At ff_cold the first conveyor's Y current into X1, driven from YREF1 as X2
+drives it in the loop, is 62.4 uS at 50 mV and 3.7 and 3.0 times that at
+0.4 and 0.8 V: the class-AB input grows its current far past its 1 uA of
+bias, and little lag comes with it (at most 11 degrees). The second path,
+X1 through the Z1 follower into the second conveyor's Y and on into X2,
+grows too up to 0.8 V (3.6 times), but then Z1 clips at the follower's
+headroom: at 1.2 and 1.5 V of X1 it falls to 2.3 and 0.59 times its
+small-signal value, lagging 29 and 47 degrees. In the loop, Q goes as the
+square root of the first path's conductance over the second's, so at the
+cycle's amplitudes (X2 about 0.75 V, X1 about 1.5 V) Q rises about 2.2 times
+while the damping path lags by some 45 degrees: the loop is unstable at
+large amplitude and stable at small, and it holds a limit cycle beside its
+operating point. The other corners show the same shape with less growth in
+the first path (2.6 to 3.3 times at 0.4 V), and only ff_cold, which also
+has the widest supply, oscillated.
+
+The fix is a damping path that grows with the amplitude and does not pass
+through the follower: the damper, two PMOS diodes (8u/0.4u, wells on their
+sources) between X1 and X2. Past about 0.6 V a diode carries the first
+integrator's current into C2, which damps the first integrator and drives
+the second around the clipped follower. With the damper, the second path
+reads 8.6 and 14.3 times its small-signal value at 1.2 and 1.5 V at
+ff_cold, lagging 7 and 2 degrees, and the same at the other corners. Below
+0.3 V a diode draws about 0.05 uA at ff_hot, where its threshold is
+lowest (a DC sweep of one diode at 6u/0.4u read 38 nA there, scratch, not
+kept), against tens of uA of signal current, so the small-signal rows see
+only its gate and well capacitance, which the capacitors' trim takes in
+(see Margins with the tuner's blocks).
+
+In the review's case, two scratch runs with diodes of 6u/0.4u and
+20u/0.4u (not kept) both settled within 25 mV 4.4 us after the burst. The
+overload bench in the sign-off runs a harder case at every corner, a 20 us
+square burst of 0.5 us levels, whose energy sits near the corner at code 0;
+without the damper it reads 445 mV from IN and 1463 mV peak-to-peak at
+ff_cold, and the sine burst 572 and 1462 mV (``signoff sim`` of the overload
+bench at tt and ff_cold on the top before the trim, not kept). The fault
+``tests/faults/no_damper.patch`` plants that in the sign-off. ``make
+overload-cases`` runs codes 0, 1, 2, 8 and 15 with square and sine bursts
+and a late reference of 3, 10 and 30 us at every corner
+(``doc/runs/overload_cases.txt``).
+
+Tried before and recorded above: MOS diodes from X1 to IN, which bound X1
+to IN plus or minus a threshold, did not stop the slow slewing cycle of
+the first circuit (see Slewing limit cycle at code 0). That bound clips X1
+but leaves the second path to the follower; the damper between X1 and X2
+feeds the second integrator directly, which is what the describing
+functions ask for. More bias at the low codes was not tried: a larger base
+current raises code 1's corner at ff_cold, and with it the coverage gap,
+which has about 1.5 points to spare (see Margins with the tuner's blocks).
+
+Margins with the tuner's blocks
+-------------------------------
+
+With the tuner's blocks in the filter's top (their load on X1 and X2, the
+switch in series with YREF1) and the damper in place, and C1 and C2 as the
+band-pass followers left them (54.6 and 33.25 um), the band-pass gain read
+-4.52 dB at ff_cold against the locked -4.5 dB, and code 15 at ss_hot
+16.12 MHz. Each attempt below is a sweep and a band-pass run at the four
+corners on the extracted conveyor (``signoff sim signoff/texvell.toml sweep
+bandpass``, 2026-12-25, not kept), against the targets of review finding
+20 and the band-pass gain inside -7.2 to -4.8 dB.
+
+- C1 and C2 as before: code 15 at 16.12 MHz (ss_hot), coverage 18.2 %
+  (ff_cold), peaking 0.77 dB (ff_cold), band-pass gain -6.29 to -4.52 dB.
+- C1 53.6 um and C2 31.7 um: 16.90 MHz, 22.0 %, 0.72 dB, -6.57 to -4.68 dB.
+  The band-pass gain fell by only 0.16 dB for a 5.7 % lower C2:C1 in
+  cap_cmim.
+- C1 55.7 um and C2 30.8 um: 15.81 MHz, 17.5 %, 0.35 dB, -7.66 to -5.84 dB.
+  A 12.6 % lower ratio moved the band-pass gain by 1.1 dB.
+- What went in, C1 54.1 um and C2 31.3 um (4.40 and 1.47 pF at typical),
+  from a fit of the three runs before in the logarithms of both
+  capacitances: 16.66 MHz, 21.0 %, 0.60 dB, -6.91 to -5.03 dB. C_T
+  follows C1.
+
+Code 15 at ss_hot and the coverage gap at ff_cold still share a window of
+a few per cent in the corner, as the binary DAC law allows (review finding
+20); the trim puts code 15 1.0 % above its target and the gap 1.5 points
+below its own.
+
+The comparator's output with EN low
+-----------------------------------
+
+The tuner's idle bench, first run with the comparator as it stood, read
+22.9 uA at ss_hot with AUTO low. With EN low both of the comparator's
+second-stage drivers were off and its node o5 floated, at ss_hot to about
+1.2 V, which turned on both devices of the output inverter. A small NMOS
+now holds o5 at VSS while EN is low. The idle bench then read 0.31 nA from
+the comparator at ss_hot (scratch runs of the idle bench, not kept).
+
+The top's operating point
+-------------------------
+
+With the tuner's blocks idle in the filter's top, the plain .op met a
+singular matrix at tref's compensation node and fell back to the transient
+search at every code. ngspice's rshunt of 1e12 (1 Tohm from every node to
+ground), which the tuning bench already uses, lets gmin stepping find the
+state; the fixture sets it for every manual-mode bench.

@@ -25,22 +25,26 @@ into the four bias pins.
                +--->| YREF  X     |  | +>| YREF  X    |
                |    +-------+-----+  | | +-------+----+
                |            |        | |         |
-               |       X1  C1        | |    X2  C2
-               |       4.47 pF       | |    1.66 pF
+               |       X1  C1--damper--C2  X2    |
+               |       4.40 pF       | | 1.47 pF |
                |                     | |         |
                +---------------------|-+---------+
-                 X2 drives both YREF |           |
-                               +-----v----+ +----v-----+
+        YREF1 from X2 through        |           |
+        the tuner's switch     +-----v----+ +----v-----+
                                | follower | | follower |
                                +-----+----+ +----+-----+
                                      |           |
                                      v BPP       v BPN    (2 pF each)
 ```
-
 The first conveyor is a lossless integrator whose current is
 (V_IN - V_X2)/R_Y1. The second integrates (V_Z1 - V_X2)/(R_Z1 + R_Y2) and
 is made lossy by its own YREF. Z2 sits outside the loop and only drives the
-load. DC gain is set by integral action, and Q by the C1:C2 ratio of 2.7:1.
+load. DC gain is set by integral action, and Q by the C1:C2 ratio of 3.0:1.
+The damper, two PMOS diodes between X1 and X2, conducts only past about
+0.6 V between them. It gives the loop a damping path that grows with the
+amplitude, without which an input overload at code 0 left the filter in a
+large-signal limit cycle at ff_cold (doc/failures.rst, Overload limit cycle
+at code 0).
 
 The band-pass output is the voltage across the second conveyor's input,
 V(z1) - V(X2) = R_Y2 i_Y2, whose current charges C2. Two class-AB
@@ -50,13 +54,19 @@ input. It peaks near the low-pass corner at about -5 to -6 dB, with the
 low-pass's Q. Each follower keeps its wells on its output, so its input
 loads z1 and X2 with about 58 fF.
 
-In the filter as delivered, the tuning bits are static pins that switch
-the DAC branches directly. The automatic tuner's analog blocks are built
-and simulated, alone and in tuning mode around the filter, and its logic
-is built with its Icarus benches and routed to standard cells (see
-Automatic tuning below), but the tuner inside the filter's top is not built
-yet and stands on the pending list (`signoff/pending`). The datasheet,
-`doc/datasheet.rst`, is what an integrator reads before placing the IP.
+The filter's top, `spice/texvell.spice`, holds the low-pass with its
+followers and damper, C_T (three units of C1) and the tuner's analog blocks:
+tref, tune_switch, the comparator, a level_up on each of the logic's
+outputs, level_down on SEL, and code_select. Every sign-off bench that
+runs the filter, and the tuning bench, instantiate that top; the tuner's
+blocks also have benches of their own. In manual mode (AUTO low, the logic's
+pins low) the tuning bits are static pins that reach the DAC through
+code_select, YREF1 sits on X2 through its switch, and the tuner's blocks
+draw under 1 uA. The tuner's logic is built with its Icarus benches and
+routed to standard cells (see Automatic tuning below), but the tuner in
+closed loop and power-down are not built yet and stand on the pending list
+(`signoff/pending`). The datasheet, `doc/datasheet.rst`, is what an
+integrator reads before placing the IP.
 
 ## Results
 
@@ -191,10 +201,10 @@ of a reference clock. It times the filter's own first integrator rather
 than a replica conveyor, whose R_Y mismatch against the filter's would be
 larger than the whole error budget. This part of the design holds the
 tuner's analog blocks, tuning mode, and the logic that counts and searches
-with its flow to standard cells. The tuner inside the filter's top is still
-to be built.
+with its flow to standard cells. The analog blocks sit in the filter's top
+in manual mode; the tuner in closed loop is still to be built.
 
-In tuning mode, C_T (three units of C1, 13.4 pF) joins X1. Each trial
+In tuning mode, C_T (three units of C1, 13.2 pF) joins X1. Each trial
 first settles with the loop closed while a hold capacitor tracks X2, which
 the loop holds at the null point V_Z where X1's net current is zero. Then
 the hold opens and YREF1 moves from X2 to a tap of a short floating
@@ -231,9 +241,10 @@ cycles a direction. The comparator's delay (6 to 9 ns
 over the corners) adds to every ramp and does not cancel. The target table
 takes its value at typical, and only its spread over the corners errs.
 
-The tuning bench, `benches/tuning.spice`, runs the filter with the three
-blocks and C_T, the DAC and bias block in transistors and the extracted
-conveyor in both instances. It first finds the manual-mode operating point
+The tuning bench, `benches/tuning.spice`, runs the filter's top with the
+tuner's analog blocks and C_T, the DAC and bias block in transistors and
+the extracted conveyor in both instances, with TUNE and RAMP driven at
+VDDL levels as the logic drives them. It first finds the manual-mode operating point
 and the code's -3 dB corner f3 from an .ac. Then, in one transient, a
 trial begins in manual mode, settles for 2 us as a trial of the search
 does, opens the hold and runs a partial ramp and two ramps of each
@@ -356,7 +367,14 @@ its own.
 | BPP, BPN | band-pass output BPP - BPN, each pin drives 2 pF, both at the input's DC level |
 | IREF | 10 uA sourced into the pin |
 | D0 to D3 | static tuning code at VDD or VSS levels, mid code is 8 |
-| X1, X2, YREF1, TUNE, IBT | the filter netlist's ports for the tuner; in manual mode tie YREF1 to X2 and TUNE and IBT to VSS, as the benches do |
+| AUTO | low for manual mode, the DAC on D0 to D3 (3.3 V levels); the tuner in closed loop is not built yet |
+| VDDL | the logic's 1.2 V supply (1.08 to 1.32 V) |
+| CODE0 to CODE3, TUNE, RAMP, DONE | from the tuner's logic at VDDL levels; tie low in manual mode, as the benches do |
+| SEL | to the tuner's logic at VDDL levels, the comparator's output; low in manual mode |
+
+These are the ports of `spice/texvell.spice`. PD, CLK, RST_N and ERR
+come with the tuner's logic in closed loop and power-down, which are not
+built yet.
 
 ## Starting a simulation
 
@@ -391,7 +409,7 @@ mismatch sample moves them by its offsets) and the supply current between 0
 and 2 mA. Otherwise the deck searches again from a 100 us power-up transient
 (`optran 0 0 0 100n 100u 0` in ngspice), and a deck whose state is still
 not live prints no figure, so its row fails. The benches also set a nodeset
-of VDD/2 on the loop nets X1, X2, Z1 and OUT of the lowpass instance. An
+of VDD/2 on the loop nets X1, X2, Z1 and OUT of the filter's top. An
 .ac or .noise is exact only from a DC operating point: after a transient
 one, ngspice keeps its last time step h in the small-signal matrix, which
 loads every capacitance by about C/h (doc/failures.rst, Small-signal runs
@@ -406,12 +424,13 @@ op-check with OP_OPTIONS=reltol=1e-4 of 2026-12-25 04:56 UTC,
 check above, start from a power-up transient instead. That uses no net inside the IP: ramp VDD from 0 V with every node
 at ground (`uic` in ngspice) and take the state 20 us after the ramp, or
 let ngspice's `optran` do the same before its .op. `make startup-cases`
-of 2026-12-25 04:16 UTC (`doc/runs/startup_cases.txt`) reaches the live
-state that way in 35 of its 36 cases (codes 0, 8 and 15, a 1 us and a
-100 us ramp and IREF 10 us late, at all four corners). At ff_cold and code
-0 with IREF late the output still sits 650 mV off after 20 us, so let IREF
-arrive with the supply (doc/failures.rst, Start-up at code 0 with a late
-reference, again).
+of 2026-12-25 18:34 UTC (`doc/runs/startup_cases.txt`) reaches the live
+state that way in all 36 of its cases (codes 0, 8 and 15, a 1 us and a
+100 us ramp and IREF 10 us late, at all four corners, on the filter's top),
+within 5.1 mV of the input 20 us after the supply or IREF. `make op-check`
+and `make op-kick` run the low-pass with its damper but without the
+tuner's blocks, and were not run again since the tuner's blocks and the
+damper went in.
 
 ## Commands
 
@@ -422,6 +441,10 @@ make test     # the pytest tests, then signoff run on each configuration in sign
 make model    # the model against the filter at codes 0, 8 and 15, recorded in doc/runs
 make follower # the band-pass follower alone at codes 0, 8 and 15 and every corner
 make op-check # a plain .op at every code, corner and crossing, bits direct and through 10 kohm
+make startup-cases   # start-up from a dead chip at codes 0, 8 and 15, every corner, recorded in doc/runs
+make overload-cases  # overload recovery at codes 0, 1, 2, 8 and 15, every corner, recorded in doc/runs
+make damping  # describing functions of the loop's two current paths at code 0, every corner
+make idle-crossing   # the tuner's idle current at ff, 85 C, VDD 3.6 V, VDDL 1.08 V
 make targets  # the tuner's target table from the tuning bench at typical, with its record
 make check-targets  # the same, compared with the committed table, as CI runs it
 make tuning-mismatch  # f3 T_h over 30 fixed-seed samples at codes 2 and 14, typical and ss_cold
@@ -435,8 +458,9 @@ make flow     # the tuner logic through OpenROAD into build/flow, its figures re
 conveyor_function row and the layout fault) and `signoff/texvell.toml` (the
 filter's rows with the extracted conveyor in both instances). The block
 runs `make headroom`, `make conveyor`, `make dac-check`, `make follower`, `make op-check`,
-`make op-kick`, `make startup-cases`, `make crossings`, `make model` and
-`make model-tuning` go through `signoff sim` and record their figures under
+`make op-kick`, `make startup-cases`, `make overload-cases`, `make damping`,
+`make idle-crossing`, `make crossings`, `make model` and `make model-tuning`
+go through `signoff sim` and record their figures under
 `doc/runs`. `make datasheet` reads `make model`, `make model-tuning` and
 the last `signoff run signoff/texvell.toml` in `build/signoff`, and writes
 the plots and tables under `doc/datasheet`, with `runs.txt` naming the runs.
@@ -454,7 +478,7 @@ CI prints.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file: cvcii (what Magic extracts of the drawn conveyor), cvcii_wells (generated by layout/cvcii.py), cvcii_core (the conveyor with its wells), tuning_dac (generated by scripts/gen_tuning_dac.py), bias_distribution, follower (the band-pass buffer), lowpass, the tuner's tref, tune_switch, comparator, level_up, level_down and code_select, and probe (the probe cell) |
+| spice/ | one block a file: cvcii (what Magic extracts of the drawn conveyor), cvcii_wells (generated by layout/cvcii.py), cvcii_core (the conveyor with its wells), tuning_dac (generated by scripts/gen_tuning_dac.py), bias_distribution, follower (the band-pass buffer), damper, lowpass (the loop with its DAC, bias block, followers and damper), the tuner's tref, tune_switch, comparator, level_up, level_down and code_select, tuner_analog (those blocks together), texvell (the filter's top: lowpass, C_T and tuner_analog), and probe (the probe cell) |
 | rtl/ | tuner.sv, the tuner's logic; tuner_targets.svh, its target table (generated by scripts/gen_targets.py) |
 | flow/ | run.sh, the logic's OpenROAD flow, with its design configuration, constraints and step scripts |
 | layout/ | cvcii.py, which draws the conveyor; probe.py; rules.py and rings.py, the own layout checks; picture.py, which draws doc/cvcii_layout.png |
