@@ -313,19 +313,22 @@ Layout
 One conveyor is drawn (``layout/cvcii.py``), 104.4 by 65.5 um (6838.2 um2,
 from ``signoff run signoff/cvcii.toml`` of 2026-12-25). Its extraction
 holds 362.3 fF of wiring capacitance. Both instances in the filter use it.
-C1, C2, the DAC, the bias block and the followers are not drawn. The plates
-of C1 and C2 alone take 4087 um2 (54.6 um and 33.25 um squares), so two
-conveyors and the capacitors come to about 17800 um2 before the DAC, the
-bias block, the followers and the wiring.
+C1, C2, C_T, the DAC, the bias block, the followers, the damper and the
+tuner's blocks are not drawn. The plates of C1 and C2 alone take 3907 um2
+(54.1 um and 31.3 um squares) and C_T's three units of C1 8781 um2, so two
+conveyors and the capacitors come to about 26400 um2 before the other
+blocks and the wiring.
 
 .. image:: cvcii_layout.png
 
 What is not covered
 -------------------
 
-- Only the conveyor is drawn and extracted. C1, C2, the DAC, the bias block,
-  the followers and the wiring between blocks are schematics with estimated
-  wire loads.
+- Only the conveyor is drawn and extracted. C1, C2, C_T, the DAC, the bias
+  block, the followers, the damper, the tuner's blocks and the wiring
+  between blocks are schematics with estimated wire loads.
+- The tuner in closed loop, with its logic, and power-down are not built
+  yet.
 - The corners are the four of the sign-off. The crossings (fast and hot at
   3.0 V, skewed passives, sf and fs at both temperatures) ran once outside
   CI (``make crossings`` of 2026-12-25 04:04 UTC, ``doc/runs/crossings.txt``)

@@ -65,7 +65,7 @@ def test_capacitor_deck_types_out_every_kit_capacitor(corner):
     assert names[:2] == ["XC1", "XC2"]
     assert ("XW5", "OUT", "VSS") in instances
     text = deck.read_text()
-    assert "XC1 nXC1 0 cap_cmim w=54.6u l=54.6u" in text
+    assert "XC1 nXC1 0 cap_cmim w=54.1u l=54.1u" in text
     assert "echo capacitor XW6 = $&c_xw6" in text
 
 
@@ -74,6 +74,28 @@ def test_capacitor_deck_without_capacitors_fails(corner, tmp_path):
     empty.write_text("* nothing\n")
     with pytest.raises(BlockError, match="no kit capacitors"):
         blocks.capacitor_deck(corner, empty)
+
+
+def test_top_load_deck_types_out_the_top_without_its_low_pass(corner):
+    text = blocks.top_load_deck(corner).read_text()
+    lines = text.splitlines()
+    assert not any(line.split()[-1] == "lowpass" for line in lines if line.split())
+    assert any(line.startswith("XTT x1 x2 yref1 ct ibt tuning 0 0 0 0 ") and line.endswith(" tuner_analog")
+               for line in lines)
+    assert "XTCT1 ct 0 cap_cmim w=54.1u l=54.1u" in lines
+    assert "XTD x1 x2 0 damper" in lines
+    assert f".include {ROOT / 'spice/tuner_analog.spice'}" in lines
+    assert "VX1 x1 0 dc {vdd/2} ac 1" in lines
+    assert "echo load x2 = $&c_x2" in lines
+
+
+def test_top_load_deck_of_a_top_with_only_the_low_pass_fails(corner, tmp_path):
+    bare = tmp_path / "bare_top.spice"
+    bare.write_text("* bare\n.subckt texvell IN OUT VDD VSS\nXLP IN OUT VDD VSS lowpass\n.ends texvell\n")
+    empty = tmp_path / "no_damper.spice"
+    empty.write_text("* nothing\n")
+    with pytest.raises(BlockError, match="nothing but the low-pass"):
+        blocks.top_load_deck(corner, bare, empty)
 
 
 def test_run_fails_on_an_ngspice_error(tmp_path):

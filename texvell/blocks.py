@@ -8,6 +8,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 LOWPASS = ROOT / "spice" / "lowpass.spice"
+TOP = ROOT / "spice" / "texvell.spice"
+
+# The top's ports as manual mode holds them, for its load deck
+MANUAL = {"vss": "0", "vdd": "vdd", "vddl": "vddl", "auto": "0", "code0": "0", "code1": "0", "code2": "0",
+          "code3": "0", "tune": "0", "ramp": "0", "done": "0", "d0": "0", "d1": "0", "d2": "0", "d3": "0"}
+# Loop nets whose load the model takes from the top
+LOADED = ("x1", "x2")
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
@@ -128,8 +135,74 @@ def run(deck):
     return text
 
 
+def _renamed(element):
+    """An instance name kept apart from the low-pass's, with its element letter first."""
+    return f"{element[0]}T{element[1:]}"
+
+
+def top_load_deck(corner, top=TOP, lowpass=LOWPASS):
+    """A deck that reads, at this corner, the capacitance that the top adds on X1 and X2.
+
+    It is the top's netlist in manual mode without its low-pass instance, with
+    the low-pass's damper, whose diodes are off at the operating point: C_T,
+    the tuner's analog blocks and the top's wire loads. X1 and X2 sit at VDD/2,
+    each driven in turn while the other is held.
+    """
+    body = []
+    inside = False
+    for line in Path(top).read_text().splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = True
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or words[-1].lower() == "lowpass":
+            continue
+        element, nodes_and_rest = words[0], words[1:]
+        body.append(" ".join([_renamed(element)] + [MANUAL.get(word.lower(), word) for word in nodes_and_rest]))
+    dampers = [line.split(";")[0].split() for line in Path(lowpass).read_text().splitlines()
+               if line.split() and line.split()[-1].lower() == "damper"]
+    body += [" ".join([_renamed(words[0])] + [MANUAL.get(word.lower(), word) for word in words[1:]]) for words in dampers]
+    if not body:
+        raise BlockError(f"{top}: nothing but the low-pass in the top")
+
+    deck = ["* The top's load on X1 and X2 at this corner, typed out by texvell/blocks.py",
+            f".include {corner.header}", f".include {corner.netlist}"]
+    for cell in ("tref", "tune_switch", "comparator", "level_up", "level_down", "code_select", "tuner_analog",
+                 "damper"):
+        if cell not in corner.cells:
+            deck.append(f".include {ROOT / 'spice' / (cell + '.spice')}")
+    deck += ["VDD vdd 0 {vdd}", "VDDL vddl 0 {vddl}",
+             "VX1 x1 0 dc {vdd/2} ac 1", "VX2 x2 0 dc {vdd/2} ac 0"] + body
+    deck += [".option rshunt=1e12", ".control", "set num_threads=1", "ac lin 1 1meg 1meg",
+             "let c_x1 = -imag(i(VX1))/(2*pi*1meg)", "echo load x1 = $&c_x1",
+             "alter @VX1[acmag] = 0", "alter @VX2[acmag] = 1", "ac lin 1 1meg 1meg",
+             "let c_x2 = -imag(i(VX2))/(2*pi*1meg)", "echo load x2 = $&c_x2", ".endc", ".end"]
+    target = corner.folder / "top_load.sp"
+    target.write_text("\n".join(deck) + "\n")
+    return target
+
+
+def top_loads(corner):
+    """The capacitance that the top adds on each loaded loop net, as net to farads."""
+    deck = top_load_deck(corner)
+    text = run(deck)
+    found = {net: float(value) for net, value in re.findall(r"^load (\S+) = (\S+)\s*$", text, re.MULTILINE)}
+    for net in LOADED:
+        if net not in found:
+            raise BlockError(f"{deck}: no load read on {net}")
+        if not 0 < found[net] < 1e-12:
+            raise BlockError(f"{deck}: load on {net} reads {found[net]:g} F")
+    return found
+
+
 def capacitors(corner):
-    """Each kit capacitor of the filter at this corner, as its instance name to (net, farads)."""
+    """Each kit capacitor of the filter at this corner, as its instance name to (net, farads),
+    and the top's load on X1 and X2 under the names top_x1 and top_x2."""
     deck, instances = capacitor_deck(corner)
     text = run(deck)
     values = {}
@@ -142,4 +215,6 @@ def capacitors(corner):
         if minus.upper() != "VSS":
             raise BlockError(f"{deck}: {name} is not grounded")
         found[name] = (plus.lower(), values[name])
+    for net, value in top_loads(corner).items():
+        found[f"top_{net}"] = (net, value)
     return found
