@@ -273,13 +273,23 @@ Start-up and operating point
 ----------------------------
 
 From a supply ramp the filter starts by itself. ``make startup-cases`` of
-2026-12-25 04:16 UTC runs codes 0, 8 and 15, with 1 us and 100 us ramps and
-with IREF arriving 10 us after VDD, at all four corners
-(``doc/runs/startup_cases.txt``), and finds the output within 25 mV of the
-input 20 us later in 35 of the 36 cases. At ff_cold and code 0 with the late
-IREF it sits 650 mV off, on the edge of the slewing limit cycle that code 0
-has shown before (doc/failures.rst). Let IREF arrive with the supply, as in
-the cases that pass.
+2026-12-25 18:34 UTC runs codes 0, 8 and 15, with 1 us and 100 us ramps and
+with IREF arriving 10 us after VDD, at all four corners, on the filter's top
+(``doc/runs/startup_cases.txt``), and finds the output within 5.1 mV of the
+input 20 us later in all 36 cases.
+
+Overload
+--------
+
+An input driven between the rails, for example by a square wave between
+VSS and VDD through 50 ohm, swings X1 from rail to rail. Without the damper
+the loop then held a large-signal limit cycle at code 0 and ff_cold, near
+3.6 MHz with OUT swinging 1.5 Vpp, long after the input returned (design
+failures, Overload limit cycle at code 0). With the damper the overload
+bench of the sign-off, a 20 us square burst of 0.5 us levels at code 0,
+reads OUT within OVERLOAD_DISTANCE of IN 20 us after the burst and
+OVERLOAD_RIPPLE peak-to-peak over the last 5 us, at every corner.
+OVERLOAD_CASES
 
 A plain DC operating-point search of a top level that holds the filter can
 fail, land dead with a follower cut off, or converge to a false state of

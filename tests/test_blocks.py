@@ -86,7 +86,7 @@ def test_top_load_deck_types_out_the_top_without_its_low_pass(corner):
     assert "XTD x1 x2 0 damper" in lines
     assert f".include {ROOT / 'spice/tuner_analog.spice'}" in lines
     assert "VX1 x1 0 dc {vdd/2} ac 1" in lines
-    assert "echo load x2 = $&c_x2" in lines
+    assert "wrdata top_load_x2.txt y_x2" in lines
 
 
 def test_top_load_deck_of_a_top_with_only_the_low_pass_fails(corner, tmp_path):
@@ -118,3 +118,20 @@ def test_run_returns_the_log(tmp_path):
     deck.write_text("* fine\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho current = $&i(V1)\n.endc\n.end\n")
     assert "current = -0.001" in blocks.run(deck)
     assert (tmp_path / "fine.log").is_file()
+
+
+def test_top_loads_without_their_tables_fail(corner, monkeypatch):
+    monkeypatch.setattr(blocks, "run", lambda deck: "")
+    with pytest.raises(BlockError, match="top_load_x1.txt"):
+        blocks.top_loads(corner)
+
+
+def test_top_loads_that_are_no_capacitance_fail(corner, monkeypatch, tmp_path):
+    def fake_run(deck):
+        for net, sign in (("x1", 1), ("x2", -1)):
+            (tmp_path / f"top_load_{net}.txt").write_text(
+                "".join(f"{f:g} 0 {sign * 2 * 3.14159 * f * 1e-13:g}\n" for f in (1e4, 1e6, 1e8)))
+        return ""
+    monkeypatch.setattr(blocks, "run", fake_run)
+    with pytest.raises(BlockError, match="load on x2 is not a small capacitance"):
+        blocks.top_loads(corner)

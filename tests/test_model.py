@@ -346,3 +346,27 @@ def test_loop_from_runs_predicts_a_corner_near_the_ideal_one(tmp_path):
     assert 0.8 < corner / f0 < 1.5
     assert peaking < 3.0
     assert model.thd_dbc(loop, 0.25, 1e6) < -20
+
+
+def test_measured_load_of_a_plain_capacitance_adds_it():
+    freq = np.logspace(4, 9, 51)
+    plain = Loop(first=Conveyor.ideal(R_Y, R_Z), second=Conveyor.ideal(R_Y, R_Z), c1=C1, c2=C2 + 100e-15, c_load=0.0)
+    loaded = Loop(first=Conveyor.ideal(R_Y, R_Z), second=Conveyor.ideal(R_Y, R_Z), c1=C1, c2=C2, c_load=0.0,
+                  loads={"x2": model.measured_load(freq, 2j * np.pi * freq * 100e-15)})
+    for f in (3e5, 7e6, 2e8):
+        assert loaded.solve(f, 1.0)[model.X2] == pytest.approx(plain.solve(f, 1.0)[model.X2], rel=1e-9)
+
+
+def test_measured_load_keeps_its_conductance():
+    freq = np.logspace(4, 9, 51)
+    load = model.measured_load(freq, 2.5e-6 + 2j * np.pi * freq * 150e-15)
+    assert model.load_admittance(load, 1.23e6) == pytest.approx(2.5e-6 + 2j * np.pi * 1.23e6 * 150e-15)
+
+
+def test_conductance_on_x2_lowers_q():
+    freq = np.logspace(4, 9, 51)
+    plain = Loop(first=Conveyor.ideal(R_Y, R_Z), second=Conveyor.ideal(R_Y, R_Z), c1=C1, c2=C2, c_load=0.0)
+    lossy = Loop(first=Conveyor.ideal(R_Y, R_Z), second=Conveyor.ideal(R_Y, R_Z), c1=C1, c2=C2, c_load=0.0,
+                 loads={"x2": model.measured_load(freq, np.full(freq.size, 20e-6, dtype=complex))})
+    f0, q = ideal_f0_q()
+    assert abs(lossy.solve(f0, 1.0)[model.OUT]) < 0.95 * abs(plain.solve(f0, 1.0)[model.OUT])

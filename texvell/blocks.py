@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 LOWPASS = ROOT / "spice" / "lowpass.spice"
@@ -13,8 +15,10 @@ TOP = ROOT / "spice" / "texvell.spice"
 # The top's ports as manual mode holds them, for its load deck
 MANUAL = {"vss": "0", "vdd": "vdd", "vddl": "vddl", "auto": "0", "code0": "0", "code1": "0", "code2": "0",
           "code3": "0", "tune": "0", "ramp": "0", "done": "0", "d0": "0", "d1": "0", "d2": "0", "d3": "0"}
-# Loop nets whose load the model takes from the top
+# Loop nets whose load the model takes from the top, over the model's band
 LOADED = ("x1", "x2")
+LOAD_BAND = (1e4, 1e9)
+LOAD_POINTS = 10
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
@@ -141,12 +145,14 @@ def _renamed(element):
 
 
 def top_load_deck(corner, top=TOP, lowpass=LOWPASS):
-    """A deck that reads, at this corner, the capacitance that the top adds on X1 and X2.
+    """A deck that reads, at this corner, the admittance that the top adds on X1 and X2.
 
     It is the top's netlist in manual mode without its low-pass instance, with
     the low-pass's damper, whose diodes are off at the operating point: C_T,
     the tuner's analog blocks and the top's wire loads. X1 and X2 sit at VDD/2,
-    each driven in turn while the other is held.
+    each driven in turn while the other is held, and the admittance into each
+    is written over the model's band. It is not a plain capacitance: C_T
+    follows X2 through the idle hold, some hundreds of kohm.
     """
     body = []
     inside = False
@@ -178,31 +184,40 @@ def top_load_deck(corner, top=TOP, lowpass=LOWPASS):
             deck.append(f".include {ROOT / 'spice' / (cell + '.spice')}")
     deck += ["VDD vdd 0 {vdd}", "VDDL vddl 0 {vddl}",
              "VX1 x1 0 dc {vdd/2} ac 1", "VX2 x2 0 dc {vdd/2} ac 0"] + body
-    deck += [".option rshunt=1e12", ".control", "set num_threads=1", "ac lin 1 1meg 1meg",
-             "let c_x1 = -imag(i(VX1))/(2*pi*1meg)", "echo load x1 = $&c_x1",
-             "alter @VX1[acmag] = 0", "alter @VX2[acmag] = 1", "ac lin 1 1meg 1meg",
-             "let c_x2 = -imag(i(VX2))/(2*pi*1meg)", "echo load x2 = $&c_x2", ".endc", ".end"]
+    deck += [".option rshunt=1e12", ".control", "set num_threads=1", "set wr_singlescale",
+             f"ac dec {LOAD_POINTS} {LOAD_BAND[0]:g} {LOAD_BAND[1]:g}",
+             "let y_x1 = -i(VX1)", "wrdata top_load_x1.txt y_x1",
+             "alter @VX1[acmag] = 0", "alter @VX2[acmag] = 1",
+             f"ac dec {LOAD_POINTS} {LOAD_BAND[0]:g} {LOAD_BAND[1]:g}",
+             "let y_x2 = -i(VX2)", "wrdata top_load_x2.txt y_x2", ".endc", ".end"]
     target = corner.folder / "top_load.sp"
     target.write_text("\n".join(deck) + "\n")
     return target
 
 
 def top_loads(corner):
-    """The capacitance that the top adds on each loaded loop net, as net to farads."""
+    """The admittance that the top adds on each loaded loop net, as net to (frequencies, admittances)."""
     deck = top_load_deck(corner)
-    text = run(deck)
-    found = {net: float(value) for net, value in re.findall(r"^load (\S+) = (\S+)\s*$", text, re.MULTILINE)}
+    run(deck)
+    found = {}
     for net in LOADED:
-        if net not in found:
-            raise BlockError(f"{deck}: no load read on {net}")
-        if not 0 < found[net] < 1e-12:
-            raise BlockError(f"{deck}: load on {net} reads {found[net]:g} F")
+        path = deck.parent / f"top_load_{net}.txt"
+        try:
+            table = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise BlockError(f"{path}: {error}") from None
+        if table.shape[1] < 3 or table.shape[0] < 2:
+            raise BlockError(f"{path}: no admittance table")
+        freq, admittance = table[:, 0], table[:, 1] + 1j * table[:, 2]
+        capacitance = admittance.imag / (2 * np.pi * freq)
+        if not np.all(np.isfinite(admittance)) or not np.all((capacitance > 0) & (capacitance < 1e-10)):
+            raise BlockError(f"{path}: the load on {net} is not a small capacitance")
+        found[net] = (freq, admittance)
     return found
 
 
 def capacitors(corner):
-    """Each kit capacitor of the filter at this corner, as its instance name to (net, farads),
-    and the top's load on X1 and X2 under the names top_x1 and top_x2."""
+    """Each kit capacitor of the filter at this corner, as its instance name to (net, farads)."""
     deck, instances = capacitor_deck(corner)
     text = run(deck)
     values = {}
@@ -215,6 +230,4 @@ def capacitors(corner):
         if minus.upper() != "VSS":
             raise BlockError(f"{deck}: {name} is not grounded")
         found[name] = (plus.lower(), values[name])
-    for net, value in top_loads(corner).items():
-        found[f"top_{net}"] = (net, value)
     return found

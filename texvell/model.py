@@ -222,6 +222,9 @@ class Loop:
     """Two conveyors, C1 and C2 at X1 and X2, the source and the load.
 
     capacitance holds every other capacitance to ground at each net, wires included.
+    loads holds, at each net it names, an admittance measured over frequency,
+    as (frequencies, conductances, capacitances): the filter's top adds one on
+    X1 and X2 that is no plain capacitance.
     """
 
     first: Conveyor
@@ -229,6 +232,7 @@ class Loop:
     c1: float
     c2: float
     capacitance: dict = field(default_factory=dict)
+    loads: dict = field(default_factory=dict)
     c_load: float = 2e-12
     r_source: float = 50.0
     temp: float = 27.0
@@ -249,6 +253,8 @@ class Loop:
         m[OUT, OUT] += s * self.c_load
         for index, name in enumerate(NODES):
             m[index, index] += s * self.capacitance.get(name, 0.0)
+            if name in self.loads:
+                m[index, index] += load_admittance(self.loads[name], f)
 
         for conveyor, (y, yref, x, z) in self.ports():
             g_y = 1 / conveyor.r_y
@@ -591,11 +597,28 @@ def scalar(loop):
     return replace(loop, first=conveyors[0], second=conveyors[1])
 
 
-def loop_of(conveyor, capacitors, corner_temp):
+def load_admittance(load, f):
+    """A measured load's admittance at f, its conductance and capacitance interpolated in log f."""
+    freq, conductance, capacitance = (np.asarray(column, dtype=float) for column in load)
+    position = np.log(f)
+    return (np.interp(position, np.log(freq), conductance)
+            + 2j * np.pi * f * np.interp(position, np.log(freq), capacitance))
+
+
+def measured_load(freq, admittance):
+    """A load for Loop.loads from an admittance measured at each frequency."""
+    freq = np.asarray(freq, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    return (freq.tolist(), admittance.real.tolist(), (admittance.imag / (2 * np.pi * freq)).tolist())
+
+
+def loop_of(conveyor, capacitors, corner_temp, loads=None):
     """The loop of two copies of one conveyor, with the filter's capacitors at this corner.
 
     capacitors maps each capacitor of the filter's netlist to its net and value.
-    XC1 and XC2 integrate, and the rest load their nets.
+    XC1 and XC2 integrate, and the rest load their nets. loads maps a net to
+    the frequencies and admittances of a measured load, as the top's load
+    deck gives them.
     """
     try:
         c1, c2 = capacitors["XC1"][1], capacitors["XC2"][1]
@@ -605,7 +628,9 @@ def loop_of(conveyor, capacitors, corner_temp):
     for name, (net, value) in capacitors.items():
         if name not in ("XC1", "XC2"):
             wires[net] = wires.get(net, 0.0) + value
-    return Loop(first=conveyor, second=conveyor, c1=c1, c2=c2, capacitance=wires, temp=corner_temp)
+    measured = {net: measured_load(freq, admittance) for net, (freq, admittance) in (loads or {}).items()}
+    return Loop(first=conveyor, second=conveyor, c1=c1, c2=c2, capacitance=wires, loads=measured,
+                temp=corner_temp)
 
 
 # The bench
@@ -621,6 +646,7 @@ def bench(codes, keep=False, response_only=False):
     try:
         corner = blocks.Corner()
         capacitors = blocks.capacitors(corner)
+        loads = blocks.top_loads(corner)
     except blocks.BlockError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -640,7 +666,7 @@ def bench(codes, keep=False, response_only=False):
             for deck in decks:
                 blocks.run(blocks.write_deck(corner, blocks.DECKS / f"{deck}.spice", code, folder))
             conveyor = conveyor_from_runs(folder, response_only, c1, c2)
-            loop = loop_of(conveyor, capacitors, corner.temp)
+            loop = loop_of(conveyor, capacitors, corner.temp, loads)
             corner_hz, peaking = corner_and_peaking(loop)
             figures = {} if response_only else summary(conveyor)
             figures["model_corner_mhz"] = corner_hz / 1e6
