@@ -249,7 +249,9 @@ The model
     v_Z = alpha(s) v_X - (R_Z + s L_Z) i_Z
 
 and solves the loop's five node equations with C1, C2, the wire loads of
-the netlist and the 2 pF load. Its parameters come from block runs of one
+the netlist, the 2 pF load, and the admittance that the filter's top adds
+on X1 and X2 (C_T through the tuner's idle hold, the tuner's blocks, the
+top's wires and the damper), read at each corner from 10 kHz to 1 GHz. Its parameters come from block runs of one
 extracted conveyor, biased by the real DAC and bias block at the code, at
 the same corner. They are the port admittances with every port held, from
 which beta(s) and alpha(s) are fitted with two poles up to 20 times the
@@ -287,9 +289,14 @@ the loop then held a large-signal limit cycle at code 0 and ff_cold, near
 3.6 MHz with OUT swinging 1.5 Vpp, long after the input returned (design
 failures, Overload limit cycle at code 0). With the damper the overload
 bench of the sign-off, a 20 us square burst of 0.5 us levels at code 0,
-reads OUT within OVERLOAD_DISTANCE of IN 20 us after the burst and
-OVERLOAD_RIPPLE peak-to-peak over the last 5 us, at every corner.
-OVERLOAD_CASES
+reads OUT within 2.1 mV of IN 20 us after the burst (ff_cold) and at most
+0.004 mV peak-to-peak over the last 5 us, at every corner, against the
+overload rows' 25 mV and 10 mV. ``make overload-cases`` of 2026-12-25 19:52
+UTC (``doc/runs/overload_cases.txt``) runs codes 0, 1, 2, 8 and 15 with
+that square burst, with a 2 MHz sine burst from VSS to VDD, and with IREF
+arriving 3, 10 and 30 us after a 1 us supply ramp, at all four corners: all
+100 cases end within 5.1 mV of IN, which is the filter's own offset at
+that code and corner, and within 0.013 mV peak-to-peak.
 
 A plain DC operating-point search of a top level that holds the filter can
 fail, land dead with a follower cut off, or converge to a false state of

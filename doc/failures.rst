@@ -981,8 +981,9 @@ ff_cold, and the sine burst 572 and 1462 mV (``signoff sim`` of the overload
 bench at tt and ff_cold on the top before the trim, not kept). The fault
 ``tests/faults/no_damper.patch`` plants that in the sign-off. ``make
 overload-cases`` runs codes 0, 1, 2, 8 and 15 with square and sine bursts
-and a late reference of 3, 10 and 30 us at every corner
-(``doc/runs/overload_cases.txt``).
+and a late reference of 3, 10 and 30 us at every corner; its run of
+2026-12-25 19:52 UTC passes all 100 cases, each within 5.1 mV of IN and
+0.013 mV peak-to-peak (``doc/runs/overload_cases.txt``).
 
 Tried before and recorded above: MOS diodes from X1 to IN, which bound X1
 to IN plus or minus a threshold, did not stop the slow slewing cycle of

@@ -150,22 +150,29 @@ peaking, the input-referred noise and THD. The `model` bench of
 of one extracted conveyor on the real DAC and bias block at code 8. The
 decks in `benches/model/` give the port admittances, the noise currents and
 the DC transfer curves, and the filter's own .ac, and the bench prints the
-model's corner against the transistors'. In the sign-off run above it
-agrees within 0.72 % (ss_cold) and to 0.02 % at best (ss_hot). In
-`make model` of 2026-12-25 03:26 UTC (`doc/runs/model.txt`) it agrees within
-1.53 % at codes 0, 8 and 15 at every corner. `make model-tuning` of
-2026-12-25 03:46 UTC agrees within 1.53 % at 63 of the 64 codes and corners,
-and stopped at ff_cold, code 3, where the two-pole fit of beta or alpha
-missed its own 5 % bound (5.4 %); that record was typed out from the run's
-logs. With beta and alpha cut to their DC values, the same model reads the
-code-8 corner 12 to 14 % low (`scalar_corner_code08_mhz` in that record),
-where the design review expected 12 to 30 %. Beside the sign-off's
-transistor figures, the model's THD at code 8 reads 2.2 to 5.0 dB better
-and its integrated noise 3.4 to 6.7 % lower. The model holds no band-pass
-follower, so their input capacitance and noise currents on z1 and X2 are
-missing from it. `make model` records the parameters and predictions at
-codes 0, 8 and 15 (`doc/runs/model.txt`), and `make model-tuning` the
-corner at every code (`doc/runs/model_tuning.txt`).
+model's corner against the transistors'. The filter's top loads X1 and X2
+beyond the low-pass's capacitors: C_T, the tuner's blocks, the top's wires
+and the damper. That load is no plain capacitance, since C_T follows X2
+through the tuner's idle hold of some hundreds of kohm (about 10 pF at
+10 kHz, 0.20 pF and 2.5 uS at 1 MHz, at ff_cold), so `texvell/blocks.py`
+types out the top without its low-pass as a deck, reads the admittance
+into X1 and X2 from 10 kHz to 1 GHz at each corner, and the model adds it
+to those nodes. In `make model` of 2026-12-25 19:09 UTC
+(`doc/runs/model.txt`) the model agrees within 1.66 % at codes 0, 8 and 15
+at every corner (ff_cold, code 0); without the top's load it read up to
+6.3 % off at code 0 (`make model` of 18:50 UTC, its record overwritten).
+With beta and alpha cut to their DC values, the same model reads the
+code-8 corner 12 to 15 % low (`scalar_corner_code08_mhz` in that record),
+where the design review expected 12 to 30 %. `make model-tuning` of
+2026-12-25 19:13 UTC agrees within 1.66 % at 62 of the 64 codes and
+corners, and stopped at ff_cold, codes 3 and 4, where the two-pole fit of
+beta or alpha missed its own 5 % bound (5.4 and 6.8 %); that record was
+typed out from the run's command logs with the recipe's own loop.
+MODEL_VS_SIGNOFF_SENTENCE The model holds no band-pass follower, so their
+input capacitance and noise currents on z1 and X2 are missing from it.
+`make model` records the parameters and predictions at codes 0, 8 and 15
+(`doc/runs/model.txt`), and `make model-tuning` the corner at every code
+(`doc/runs/model_tuning.txt`).
 
 ## Layout
 
