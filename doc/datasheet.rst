@@ -3,15 +3,15 @@ Texvell datasheet
 
 Texvell is a second-order continuous-time low-pass filter for IHP SG13G2,
 built from sg13_hv MOS and cap_cmim for a 3.0 to 3.6 V supply and -20 to
-85 C. A 4-bit code tunes its -3 dB corner from about 2 MHz to 22 MHz at
+85 C. A 4-bit code tunes its -3 dB corner from about 2 MHz to 24 MHz at
 typical by bias current alone, so no resistor sits in the signal path. The
-response is close to Butterworth, with at most 0.63 dB of peaking at any
+response is close to Butterworth, with at most 0.60 dB of peaking at any
 code and corner. A differential band-pass output with the same Q peaks
 near the corner.
 
 Two identical current-controlled voltage conveyors (CVCII) form a
 two-integrator loop. Each integrates on a grounded cap_cmim at its X node
-(C1 = 4.48 pF and C2 = 1.66 pF at typical, from the capacitor run of
+(C1 = 4.40 pF and C2 = 1.47 pF at typical, from the capacitor run of
 ``make model``), and the integrating resistances
 are the conveyors' own R_Y and R_Z. A binary-weighted current DAC turns the
 10 uA reference into the bias current, and a bias block copies it into the
@@ -133,12 +133,12 @@ Operating range
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run signoff/texvell.toml`` that
-ended at 2026-12-25 03:26 UTC, whose
-benches simulate the whole filter with the conveyor as extracted from its
-layout (by Magic) in both instances and the schematic netlists of the DAC,
-the bias block, the followers and the capacitors, with estimated wire
-loads. The four
+Every figure below comes from ``signoff run signoff/texvell.toml`` in
+the CI run on a clean clone of commit 2c36dd2 (2026-12-25, from 19:30
+UTC), whose benches simulate the filter's top in manual mode with the
+conveyor as extracted from its layout (by Magic) in both instances and the
+schematic netlists of the DAC, the bias block, the followers, the damper,
+the tuner's blocks and the capacitors, with estimated wire loads. The four
 corners are typical (tt, 3.3 V, 27 C), ss_hot (ss, 3.0 V, 85 C, slow
 passives), ss_cold (ss, 3.0 V, -20 C, slow passives) and ff_cold (ff,
 3.6 V, -20 C, fast passives). The offset rows are the 3-sigma figures of 30
@@ -146,9 +146,9 @@ fixed-seed mismatch samples at each corner. Least and greatest are taken
 over the four corners (and over every code, where the row says so), and
 typical is the tt corner. Where a row holds several values at tt (every
 code, or the offset's mean less and plus 3 sigma), typical gives their
-range. The run ended in SIGNOFF OPEN, because the band-pass offset misses
-its row at ss_cold (see Band-pass output). The last three rows are the
-project's own.
+range. The run ended in SIGNOFF OPEN, because the logic's cell count, a
+row of the project's own that no figure here depends on, stays on the
+pending list. The overload and band-pass rows are the project's own.
 
 .. include:: datasheet/characteristics.rst
 
@@ -168,9 +168,9 @@ same run (extracted conveyor):
 The corner follows the DAC current, (0.5 + code) LSB, to a power of about
 0.6. At code 8 it spreads over the corners from 0.73 times typical (ss_hot,
 where gm at a fixed current is lowest and the capacitors are largest) to
-1.37 times (ff_cold), and at code 0 from 0.69 to 1.50 times. Adjacent
-codes lie 2.57 % or more apart. Between 6 and 15 MHz, every frequency lies
-within 22.2 % of some code's corner at every corner. At ff_cold the
+1.36 times (ff_cold), and at code 0 from 0.70 to 1.49 times. Adjacent
+codes lie 2.63 % or more apart. Between 6 and 15 MHz, every frequency lies
+within 21.0 % of some code's corner at every corner. At ff_cold the
 largest distance is from 6 MHz up to code 1.
 
 .. image:: datasheet/response.png
@@ -191,8 +191,8 @@ is a second-order band-pass with the low-pass's Q::
 
 It peaks near the low-pass corner, at a gain of about (C2/C1)(R_Y2/Ra),
 where C1 and C2 count the X nodes' own capacitance. In the sign-off run the
-peak lies at 0.86 to 0.93 times the low-pass corner of the same code and
-corner, at -6.44 to -4.88 dB, over codes 0, 8 and 15 and the four corners.
+peak lies at 0.86 to 0.96 times the low-pass corner of the same code and
+corner, at -6.91 to -5.03 dB, over codes 0, 8 and 15 and the four corners.
 Below about a tenth of the corner the response flattens at -35 to -38 dB,
 where the small difference between z1's and X2's gains from IN shows.
 
@@ -200,9 +200,9 @@ where the small difference between z1's and X2's gains from IN shows.
 
 At DC, BPP - BPN holds the second conveyor's Y-referred offset, since the
 loop forces every DC current into X2 through R_Y2. Over 30 fixed-seed
-samples at code 8 it reads -21.8 to +16.3 mV at typical and -25.6 to
-+13.8 mV at ss_cold (mean less and plus 3 sigma), which misses the
-band-pass offset row of +-25 mV there. An ADC that needs a tighter offset
+samples at code 8 it reads -17.7 to +12.0 mV at typical and -21.0 to
++8.7 mV at ss_cold (mean less and plus 3 sigma), inside the band-pass
+offset row of +-25 mV. An ADC that needs a tighter offset
 should trim it or take the band-pass output AC-coupled. The followers load
 z1 and X2 with about 58 fF each. Their input currents flow into z1 and X2,
 whose DC currents the loop absorbs, so by the loop's equations they add no
@@ -221,7 +221,8 @@ input, and its 1/f part reaches up to about 1 MHz. The output follower
 behind the first integrator and add only near the corner, where the loop's
 gain falls. The bias currents carry 0.14 % or less of the noise power at the
 first conveyor's X port at 1 MHz. These shares come from the model at
-code 8 in ``make model`` of 2026-12-25 03:26 UTC. The model's current
+code 8 in ``make model`` of 2026-12-25 19:09 UTC, whose integrated noise
+reads 3.7 to 7.1 % below the sign-off's transistor figures. The model's current
 follower counts every noise current into X1, the voltage follower's bias
 source and sink among them, and a split by device on the schematic puts
 only about 19 % of the noise power in 1/f noise (doc/failures.rst, Noise
@@ -231,7 +232,7 @@ stretch).
 
 The model's THD comes from polynomial fits of the conveyors' DC transfer
 curves, with the loop carrying each curve's harmonics to the output. It
-reads 2.2 to 5.0 dB better than the transistor transient at 1 MHz and
+reads 2.9 to 5.5 dB better than the transistor transient at 1 MHz and
 0.5 Vpp, so treat the curves as trends. A line stops where a swing leaves
 the fitted part of a transfer curve. The bench computes THD at code 8
 alone. At code 0, 1 MHz lies at half the corner and the first follower

@@ -1,4 +1,4 @@
-.. Typed out by scripts/datasheet_plots.py from make model on 2026-12-25 03:26 UTC from signoff sim (Schematic of cvcii_wells, tuning_dac, bias_distribution, follower).
+.. Typed out by scripts/datasheet_plots.py from make model on 2026-12-25 19:09 UTC from signoff sim (Schematic of cvcii_wells, tuning_dac, bias_distribution, follower, damper).
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@
    * - alpha's lowest pole (MHz)
      - 782.6
      - 663
-     - 819.3
+     - 823.7
      - 895.2
    * - R_Z (kohm)
      - 0.926
@@ -89,37 +89,37 @@
      - 1.832
      - 1.87
    * - bias currents' share of the X noise at 1 MHz (%)
-     - 0.04589
-     - 0.08271
-     - 0.1354
-     - 0.0136
+     - 0.04542
+     - 0.08172
+     - 0.1342
+     - 0.01348
    * - model's corner (MHz)
-     - 16.68
-     - 12.16
-     - 15.05
-     - 22.91
+     - 16.73
+     - 12.23
+     - 15.15
+     - 22.9
    * - transistors' corner (MHz)
-     - 16.71
-     - 12.16
-     - 15.16
-     - 22.86
+     - 16.76
+     - 12.24
+     - 15.27
+     - 22.83
    * - corner error (%)
-     - 0.177
-     - 0.01612
-     - 0.7169
-     - 0.2505
+     - 0.1865
+     - 0.02855
+     - 0.7529
+     - 0.296
    * - model's peaking (dB)
-     - 0.4197
-     - 0.3055
-     - 0.3101
-     - 0.5957
+     - 0.3718
+     - 0.2609
+     - 0.2678
+     - 0.5429
    * - model's noise, 10 kHz to 10 MHz (uVrms)
-     - 84.13
-     - 110.3
-     - 79.68
-     - 67.96
+     - 84.06
+     - 110
+     - 79.58
+     - 67.93
    * - model's THD, 0.5 Vpp at 1 MHz (dBc)
-     - -58.29
+     - -58.22
      - -56.54
-     - -54.49
-     - -61.26
+     - -54.51
+     - -61.08

@@ -1,4 +1,4 @@
-.. Typed out by scripts/datasheet_plots.py from the sweep bench of signoff run signoff/texvell.toml of 2026-12-25 03:26 UTC, OPEN.
+.. Typed out by scripts/datasheet_plots.py from the sweep bench of signoff run signoff/texvell.toml of 2026-12-25 20:58 UTC, OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -9,82 +9,82 @@
      - ss_cold
      - ff_cold
    * - 0
-     - 2.23
-     - 1.54
-     - 2.01
-     - 3.35
+     - 2.15
+     - 1.51
+     - 1.98
+     - 3.20
    * - 1
-     - 5.32
-     - 3.74
+     - 5.27
+     - 3.73
      - 4.81
-     - 7.71
+     - 7.60
    * - 2
-     - 7.66
+     - 7.63
      - 5.45
-     - 6.95
-     - 10.90
+     - 6.97
+     - 10.81
    * - 3
-     - 9.61
-     - 6.89
-     - 8.73
-     - 13.52
+     - 9.60
+     - 6.91
+     - 8.77
+     - 13.44
    * - 4
      - 11.32
-     - 8.16
-     - 10.28
-     - 15.78
-   * - 5
-     - 12.84
-     - 9.30
-     - 11.67
-     - 17.79
-   * - 6
-     - 14.23
+     - 8.19
      - 10.33
-     - 12.93
-     - 19.61
+     - 15.71
+   * - 5
+     - 12.85
+     - 9.34
+     - 11.74
+     - 17.74
+   * - 6
+     - 14.26
+     - 10.39
+     - 13.01
+     - 19.56
    * - 7
-     - 15.51
-     - 11.29
-     - 14.10
-     - 21.30
+     - 15.55
+     - 11.35
+     - 14.19
+     - 21.26
    * - 8
-     - 16.71
-     - 12.16
-     - 15.16
-     - 22.86
+     - 16.76
+     - 12.24
+     - 15.27
+     - 22.83
    * - 9
-     - 17.83
-     - 12.97
-     - 16.16
-     - 24.32
+     - 17.89
+     - 13.06
+     - 16.28
+     - 24.31
    * - 10
-     - 18.89
-     - 13.72
-     - 17.09
-     - 25.71
+     - 18.96
+     - 13.82
+     - 17.22
+     - 25.70
    * - 11
-     - 19.89
-     - 14.41
-     - 17.97
+     - 19.97
+     - 14.52
+     - 18.11
      - 27.03
    * - 12
-     - 20.83
-     - 15.05
-     - 18.79
+     - 20.92
+     - 15.16
+     - 18.94
      - 28.30
    * - 13
-     - 21.73
-     - 15.62
-     - 19.54
-     - 29.49
+     - 21.82
+     - 15.74
+     - 19.70
+     - 29.50
    * - 14
-     - 22.60
-     - 16.12
-     - 20.24
-     - 30.63
+     - 22.70
+     - 16.24
+     - 20.41
+     - 30.65
    * - 15
-     - 23.42
-     - 16.53
-     - 20.88
-     - 31.75
+     - 23.53
+     - 16.66
+     - 21.06
+     - 31.77

@@ -3,7 +3,7 @@
 Texvell is an electronically tunable continuous-time low-pass filter for the
 analog front ends of mixed-signal chips on IHP SG13G2 (sg13_hv MOS and
 cap_cmim, 3.0 to 3.6 V, -20 to 85 C). Its -3 dB corner tunes from about
-2 MHz to 22 MHz at typical with a 4-bit code, by bias current alone, and no
+2 MHz to 24 MHz at typical with a 4-bit code, by bias current alone, and no
 resistor sits in the signal path.
 
 Two identical current-controlled second-generation voltage conveyors (CVCII)
@@ -71,66 +71,93 @@ integrator reads before placing the IP.
 ## Results
 
 Every row below comes from `signoff run signoff/texvell.toml` in the CI
-run on a clean clone of commit b9f0111 (2026-12-25, 12:17 to 12:58 UTC),
-with the extracted conveyor in both instances and the schematic netlists of
-the DAC, the bias block, the followers, the tuner's blocks and the
-capacitors. Every row holds but the logic's cell count, which is on the
-pending list. The run ended in SIGNOFF FAIL for one reason: the logic
-bench printed the failed mode cases of its planted fault on lines that
-began with 'error:', which signoff takes for a failed run, so the fault
-gave no value; those lines now begin with 'wrong:', and the patched bench
-then misses the excess row by 90.4 % (a scratch `signoff sim` on a patched
-copy). Its spec table is kept as `doc/runs/signoff.md`.
+run on a clean clone of commit 2c36dd2 with an empty HOME (2026-12-25,
+19:30 to 20:58 UTC), with the extracted conveyor in both instances and the schematic
+netlists of the DAC, the bias block, the followers, the damper, the tuner's
+blocks and the capacitors, every filter bench on the filter's top in manual
+mode. Every row holds but the logic's cell count, which is on the pending
+list, and the run ended in SIGNOFF OPEN for that row alone (the conveyor's own configuration in SIGNOFF PASS). Its spec table is kept as
+`doc/runs/signoff.md`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| -3 dB corner at code 0 | at most 6 MHz | 3.35 MHz | ff_cold | met |
-| -3 dB corner at code 15 | at least 15 MHz | 16.53 MHz | ss_hot | met |
-| smallest rise between codes | at least 1 % | 2.57 % | ss_hot | met |
-| coverage gap, 6 to 15 MHz | at most 25 % | 22.2 % | ff_cold | met |
-| gain at 100 kHz, every code | 0 +- 0.5 dB | +0.115 dB | ss_hot | met |
-| peaking, every code | at most 1 dB | 0.63 dB | ff_cold | met |
-| input noise, 10 kHz to 10 MHz, code 8 | at most 200 uVrms | 118.2 uVrms | ss_hot | met |
-| input noise (stretch) | at most 100 uVrms | 118.2 uVrms | ss_hot | missed |
-| THD, 0.5 Vpp at 1 MHz, code 8 | at most -40 dBc | -50.6 dBc | ss_cold | met |
-| output offset, 3 sigma of 30 samples, each corner | +-25 mV | -17.9 to +24.8 mV | ss_cold | met |
+| -3 dB corner at code 0 | at most 6 MHz | 3.20 MHz | ff_cold | met |
+| -3 dB corner at code 15 | at least 15 MHz | 16.67 MHz | ss_hot | met |
+| smallest rise between codes | at least 1 % | 2.63 % | ss_hot | met |
+| coverage gap, 6 to 15 MHz | at most 25 % | 21.0 % | ff_cold | met |
+| gain at 100 kHz, every code | 0 +- 0.5 dB | +0.114 dB | ss_hot | met |
+| peaking, every code | at most 1 dB | 0.60 dB | ff_cold | met |
+| input noise, 10 kHz to 10 MHz, code 8 | at most 200 uVrms | 118.4 uVrms | ss_hot | met |
+| input noise (stretch) | at most 100 uVrms | 118.4 uVrms | ss_hot | missed |
+| THD, 0.5 Vpp at 1 MHz, code 8 | at most -40 dBc | -50.2 dBc | ss_cold | met |
+| output offset, 3 sigma of 30 samples, each corner | +-25 mV | -17.9 to +24.7 mV | ss_cold | met |
 | supply power, code 8 | at most 3.6 mW | 2.20 mW | tt | met |
 | PSRR at 100 kHz (stretch) | at least 40 dB | 43.2 dB | ss_cold | met |
-| 100 MHz rejected against 1 MHz, typical | at least 20 dB | 38.6 dB | tt | met |
-| 100 MHz rejected against 1 MHz | at least 20 dB | 34.7 dB | ff_cold | met |
-| step overshoot, code 15 | at most 15 % | 11.6 % | ff_cold | met |
+| 100 MHz rejected against 1 MHz, typical | at least 20 dB | 38.9 dB | tt | met |
+| 100 MHz rejected against 1 MHz | at least 20 dB | 35.0 dB | ff_cold | met |
+| step overshoot, code 15 | at most 15 % | 11.3 % | ff_cold | met |
 | output error after start-up | at most 25 mV | 4.2 mV | ss_cold | met |
-| model against transistors, code-8 corner | at most 5 % | 0.72 % | ss_cold | met |
-| band-pass peak against the low-pass corner, codes 0, 8, 15 | 0.8 to 1.25 | 0.858 to 0.931 | ff_cold, ss_hot | met |
-| band-pass peak gain, codes 0, 8, 15 | -7.5 to -4.5 dB | -6.44 to -4.88 dB | ss_hot, ff_cold | met |
-| band-pass offset BPP - BPN, 3 sigma of 30 samples, each corner | +-25 mV | -20.1 to +15.2 mV | ss_cold | met |
-| tuning: f3 T_h against the target table, codes 2, 8, 14, IN at VDD/2 and +-0.1 V | +-4 % | -3.32 to +3.37 % | ss_hot, ff_cold | met |
+| model against transistors, code-8 corner | at most 5 % | 0.75 % | ss_cold | met |
+| overload: OUT from IN 20 us after a 20 us square burst, code 0 | at most 25 mV | 2.07 mV | ff_cold | met |
+| overload: OUT's peak-to-peak over the last 5 us | at most 10 mV | 0.004 mV | ff_cold | met |
+| band-pass peak against the low-pass corner, codes 0, 8, 15 | 0.8 to 1.25 | 0.863 to 0.964 | ff_cold, ss_hot | met |
+| band-pass peak gain, codes 0, 8, 15 | -7.5 to -4.5 dB | -6.91 to -5.03 dB | ss_hot, ff_cold | met |
+| band-pass offset BPP - BPN, 3 sigma of 30 samples, each corner | +-25 mV | -21.0 to +15.5 mV | ss_cold | met |
+| tuning: f3 T_h against the target table, codes 2, 8, 14, IN at VDD/2 and +-0.1 V | +-4 % | -3.64 to +3.62 % | ss_hot, ff_cold | met |
 | tuning: supply current more than manual mode | at most 200 uA | 130 uA | ff_cold | met |
+| tuner's idle current, VDD and VDDL, AUTO low | at most 1 uA | 0.018 uA | ff_cold | met |
 | tuner's blocks: the rows on tref, tune_switch, comparator, level_up, level_down and code_select | the project's own | see doc/runs/signoff.md | | all met |
-| logic: error beyond the nearest code, 1512 drawn cases | at most 1 % | 0.405 % | CLK 60 MHz | met |
+| logic: error beyond the nearest code, 1512 drawn cases | at most 1 % | 0.241 % | | met |
 | logic: failed searches, trials, unknown outputs after reset, mode cases | none | none | | met |
-| logic: longest search | at most 200 us | 177.9 us | CLK 24 MHz | met |
-| flow: standard cells of the routed logic | fewer than 500 | 1252 | | missed, pending |
-| flow: worst setup and hold slack, 60 MHz, 5 % derate | at least 0 | 1.631 and 0.121 ns | slow, fast | met |
+| logic: longest search | at most 200 us | 178.4 us | CLK 24 MHz | met |
+| flow: standard cells of the routed logic | fewer than 500 | 1270 | | missed, pending |
+| flow: worst setup and hold slack, 60 MHz, 5 % derate | at least 0 | 1.623 and 0.115 ns | slow, fast | met |
 | flow: routing and antenna violations | none | none | | met |
 
-The band-pass, tuning, block, logic and flow rows are the project's own,
-in `signoff/texvell.toml`; the others are the locked rows of the
-specification. The three circuit faults were caught in the same run: the
-swapped integrating capacitors by the peaking row, the second conveyor's
-IB2 copy at the IB1 copies' size by the model's agreement row, and the BPN
-follower on X1 by the band-pass gain row. None of the 124 small-signal
-analyses of that run (the sweep, band-pass, noise, PSRR, tuning and model
-benches) started from a transient operating point, by
-`scripts/approximate.awk` run on its logs as .ci/run runs it.
+Against the margins of review finding 20, taken on the top: code 15 at
+ss_hot sits 1.0 % above its 16.5 MHz target, the coverage gap 1.5 points
+under its 22.5 %, the peaking 0.20 dB under its 0.8 dB, and the band-pass
+gain inside -7.2 to -4.8 dB by 0.29 and 0.23 dB. Three rows sit close to
+their limits: the low-pass offset at +24.7 mV and the band-pass offset at
+-21.0 mV at ss_cold (review finding 27, whose 200-sample spread and fix
+come with the next step), and f3 T_h at -3.64 % at ss_hot against +-4 %
+(review finding 33, with the closed loop). In at least one
+run of the offset bench the operating point converged only through
+ngspice's transient fallback, which signoff notes; that bench reads DC
+alone.
 
-The two offset rows moved between the sign-off run of 08:38 UTC and the
-one before (03:26 UTC) with no change to any device that sets them: the
-low-pass offset from 18.5 to 24.8 mV at ss_cold and the band-pass offset
-from -25.6 to -20.1 mV. The bias block gained five devices, which shifts
-the fixed-seed mismatch draws, and a 3 sigma estimate from 30 samples
-scatters that much between draws (`doc/failures.rst`, Offset figures after
-the bias block grew). Both read the same in this run.
+That CI run took 88 minutes, far past the 30 to 45 that the project aims
+at. Its first 22 minutes ran beside `make overload-cases` (4 jobs), and
+its first 13 beside `make model-tuning` (2 jobs), on the same 8 cores, so
+its times are upper bounds. The target table's check took 11 minutes, the tests 1, the
+conveyor's sign-off 1, the filter's rows 54 (3226 s) and its five faults
+21 (1271 s). The longest run of each filter bench, from the file times of
+its run folders: two_tone 16.3 minutes, sweep 10.0, distortion 8.1, step
+6.8, overload 6.3, tuning 4.1 (36 runs, 114 minutes of runs in all),
+bandpass 2.7, startup and offset 2.0 (offset 120 runs, 55 minutes in all),
+model 1.5, PSRR 1.1, noise 0.9 and power 0.8; the flow 4.2 and the logic
+0.8; the tuner's block benches at most 1.6 each. Among the faults, the
+swapped capacitors' sweep took up to 9.4 minutes and the run without the
+damper, which oscillates, 6.9. The top's devices and the tuning bench's 36
+runs set most of the time; the closed loop will add its own, and the CI
+budget is taken up again with it (review finding 37).
+
+
+The overload, band-pass, tuning, idle, block, logic and flow rows are the
+project's own, in `signoff/texvell.toml`; the others are the locked rows
+of the specification. The five faults were caught in the same run: the
+swapped integrating capacitors by the peaking row, the second conveyor's
+IB2 copy at the IB1 copies' size by the model's agreement row, the BPN
+follower on X1 by the band-pass gain row, the filter without its damper by
+the overload row, and the logic's nearest-choice fault by its excess row.
+None of the 124 small-signal analyses of that run (the sweep, band-pass,
+noise, PSRR, tuning and model benches) started from a transient operating
+point, by `scripts/approximate.awk` run on its logs as .ci/run runs it.
+
+The offset rows are a 30-sample estimate whose 3 sigma scatters by about
+13 % between draws (review finding 27; `doc/failures.rst`, Offset figures
+after the bias block grew); the low-pass offset reads +24.7 mV at ss_cold
+here, against +24.8 mV in the CI run of 12:17 UTC before the top.
 
 The conveyor alone (`signoff run signoff/cvcii.toml` of 2026-12-25):
 DRC clean, LVS 44 devices and 8 ports matched, conveyor_function 4.9 % at
@@ -168,7 +195,9 @@ where the design review expected 12 to 30 %. `make model-tuning` of
 corners, and stopped at ff_cold, codes 3 and 4, where the two-pole fit of
 beta or alpha missed its own 5 % bound (5.4 and 6.8 %); that record was
 typed out from the run's command logs with the recipe's own loop.
-MODEL_VS_SIGNOFF_SENTENCE The model holds no band-pass follower, so their
+Beside this CI run's transistor figures, the model's THD at code 8
+reads 2.9 to 5.5 dB better and its integrated noise 3.7 to 7.1 % lower.
+The model holds no band-pass follower, so their
 input capacitance and noise currents on z1 and X2 are missing from it.
 `make model` records the parameters and predictions at codes 0, 8 and 15
 (`doc/runs/model.txt`), and `make model-tuning` the corner at every code
@@ -262,21 +291,23 @@ code from that bench at typical with IN at VDD/2. `make targets` writes it
 with its record (`doc/runs/targets.txt`), and CI makes it afresh and
 compares (`make check-targets`).
 
-In the sign-off run of the CI run of 2026-12-25 12:17 UTC, f3 T_h lay
-within -3.32 to +3.37 % of the table at codes 2, 8 and 14, every corner
-and IN at VDD/2 and 0.1 V either side, against the row's 4 %: ss_hot reads
-about 2.3 % low and ff_cold about 3 % high at every code, so the error
-tracks the corner rather than the code. The tuner drew 91 to 130 uA more
-than manual mode. In the sign-off run of 08:38 UTC the up and down ramps
+In the sign-off run of the CI run of 2026-12-25 from 19:30 UTC, on the
+filter's top with the trimmed capacitors and the target table made again,
+f3 T_h lay within -3.64 to +3.62 % of the table at codes 2, 8 and 14,
+every corner and IN at VDD/2 and 0.1 V either side, against the row's 4 %,
+against -3.32 to +3.37 % in the CI run of 12:17 UTC before the top; the
+error still tracks the corner rather than the code. The tuner drew 106 to
+130 uA more than manual mode. In the sign-off run of 08:38 UTC the up and down ramps
 differed by 1 to 6 % (V_d of 0.3 to 1.5 mV). The bench integrates with the
 trapezoidal rule, steps of up to 1 ns and a truncation tolerance of 1,
 where Gear and the default tolerance each stopped one case on the kit's
 isolbox diodes (doc/failures.rst, Settling of the first trial).
 
-f3 T_h rises from 0.95 at code 0 to 1.21 at code 15 at typical
-(`doc/runs/targets.txt`): T_h grows by about 9.4 ns over its ideal, as
-a delay of about 19 ns added to every ramp would make it, the comparator's
-5 to 9 ns and the taps' settling after each turn the rest. The comparator's delay spreads by 1.5 to
+f3 T_h rises from 0.94 at code 0 to 1.22 at code 15 at typical
+(`doc/runs/targets.txt` of 2026-12-25 18:21 UTC): a least-squares fit of
+T_h = c/f3 + d over the 16 codes gives d = 15.3 ns (within 5.9 ns at every
+code), as a delay of about 30 ns added to every ramp would make it, the
+comparator's 5 to 9 ns and the taps' settling after each turn the rest. The comparator's delay spreads by 1.5 to
 2.4 ns over the corners, against the 0.6 ns of the design plan, and stays
 on the pending list, since the tuning rows already hold with it.
 
