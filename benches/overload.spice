@@ -25,23 +25,14 @@
 * The burst starts once the filter has started and the reference is there,
 * and it ends on a full level, stepping back to VDD/2 in 10 ns. OUT is read
 * 20 us after the burst, and its peak-to-peak over the last 5 us of the run.
+* The bits come from the shared fixture, whose code 8 the line after it
+* overrides, as ngspice takes a parameter's last value.
+.include bits.spice
 .param code=0 kind=1 delay=0 level=0.5u freq=2meg length=20u edge=10n
 .param ramp=1u start={ramp + delay + 5u} span={kind == 0 ? 0 : length}
 .csparam code={code}
 .csparam judged={start + span + 20u}
 .csparam stop={start + span + 25u}
-.param bit0={code - 2*floor(code/2)}
-.param bit1={floor(code/2) - 2*floor(code/4)}
-.param bit2={floor(code/4) - 2*floor(code/8)}
-.param bit3={floor(code/8) - 2*floor(code/16)}
-EB0 d0s 0 vdd 0 {bit0}
-EB1 d1s 0 vdd 0 {bit1}
-EB2 d2s 0 vdd 0 {bit2}
-EB3 d3s 0 vdd 0 {bit3}
-RB0 d0s d0 10k
-RB1 d1s d1 10k
-RB2 d2s d2 10k
-RB3 d3s d3 10k
 
 * Supply and reference
 * The supply rises in 1 us. With no delay IREF is there from the start;

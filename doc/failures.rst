@@ -928,6 +928,9 @@ copy then read a worst excess of 90.4 % and 15 failed mode cases in
 Overload limit cycle at code 0
 ------------------------------
 
+Every run in this section and the next simulates the conveyor as extracted
+from its layout and the schematic netlists of the other blocks.
+
 The design review found that at ff_cold and code 0 an input overload
 (a square wave between 0 V and VDD through 50 ohm, 2 us a level, from 2 to
 12 us) left the filter oscillating to the end of a 200 us run, and that a
@@ -1025,6 +1028,8 @@ below its own.
 
 The comparator's output with EN low
 -----------------------------------
+
+These are runs of the schematic netlists.
 
 The tuner's idle bench, first run with the comparator as it stood, read
 22.9 uA at ss_hot with AUTO low. With EN low both of the comparator's

@@ -139,9 +139,10 @@ def run(deck):
     return text
 
 
-def _renamed(element):
-    """An instance name kept apart from the low-pass's, with its element letter first."""
-    return f"{element[0]}T{element[1:]}"
+def _manual_instance(words):
+    """One instance line of the top or the low-pass, renamed apart from the low-pass's own
+    (its element letter kept first) and with its ports held as manual mode holds them."""
+    return " ".join([f"{words[0][0]}T{words[0][1:]}"] + [MANUAL.get(word.lower(), word) for word in words[1:]])
 
 
 def top_load_deck(corner, top=TOP, lowpass=LOWPASS):
@@ -168,11 +169,10 @@ def top_load_deck(corner, top=TOP, lowpass=LOWPASS):
             continue
         if not inside or words[-1].lower() == "lowpass":
             continue
-        element, nodes_and_rest = words[0], words[1:]
-        body.append(" ".join([_renamed(element)] + [MANUAL.get(word.lower(), word) for word in nodes_and_rest]))
+        body.append(_manual_instance(words))
     dampers = [line.split(";")[0].split() for line in Path(lowpass).read_text().splitlines()
                if line.split() and line.split()[-1].lower() == "damper"]
-    body += [" ".join([_renamed(words[0])] + [MANUAL.get(word.lower(), word) for word in words[1:]]) for words in dampers]
+    body += [_manual_instance(words) for words in dampers]
     if not body:
         raise BlockError(f"{top}: nothing but the low-pass in the top")
 
