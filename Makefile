@@ -284,6 +284,40 @@ tuning-mismatch: layout
 	cp build/run/tuning_mismatch/table.txt $(RUNS)/tuning_mismatch.txt
 	cat $(RUNS)/tuning_mismatch.txt
 
+# The offsets' true spread: 200 fixed-seed samples at each corner on the
+# extracted conveyor, with mean, sigma and mean -/+ 3 sigma of the low-pass and
+# band-pass offsets against 20 mV. The record keeps the table either way; a
+# sample with no figure is listed there and fails the target.
+.PHONY: offset-spread offset-split
+SPREAD_SAMPLES = 200
+SPREAD_JOBS = 8
+
+offset-spread: layout
+	rm -rf build/run/offset_spread && mkdir -p build/run/offset_spread
+	$(SIM) signoff/texvell.toml offset --corner $(CORNERS) --samples $(SPREAD_SAMPLES) -j $(SPREAD_JOBS) \
+	  --out build/run/offset_spread/sim > build/run/offset_spread/sim.log 2>&1 || true
+	status=0; \
+	{ $(call STAMP,build/run/offset_spread/sim.log); \
+	  $(PYTHON) scripts/offset_spread.py build/run/offset_spread/sim --limit 20 || status=$$?; } > build/run/offset_spread/table.txt; \
+	cp build/run/offset_spread/table.txt $(RUNS)/offset_spread.txt; \
+	cat $(RUNS)/offset_spread.txt; \
+	exit $$status
+
+# Where the offsets' variance lies at ss_cold: each device's threshold and
+# current factor moved by one mismatch sigma in turn, on the schematic with
+# nominal devices (scripts/offset_split.py)
+SPLIT_JOBS = 4
+
+offset-split:
+	rm -rf build/run/offset_split && mkdir -p build/run/offset_split
+	$(SIM) signoff/texvell.toml offset --corner ss_cold --samples 0 --schematic --out build/run/offset_split/sim \
+	  > build/run/offset_split/sim.log 2>&1
+	{ $(call STAMP,build/run/offset_split/sim.log); \
+	  $(PYTHON) scripts/offset_split.py build/run/offset_split/sim/spec/offset/ss_cold --jobs $(SPLIT_JOBS); } \
+	  > build/run/offset_split/table.txt
+	cp build/run/offset_split/table.txt $(RUNS)/offset_split_ss_cold.txt
+	cat $(RUNS)/offset_split_ss_cold.txt
+
 # Datasheet plots from the model runs above and a sign-off run of the filter
 datasheet:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib

@@ -26,9 +26,9 @@ VDDL vddl 0 {vddl}
 * and C_T's plate follows X2 through the idle hold.
 VX1 x1 0 {vdd/2}
 VX2 x2 0 {vdd/2}
-XCT1 ct 0 cap_cmim w=54.1u l=54.1u
-XCT2 ct 0 cap_cmim w=54.1u l=54.1u
-XCT3 ct 0 cap_cmim w=54.1u l=54.1u
+XCT1 ct 0 cap_cmim w=74u l=74u
+XCT2 ct 0 cap_cmim w=74u l=74u
+XCT3 ct 0 cap_cmim w=74u l=74u
 EB0 d0 0 vdd 0 {bit0}
 EB1 d1 0 vdd 0 {bit1}
 EB2 d2 0 vdd 0 {bit2}

@@ -21,37 +21,42 @@ VDD vdd 0 {vdd}
 VS src 0 dc {vdd/2}
 RS src in 50
 
-.option method=gear reltol=1e-4
+* A gmin of 1e-11 S (10 pA a volt across each junction, which moves no
+* figure) lets the operating point through the isolated wells' junctions
+* where ngspice's 1e-12 S failed in one sample in 200 at ss_cold.
+.option method=gear reltol=1e-4 gmin=1e-11
 .control
 set num_threads=1
 * A live state has X1, Z1, X2 and OUT within 100 mV of IN (a sample moves
 * them by its offsets) and draws a supply current that a chip can. A plain
-* .op can land on a false state of the junction models, or a dead one:
-* search again from a 100 us power-up transient, which the analysis below
-* then starts from as well.
+* operating point can land on a false state of the junction models, or a
+* dead one: search again from a 100 us power-up transient. The transient's
+* first point is its operating point, so one analysis gives both the state
+* and the settled offset.
 set window = 0.1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save out in bpp bpn xf.x1 xf.xlp.z1 xf.x2 vdd#branch
 foreach search 1 2
   if $search = 2
     optran 0 0 0 100n 100u 0
   end
-  op
-  let live = (abs(v(xf.x1) - v(in)) le $window) and (abs(v(xf.xlp.z1) - v(in)) le $window) and (abs(v(xf.x2) - v(in)) le $window) and (abs(v(out) - v(in)) le $window) and (-i(vdd) gt 0) and (-i(vdd) le 2e-3)
+  tran 10n 2u 0 50n
+  let live = (abs(v(xf.x1)[0] - v(in)[0]) le $window) and (abs(v(xf.xlp.z1)[0] - v(in)[0]) le $window) and (abs(v(xf.x2)[0] - v(in)[0]) le $window) and (abs(v(out)[0] - v(in)[0]) le $window) and (-i(vdd)[0] gt 0) and (-i(vdd)[0] le 2e-3)
   if live
     break
   end
 end
 if live = 0
-  let x1_v = v(xf.x1)
-  let z1_v = v(xf.xlp.z1)
-  let x2_v = v(xf.x2)
-  let supply_ma = -1000*i(vdd)
-  echo operating point rejected: IN $&in V, OUT $&out V, X1 $&x1_v V, Z1 $&z1_v V, X2 $&x2_v V, supply $&supply_ma mA
+  let x1_v = v(xf.x1)[0]
+  let z1_v = v(xf.xlp.z1)[0]
+  let x2_v = v(xf.x2)[0]
+  let in_v = v(in)[0]
+  let out_v = v(out)[0]
+  let supply_ma = -1000*i(vdd)[0]
+  echo operating point rejected: IN $&in_v V, OUT $&out_v V, X1 $&x1_v V, Z1 $&z1_v V, X2 $&x2_v V, supply $&supply_ma mA
 else
-  set wr_singlescale
-  set wr_vecnames
-  set numdgt=12
-  save out in bpp bpn
-  tran 10n 2u 0 50n
   wrdata offset.txt v(out) v(in) v(bpp) v(bpn)
 end
 .endc

@@ -11,9 +11,8 @@ near the corner.
 
 Two identical current-controlled voltage conveyors (CVCII) form a
 two-integrator loop. Each integrates on a grounded cap_cmim at its X node
-(C1 = 4.40 pF and C2 = 1.47 pF at typical, from the capacitor run of
-``make model``), and the integrating resistances
-are the conveyors' own R_Y and R_Z. A binary-weighted current DAC turns the
+(C1 = 8.21 pF and C2 = 2.84 pF at typical, by their drawn area), and
+the integrating resistances are the conveyors' own R_Y and R_Z. A binary-weighted current DAC turns the
 10 uA reference into the bias current, and a bias block copies it into the
 conveyors, so the corner follows the code::
 
@@ -356,10 +355,11 @@ What is not covered
   band-pass response are judged at nominal devices.
 - PSRR is a stretch row, shown at 100 kHz only. The input noise misses its
   stretch target of 100 uVrms at ss_hot (118.2 uVrms).
-- The band-pass offset misses its row at ss_cold. The voltage follower's
-  bias source and sink keep -4.6 and 5.5 mV of headroom at ss_cold at the
-  edges of a 0.6 Vpp swing, against the 50 mV that the design aims at
-  (doc/failures.rst, Headroom at three times the DAC current).
+- At ss_cold, at the edges of a 0.6 Vpp swing, M2 of the current follower
+  keeps 36.7 mV of headroom and the voltage follower's bias sink and source
+  35.9 and 39.0 mV, against the 50 mV that the design aims at (``make
+  headroom`` of 2026-12-26 01:01 UTC; doc/failures.rst, Offset on its true
+  spread).
 - The model's THD is a first-order estimate, and its noise treats the two
   conveyors' noise and the shared bias chain's noise as uncorrelated.
 - A load other than 2 pF, a source impedance above 50 ohm and a reference

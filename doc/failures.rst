@@ -1046,3 +1046,88 @@ singular matrix at tref's compensation node and fell back to the transient
 search at every code. ngspice's rshunt of 1e12 (1 Tohm from every node to
 ground), which the tuning bench already uses, lets gmin stepping find the
 state; the fixture sets it for every manual-mode bench.
+
+Offset on its true spread
+-------------------------
+
+A 200-sample run of the design as it stood before this change (``make
+offset-spread`` of 2026-12-25 23:49 UTC, ``doc/runs/offset_spread_e803f80.txt``)
+put the low-pass offset at +21.9 mV at ss_cold (mean +5.0 mV, sigma 5.6 mV)
+and the band-pass offset at -22.9 mV (mean -5.5 mV, sigma 5.8 mV), past
+the 20 mV that the design plan asks of 3 sigma. One of the 200 ss_cold
+samples found no operating point at all (``Transient op failed``).
+
+Where the variance lies was split by moving each device's threshold and
+current factor by its own sigma on the schematic at ss_cold
+(``doc/runs/offset_split_e803f80.txt``). M1 to M4 hold about 30 % of it,
+the signal mirrors about half (the 0.45 um2 NMOS drivers most of all), the
+second conveyor's voltage follower 10 % of the low-pass offset and the
+band-pass followers 18 % of the band-pass offset. The linear sum (5.5 and
+5.8 mV) agrees with the 200 samples.
+
+The systematic part was traced to M2. With nominal devices at ss_cold and
+code 8, M1 carries 10.80 uA and M2 10.01 uA although M2's gate-source
+voltage is 4.5 mV larger, so M2 runs about 13 % short. Its drain sits on
+the PMOS mirror diode at VDD - 1.09 V, which leaves it 0.41 V of
+drain-source voltage against M1's 0.77 V, and at L = 0.45 um its DIBL and
+channel-length modulation are large. M4 runs only about 3 % short of M3,
+so the X current is unbalanced and the loop moves Y against YREF. The
+offset follows the supply, as a drain-voltage effect should: at ss_cold
+the low-pass offset reads 4.19, 3.35 and 2.55 mV at VDD 3.0, 3.3 and 3.6 V,
+and the band-pass offset -6.08, -4.76 and -3.48 mV (``signoff sim
+signoff/texvell.toml offset --samples 0 --schematic --at vdd=3.0,3.3,3.6``
+at ss_cold, tt and ff_cold, 2026-12-25, not kept).
+
+The attempts, each a scratch ``signoff sim`` of the offset, sweep and
+band-pass benches (2026-12-25 and 26, not kept):
+
+- M1 to M4 at twice L and W, currents and capacitors unchanged, on the
+  schematic. The low-pass offset with nominal devices reads 1.1 to 2.3 mV
+  over the corners (it was -0.1 to 4.2 mV) but the band-pass offset still
+  -1.2 to -4.3 mV, and the random part is barely touched.
+- The current follower at twice its current and devices (IB1 at 10/8 of
+  the DAC current, every IB1 device, M1 to M4 and the signal mirrors at
+  twice the width), C1 and C2 about twice, and the band-pass followers'
+  devices at twice the width. The random part falls as expected, but the
+  systematic part does not move (-0.2 to 3.2 mV and -0.2 to -5.5 mV at tt,
+  ss_hot and ff_cold), and peaking reads 1.17 dB at ff_cold, past the
+  locked 1 dB: the wider M5 to M8 of the BPP follower load z1. With those
+  four devices back at their size, peaking still reads 0.97 dB, since the
+  second conveyor's wider M2 and M4 load z1 as well, with R_Z1 unchanged.
+- The second attempt without the wider M5 to M8, with M1 and M2 at
+  L = 0.9 um (W 32 and 34 um; M2 is 6 % wider to centre what the longer
+  channel leaves), IB2 at four times the DAC current (R_Z a quarter lower,
+  which lowers Q and the z1 pole's share of the peaking without moving the
+  band-pass gain), the IB2 devices at four times their first width for the
+  quarter-IB2 sink and source, and C1 and C2 at 74 and 43.5 um, on the
+  extracted conveyor. The offsets with nominal devices read -2.0 to -0.2 mV
+  (low-pass) and -1.8 to 0.0 mV (band-pass) over the four corners, but
+  peaking reads 0.84 dB at ff_cold, past the 0.8 dB margin of review
+  finding 20; a smaller C2 would take the band-pass gain below -7.2 dB at
+  ss_hot first.
+- What went in: the same with IB2 at five times the DAC current. Code 15
+  reads 16.95 MHz at ss_hot, the coverage gap 18.2 %, peaking 0.70 dB and
+  the band-pass gain -7.07 to -5.70 dB (``signoff sim signoff/texvell.toml
+  sweep bandpass --samples 0``, 2026-12-26 01:00 UTC, not kept).
+
+This costs power and area. IB1 doubled and IB2 grew by two thirds, so the
+supply power rises by about 0.9 mW (the README gives the closing CI run's
+figure against the 3.6 mW limit). The conveyor is now 113.1 x 96.9 um
+(10,960 um2, was 6,838 um2), and C1, C2 and C_T together hold 35.7 pF
+(23,800 um2 of cap_cmim, was 12,700 um2). In return the noise
+at ss_hot fell to about 93 uVrms in the attempt before, within the stretch
+row. Headroom went the other way for two devices: M2's longer channel
+leaves it 36.7 mV at ss_cold over VDD/2 + 0.3 V (70 mV before), and the
+quarter-IB2 sink and source, at 78 mV with IB2 at four times the DAC
+current, keep 35.9 and 39.0 mV at five times (``make headroom`` of
+2026-12-26 01:01 UTC), against the 50 mV of the design plan. That row
+stays pending.
+
+The schematic netlists converge less easily than the extracted ones: at
+ss_cold the schematic's plain operating point fails at code 7 and falls
+back to the transient search, in the design before this change too (a
+probe deck of the offset bench at code 7, not kept). The sign-off runs the
+extracted conveyor, whose sweep at ss_cold found every operating point
+directly. The offset bench now runs with a gmin of 1e-11 S, with which
+ngspice found the state of the failed sample above, and takes its settled
+offset and its state from one transient.

@@ -334,28 +334,28 @@ class Row:
 
 
 N_DRIVERS = [
-    group("n", "D A B C C B A D", {"A": "MB1A", "B": "MS1A", "C": "MC1A"}, 2, 2, 1, "VSS"),
-    group("n", "D A B B A D", {"A": "MNAA", "B": "MNCA"}, 0.5, 0.45, 1, "VSS"),
-    group("n", "D A B B A D", {"A": "MNBA", "B": "MNDA"}, 0.5, 0.45, 1, "VSS"),
-    group("n", "D A A B A A C C A A B A A D", {"A": "MB2A", "B": "MS2A", "C": "MC2A"}, 2, 2, 1, "VSS"),
+    group("n", "D A B C C B A D", {"A": "MB1A", "B": "MS1A", "C": "MC1A"}, 4, 2, 1, "VSS"),
+    group("n", "D A B B A D", {"A": "MNAA", "B": "MNCA"}, 1, 0.45, 1, "VSS"),
+    group("n", "D A B B A D", {"A": "MNBA", "B": "MNDA"}, 1, 0.45, 1, "VSS"),
+    group("n", "D A A B A A C C A A B A A D", {"A": "MB2A", "B": "MS2A", "C": "MC2A"}, 8, 2, 1, "VSS"),
 ]
 N_CASCODES = [
-    group("n", "D A B C C B A D", {"A": "MB1B", "B": "MS1B", "C": "MC1B"}, 4, 0.45, 2, "VSS"),
-    group("n", "D A B B A D", {"A": "MNAB", "B": "MNCB"}, 1.5, 0.45, 1, "VSS"),
-    group("n", "D A B B A D", {"A": "MNBB", "B": "MNDB"}, 1.5, 0.45, 1, "VSS"),
-    group("n", "D A A B A A C C A A B A A D", {"A": "MB2B", "B": "MS2B", "C": "MC2B"}, 4, 0.45, 2, "VSS"),
+    group("n", "D A B C C B A D", {"A": "MB1B", "B": "MS1B", "C": "MC1B"}, 8, 0.45, 2, "VSS"),
+    group("n", "D A B B A D", {"A": "MNAB", "B": "MNCB"}, 3, 0.45, 1, "VSS"),
+    group("n", "D A B B A D", {"A": "MNBB", "B": "MNDB"}, 3, 0.45, 1, "VSS"),
+    group("n", "D A A B A A C C A A B A A D", {"A": "MB2B", "B": "MS2B", "C": "MC2B"}, 16, 0.45, 2, "VSS"),
 ]
 P_CASCODES = [
-    group("p", "D A B B A D", {"A": "MP1B", "B": "MQ1B"}, 4, 0.4, 4, "VDD"),
-    group("p", "D A B B A D", {"A": "MPAB", "B": "MPCB"}, 3, 0.4, 1, "VDD"),
-    group("p", "D A B B A D", {"A": "MPBB", "B": "MPDB"}, 3, 0.4, 1, "VDD"),
-    group("p", "D A B B A D", {"A": "MP2B", "B": "MQ2B"}, 4, 0.4, 4, "VDD"),
+    group("p", "D A B B A D", {"A": "MP1B", "B": "MQ1B"}, 8, 0.4, 4, "VDD"),
+    group("p", "D A B B A D", {"A": "MPAB", "B": "MPCB"}, 6, 0.4, 1, "VDD"),
+    group("p", "D A B B A D", {"A": "MPBB", "B": "MPDB"}, 6, 0.4, 1, "VDD"),
+    group("p", "D A B B A D", {"A": "MP2B", "B": "MQ2B"}, 8, 0.4, 8, "VDD"),
 ]
 P_DRIVERS = [
-    group("p", "D A B B A D", {"A": "MP1A", "B": "MQ1A"}, 4, 2, 1, "VDD"),
-    group("p", "D A B B A D", {"A": "MPAA", "B": "MPCA"}, 1, 0.4, 1, "VDD"),
-    group("p", "D A B B A D", {"A": "MPBA", "B": "MPDA"}, 1, 0.4, 1, "VDD"),
-    group("p", "D A B B A D", {"A": "MP2A", "B": "MQ2A"}, 4, 2, 1, "VDD"),
+    group("p", "D A B B A D", {"A": "MP1A", "B": "MQ1A"}, 8, 2, 1, "VDD"),
+    group("p", "D A B B A D", {"A": "MPAA", "B": "MPCA"}, 2, 0.4, 1, "VDD"),
+    group("p", "D A B B A D", {"A": "MPBA", "B": "MPDA"}, 2, 0.4, 1, "VDD"),
+    group("p", "D A B B A D", {"A": "MP2A", "B": "MQ2A"}, 8, 2, 2, "VDD"),
 ]
 
 
@@ -436,10 +436,10 @@ class Well:
 
 # Pairs mirror about an axis, each tap on its pair's outer side
 WELLS = [
-    Well("M3", class_ab_unit("p", "M3", 4, 0.4), "left"),
-    Well("M1", class_ab_unit("n", "M1", 4, 0.45), "left"),
-    Well("M2", class_ab_unit("n", "M2", 4, 0.45), "right"),
-    Well("M4", class_ab_unit("p", "M4", 4, 0.4), "right"),
+    Well("M3", class_ab_unit("p", "M3", 8, 0.4), "left"),
+    Well("M1", class_ab_unit("n", "M1", 8, 0.9), "left"),
+    Well("M2", class_ab_unit("n", "M2", 8.5, 0.9), "right"),
+    Well("M4", class_ab_unit("p", "M4", 8, 0.4), "right"),
     Well("M7", class_ab_unit("p", "M7", 4, 0.6), "left"),
     Well("M5", class_ab_unit("n", "M5", 4, 0.9), "left"),
     Well("M6", class_ab_unit("n", "M6", 4, 0.9), "right"),
@@ -526,7 +526,7 @@ tap_rows = [y]
 y += TAP + 0.8
 middle_y = y + middle_below.height
 middle_below.edge = middle_y
-middle_above.edge = middle_y + 4.0
+middle_above.edge = middle_y + max(well.unit.width for well in WELLS)
 y = middle_above.edge + middle_above.height + 0.8
 tap_rows.append(y)
 nwell_bottom = y + TAP + 0.9

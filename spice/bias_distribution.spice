@@ -8,19 +8,19 @@
 XMINA pin IIN VDD VDD sg13_hv_pmos w=16u l=2u ng=8       ; long driver for matching and 1/f noise
 XMINB IIN IIN pin VDD sg13_hv_pmos w=64u l=0.4u ng=16
 
-* IB1 copies, 5/8 of IIN
-XM1AA p1a IIN VDD VDD sg13_hv_pmos w=10u l=2u ng=5       ; 10.6 uA at code 8 sets the 16 MHz corner
-XM1AB IB1A IIN p1a VDD sg13_hv_pmos w=40u l=0.4u ng=10
-XM1BA p1b IIN VDD VDD sg13_hv_pmos w=10u l=2u ng=5
-XM1BB IB1B IIN p1b VDD sg13_hv_pmos w=40u l=0.4u ng=10
+* IB1 copies, 10/8 of IIN
+XM1AA p1a IIN VDD VDD sg13_hv_pmos w=20u l=2u ng=10      ; 21 uA at code 8, twice the first cut's current with the conveyor's devices twice as wide, for a third less offset
+XM1AB IB1A IIN p1a VDD sg13_hv_pmos w=80u l=0.4u ng=20
+XM1BA p1b IIN VDD VDD sg13_hv_pmos w=20u l=2u ng=10
+XM1BB IB1B IIN p1b VDD sg13_hv_pmos w=80u l=0.4u ng=20
 
-* IB2 copies, 3x IIN
-XM2AA p2a IIN VDD VDD sg13_hv_pmos w=48u l=2u ng=24      ; 51 uA at code 8 sets R_Z; 3 uA at code 0 keeps the followers out of a slewing limit cycle
-XM2AB IB2A IIN p2a VDD sg13_hv_pmos w=192u l=0.4u ng=48
-XM2BA p2b IIN VDD VDD sg13_hv_pmos w=48u l=2u ng=24
-XM2BB IB2B IIN p2b VDD sg13_hv_pmos w=192u l=0.4u ng=48
+* IB2 copies, 5x IIN
+XM2AA p2a IIN VDD VDD sg13_hv_pmos w=80u l=2u ng=40      ; 85 uA at code 8 sets R_Z, low enough beside R_Y at twice the IB1 current to hold the peaking under 0.8 dB; 5 uA at code 0 keeps the followers out of a slewing limit cycle
+XM2AB IB2A IIN p2a VDD sg13_hv_pmos w=320u l=0.4u ng=80
+XM2BA p2b IIN VDD VDD sg13_hv_pmos w=80u l=2u ng=40
+XM2BB IB2B IIN p2b VDD sg13_hv_pmos w=320u l=0.4u ng=80
 
-* Band-pass follower copies, 3/4 of IIN, a quarter of IB2
+* Band-pass follower copies, 3/4 of IIN
 XMPPA ppp IIN VDD VDD sg13_hv_pmos w=12u l=2u ng=6       ; the follower's quarter branches, so its pole tracks the corner as R_Z does
 XMPPB IBP IIN ppp VDD sg13_hv_pmos w=48u l=0.4u ng=12
 XMPNA ppn IIN VDD VDD sg13_hv_pmos w=12u l=2u ng=6

@@ -3,16 +3,16 @@
 .subckt follower IN OUT IB VDD VSS
 
 * IB bias, the conveyor's quarter copies at 1:1
-XMBA nbm IB VSS VSS sg13_hv_nmos w=4u l=2u ng=2         ; IB arrives at a quarter of IB2, so the diode is one unit and saves 0.75 IB2
-XMBB IB IB nbm VSS sg13_hv_nmos w=16u l=0.45u ng=4
-XMSA nsm IB VSS VSS sg13_hv_nmos w=4u l=2u ng=2         ; M7 sink, IB
-XMSB D IB nsm VSS sg13_hv_nmos w=16u l=0.45u ng=4
-XMCA ncm IB VSS VSS sg13_hv_nmos w=4u l=2u ng=2         ; IB into the PMOS diode
-XMCB pb IB ncm VSS sg13_hv_nmos w=12u l=0.45u ng=3      ; 3 fingers, not 4: its drain sits about 1.3 V above the M7 sink's, and the narrower cascode roughly halves the excess that IN draws
-XMPA ppm pb VDD VDD sg13_hv_pmos w=8u l=2u ng=2
-XMPB pb pb ppm VDD sg13_hv_pmos w=32u l=0.4u ng=8
-XMQA pqm pb VDD VDD sg13_hv_pmos w=8u l=2u ng=2         ; M5 source, IB
-XMQB C pb pqm VDD sg13_hv_pmos w=32u l=0.4u ng=8
+XMBA nbm IB VSS VSS sg13_hv_nmos w=8u l=2u ng=2         ; IB arrives at a quarter of IB2, so the diode is one unit and saves 0.75 IB2
+XMBB IB IB nbm VSS sg13_hv_nmos w=32u l=0.45u ng=4
+XMSA nsm IB VSS VSS sg13_hv_nmos w=8u l=2u ng=2         ; M7 sink, IB
+XMSB D IB nsm VSS sg13_hv_nmos w=32u l=0.45u ng=4
+XMCA ncm IB VSS VSS sg13_hv_nmos w=8u l=2u ng=2         ; IB into the PMOS diode
+XMCB pb IB ncm VSS sg13_hv_nmos w=24u l=0.45u ng=3      ; 3 fingers, not 4: its drain sits about 1.3 V above the M7 sink's, and the narrower cascode roughly halves the excess that IN draws
+XMPA ppm pb VDD VDD sg13_hv_pmos w=16u l=2u ng=2
+XMPB pb pb ppm VDD sg13_hv_pmos w=64u l=0.4u ng=8
+XMQA pqm pb VDD VDD sg13_hv_pmos w=16u l=2u ng=2         ; M5 source, IB
+XMQB C pb pqm VDD sg13_hv_pmos w=64u l=0.4u ng=8
 
 * Class-AB follower, output pair at 5x the diodes
 XM5 C C IN OUT sg13_hv_nmos w=8u l=0.9u ng=2            ; isolated well on OUT, which follows IN, so its junction loads OUT and not IN; long L halves the offset

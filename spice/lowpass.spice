@@ -13,13 +13,13 @@ XBIAS iout ib1a ib2a ib1b ib2b ibp ibn IREF TUNE IBT VDD VSS bias_distribution
 XCV1 IN YREF1 x1 z1 ib1a ib2a VDD VSS cvcii_core
 XCV2 z1 x2 x2 OUT ib1b ib2b VDD VSS cvcii_core
 
-* Integrating capacitors, 3.0:1, trimmed in the filter's top with the
-* tuner's load on X1 and X2 for code 15 at 16.5 MHz or more at ss_hot, the
-* coverage gap at 22.5 % or less at ff_cold and the band-pass gain inside
-* -7.2 to -4.8 dB at every corner (design failures, Margins with the
-* tuner's blocks)
-XC1 x1 VSS cap_cmim w=54.1u l=54.1u                     ; 4.40 pF, C_T's unit
-XC2 x2 VSS cap_cmim w=31.3u l=31.3u                     ; 1.47 pF
+* Integrating capacitors, 2.8:1, trimmed in the filter's top with the
+* tuner's load on X1 and X2 for code 15 at 16.5 MHz or more at ss_hot,
+* peaking at 0.8 dB or less and the band-pass gain inside -7.2 to -4.8 dB
+* at every corner, for the conveyor at twice the current (design failures,
+* Offset on its true spread)
+XC1 x1 VSS cap_cmim w=74u l=74u                         ; 8.21 pF, C_T's unit
+XC2 x2 VSS cap_cmim w=43.5u l=43.5u                     ; 2.84 pF
 
 * Damping at large amplitude, a diode each way between X1 and X2
 XD x1 x2 VSS damper

@@ -6,9 +6,9 @@
 XLP IN OUT BPP BPN IREF b0 b1 b2 b3 tuning ibt x1 x2 yref1 VDD VSS lowpass
 
 * C_T, three units of C1
-XCT1 ct VSS cap_cmim w=54.1u l=54.1u
-XCT2 ct VSS cap_cmim w=54.1u l=54.1u
-XCT3 ct VSS cap_cmim w=54.1u l=54.1u
+XCT1 ct VSS cap_cmim w=74u l=74u
+XCT2 ct VSS cap_cmim w=74u l=74u
+XCT3 ct VSS cap_cmim w=74u l=74u
 
 * Tuner
 XT x1 x2 yref1 ct ibt tuning D0 D1 D2 D3 b0 b1 b2 b3 AUTO CODE0 CODE1 CODE2 CODE3 TUNE RAMP DONE SEL VDDL VDD VSS tuner_analog

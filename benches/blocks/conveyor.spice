@@ -10,8 +10,8 @@
 * signoff sets a parameter only in a deck that names it in braces
 .csparam code={code}
 VDD vdd 0 {vdd}
-IB1 vdd ib1 {iout*5/8}
-IB2 vdd ib2 {3*iout}                    ; as bias_distribution: IB2 at 3x the DAC current
+IB1 vdd ib1 {iout*10/8}                 ; as bias_distribution: IB1 at 10/8 of the DAC current
+IB2 vdd ib2 {5*iout}                    ; as bias_distribution: IB2 at 5x the DAC current
 
 * Y driven as the loop drives it, X held, Z into the next Y's node
 VREF yref 0 {vdd/2}

@@ -3,8 +3,8 @@
 .include ../../spice/cvcii.spice
 .include ../../spice/cvcii_wells.spice
 
-* Bias as the DAC and bias block give it at code 8 (IB2 at three times the DAC current)
-.param ib1=10.6u ib2=51u
+* Bias as the DAC and bias block give it at code 8 (IB1 at 10/8 and IB2 at five times the DAC current)
+.param ib1=21.2u ib2=85u
 VDD vdd 0 {vdd}
 IB1 vdd ib1 {ib1}
 IB2 vdd ib2 {ib2}

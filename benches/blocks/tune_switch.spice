@@ -35,9 +35,9 @@ IDY dy 0 2u
 VDVP dvp 0 {vmid+dv}
 VDVN dvn 0 {vmid-dv}
 XD dx1 dx2 dy dct dvp dvn dref 0 0 0 0 dtuning dtrack ddd 0 tune_switch
-XDT1 dct 0 cap_cmim w=54.1u l=54.1u                      ; C_T, three units of C1
-XDT2 dct 0 cap_cmim w=54.1u l=54.1u
-XDT3 dct 0 cap_cmim w=54.1u l=54.1u
+XDT1 dct 0 cap_cmim w=74u l=74u                      ; C_T, three units of C1
+XDT2 dct 0 cap_cmim w=74u l=74u
+XDT3 dct 0 cap_cmim w=74u l=74u
 
 * Manual mode admittances, TUNE and RAMP high to show that AUTO gates them
 VDDC cdd 0 {vdd}
@@ -48,9 +48,9 @@ VCVP cvp 0 {vmid+dv}
 VCVN cvn 0 {vmid-dv}
 VCON con 0 {vdd}
 XC cx1 cx2 cy cct cvp cvn cref 0 con con 0 ctuning ctrack cdd 0 tune_switch
-XCT1 cct 0 cap_cmim w=54.1u l=54.1u
-XCT2 cct 0 cap_cmim w=54.1u l=54.1u
-XCT3 cct 0 cap_cmim w=54.1u l=54.1u
+XCT1 cct 0 cap_cmim w=74u l=74u
+XCT2 cct 0 cap_cmim w=74u l=74u
+XCT3 cct 0 cap_cmim w=74u l=74u
 
 * Manual mode as the filter has it: YREF1 hangs on X2 through its switch
 VDDF fdd 0 {vdd}
@@ -59,9 +59,9 @@ VFX2 fx2 0 {vmid} ac 1
 VFVP fvp 0 {vmid+dv}
 VFVN fvn 0 {vmid-dv}
 XF fx1 fx2 fy fct fvp fvn fref 0 0 0 0 ftuning ftrack fdd 0 tune_switch
-XFT1 fct 0 cap_cmim w=54.1u l=54.1u
-XFT2 fct 0 cap_cmim w=54.1u l=54.1u
-XFT3 fct 0 cap_cmim w=54.1u l=54.1u
+XFT1 fct 0 cap_cmim w=74u l=74u
+XFT2 fct 0 cap_cmim w=74u l=74u
+XFT3 fct 0 cap_cmim w=74u l=74u
 
 * Sequence: manual, settling, ramp with SEL high, SEL low, settling, manual
 * YREF1 and REF float on their loads, so their levels show which switch is on.
@@ -77,9 +77,9 @@ VTSEL tsel 0 pwl(0 {vdd} 6u {vdd} 6.0005u 0)
 XT tx1 tx2 ty tct tvp tvn tref tsel ttune tramp tauto ttuning ttrack tdd 0 tune_switch
 CTY ty 0 100f                                           ; the first conveyor's YREF and wiring
 CTREF tref 0 30f                                        ; the comparator's input
-XTT1 tct 0 cap_cmim w=54.1u l=54.1u
-XTT2 tct 0 cap_cmim w=54.1u l=54.1u
-XTT3 tct 0 cap_cmim w=54.1u l=54.1u
+XTT1 tct 0 cap_cmim w=74u l=74u
+XTT2 tct 0 cap_cmim w=74u l=74u
+XTT3 tct 0 cap_cmim w=74u l=74u
 
 .control
 set num_threads=1

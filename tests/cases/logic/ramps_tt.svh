@@ -4,66 +4,66 @@
 
 function automatic real tt_f3_mhz(input integer code);
   case (code)
-    0: tt_f3_mhz = 2.1547;
-    1: tt_f3_mhz = 5.2721;
-    2: tt_f3_mhz = 7.6325;
-    3: tt_f3_mhz = 9.6009;
-    4: tt_f3_mhz = 11.3209;
-    5: tt_f3_mhz = 12.8540;
-    6: tt_f3_mhz = 14.2612;
-    7: tt_f3_mhz = 15.5482;
-    8: tt_f3_mhz = 16.7620;
-    9: tt_f3_mhz = 17.8939;
-    10: tt_f3_mhz = 18.9593;
-    11: tt_f3_mhz = 19.9688;
-    12: tt_f3_mhz = 20.9169;
-    13: tt_f3_mhz = 21.8236;
-    14: tt_f3_mhz = 22.7003;
-    15: tt_f3_mhz = 23.5293;
+    0: tt_f3_mhz = 2.2468;
+    1: tt_f3_mhz = 5.3614;
+    2: tt_f3_mhz = 7.6718;
+    3: tt_f3_mhz = 9.5857;
+    4: tt_f3_mhz = 11.2544;
+    5: tt_f3_mhz = 12.7379;
+    6: tt_f3_mhz = 14.0966;
+    7: tt_f3_mhz = 15.3421;
+    8: tt_f3_mhz = 16.5100;
+    9: tt_f3_mhz = 17.6089;
+    10: tt_f3_mhz = 18.6433;
+    11: tt_f3_mhz = 19.6208;
+    12: tt_f3_mhz = 20.5517;
+    13: tt_f3_mhz = 21.4465;
+    14: tt_f3_mhz = 22.2979;
+    15: tt_f3_mhz = 23.0986;
     default: tt_f3_mhz = 0.0;
   endcase
 endfunction
 
 function automatic real tt_t_up_ns(input integer code);
   case (code)
-    0: tt_t_up_ns = 898.0664;
-    1: tt_t_up_ns = 407.1509;
-    2: tt_t_up_ns = 291.2849;
-    3: tt_t_up_ns = 236.6639;
-    4: tt_t_up_ns = 203.9964;
-    5: tt_t_up_ns = 181.9096;
-    6: tt_t_up_ns = 165.8134;
-    7: tt_t_up_ns = 153.4660;
-    8: tt_t_up_ns = 143.6386;
-    9: tt_t_up_ns = 135.6006;
-    10: tt_t_up_ns = 128.8794;
-    11: tt_t_up_ns = 123.1671;
-    12: tt_t_up_ns = 118.2358;
-    13: tt_t_up_ns = 113.9322;
-    14: tt_t_up_ns = 110.1403;
-    15: tt_t_up_ns = 106.7707;
+    0: tt_t_up_ns = 869.4426;
+    1: tt_t_up_ns = 391.3429;
+    2: tt_t_up_ns = 281.2693;
+    3: tt_t_up_ns = 229.5940;
+    4: tt_t_up_ns = 198.7322;
+    5: tt_t_up_ns = 177.8561;
+    6: tt_t_up_ns = 162.6251;
+    7: tt_t_up_ns = 150.9301;
+    8: tt_t_up_ns = 141.6121;
+    9: tt_t_up_ns = 133.9798;
+    10: tt_t_up_ns = 127.5935;
+    11: tt_t_up_ns = 122.1557;
+    12: tt_t_up_ns = 117.4573;
+    13: tt_t_up_ns = 113.3543;
+    14: tt_t_up_ns = 109.7390;
+    15: tt_t_up_ns = 106.5019;
     default: tt_t_up_ns = 0.0;
   endcase
 endfunction
 
 function automatic real tt_t_dn_ns(input integer code);
   case (code)
-    0: tt_t_dn_ns = 855.5932;
-    1: tt_t_dn_ns = 375.8981;
-    2: tt_t_dn_ns = 269.4896;
-    3: tt_t_dn_ns = 219.6177;
-    4: tt_t_dn_ns = 189.8351;
-    5: tt_t_dn_ns = 169.6926;
-    6: tt_t_dn_ns = 155.0004;
-    7: tt_t_dn_ns = 143.7190;
-    8: tt_t_dn_ns = 134.7342;
-    9: tt_t_dn_ns = 127.3789;
-    10: tt_t_dn_ns = 121.2331;
-    11: tt_t_dn_ns = 116.0077;
-    12: tt_t_dn_ns = 111.5021;
-    13: tt_t_dn_ns = 107.5794;
-    14: tt_t_dn_ns = 104.1321;
-    15: tt_t_dn_ns = 101.0824;
+    0: tt_t_dn_ns = 816.3781;
+    1: tt_t_dn_ns = 365.6916;
+    2: tt_t_dn_ns = 263.5098;
+    3: tt_t_dn_ns = 215.2414;
+    4: tt_t_dn_ns = 186.2675;
+    5: tt_t_dn_ns = 166.5930;
+    6: tt_t_dn_ns = 152.1969;
+    7: tt_t_dn_ns = 141.1227;
+    8: tt_t_dn_ns = 132.2887;
+    9: tt_t_dn_ns = 125.0497;
+    10: tt_t_dn_ns = 118.9945;
+    11: tt_t_dn_ns = 113.8420;
+    12: tt_t_dn_ns = 109.4005;
+    13: tt_t_dn_ns = 105.5284;
+    14: tt_t_dn_ns = 102.1305;
+    15: tt_t_dn_ns = 99.1374;
     default: tt_t_dn_ns = 0.0;
   endcase
 endfunction

@@ -26,7 +26,7 @@ into the four bias pins.
                |    +-------+-----+  | | +-------+----+
                |            |        | |         |
                |       X1  C1--damper--C2  X2    |
-               |       4.40 pF       | | 1.47 pF |
+               |       8.21 pF       | | 2.84 pF |
                |                     | |         |
                +---------------------|-+---------+
         YREF1 from X2 through        |           |
@@ -39,7 +39,7 @@ into the four bias pins.
 The first conveyor is a lossless integrator whose current is
 (V_IN - V_X2)/R_Y1. The second integrates (V_Z1 - V_X2)/(R_Z1 + R_Y2) and
 is made lossy by its own YREF. Z2 sits outside the loop and only drives the
-load. DC gain is set by integral action, and Q by the C1:C2 ratio of 3.0:1.
+load. DC gain is set by integral action, and Q by the C1:C2 ratio of 2.9:1.
 The damper, two PMOS diodes between X1 and X2, conducts only past about
 0.6 V between them. It gives the loop a damping path that grows with the
 amplitude, without which an input overload at code 0 left the filter in a
@@ -159,10 +159,10 @@ The offset rows are a 30-sample estimate whose 3 sigma scatters by about
 after the bias block grew); the low-pass offset reads +24.7 mV at ss_cold
 here, against +24.8 mV in the CI run of 12:17 UTC before the top.
 
-The conveyor alone (`signoff run signoff/cvcii.toml` of 2026-12-25):
-DRC clean, LVS 44 devices and 8 ports matched, conveyor_function 4.9 % at
-most (ff_cold) against 10 %, area 6838.2 um2, extracted wiring 362.3 fF; the
-layout fault is caught by LVS. The design targets that stay missed, with
+The conveyor alone (`signoff run signoff/cvcii.toml` of 2026-12-26 00:34 UTC,
+on the revised conveyor): DRC clean, LVS 44 devices and 8 ports matched,
+conveyor_function 4.75 % at most (ff_cold) against 10 %, area 10961 um2,
+extracted wiring 565.3 fF; the layout fault is caught by LVS. The design targets that stay missed, with
 their attempts, are in doc/failures.rst.
 
 ## The model
@@ -209,9 +209,13 @@ input capacitance and noise currents on z1 and X2 are missing from it.
 
 One conveyor is drawn, by `layout/cvcii.py` with klayout.db and the kit's
 PCells, in three bands of device rows; both instances in the filter use its
-extraction. It measures 104.4 x 65.5 um (6838.2 um2, the area figure of
-`signoff run signoff/cvcii.toml` of 2026-12-25), and Magic extracts
-362.3 fF of wiring capacitance and no wire resistance (same run). M1, M2, M5 and M6 sit in
+extraction. It measures 113.1 x 96.9 um (10961 um2, the area figure of
+`signoff run signoff/cvcii.toml` of 2026-12-26 00:34 UTC), and Magic
+extracts 565.3 fF of wiring capacitance and no wire resistance (same run).
+It was drawn again when the current follower went to twice its current
+and width, M1 and M2 to a 0.9 um channel and the IB2 devices to four times
+their first width, for the offset (doc/failures.rst, Offset on its true
+spread); it was 104.4 x 65.5 um before. M1, M2, M5 and M6 sit in
 isolated p-wells on their sources, each in an n-well ring with nBuLay on
 VDD; M3, M4, M7 and M8 sit in n-wells on their sources. Every dummy lies
 wholly on its body's net, so the actives of M7 and M8 break at their drain
@@ -240,7 +244,7 @@ tuner's analog blocks, tuning mode, and the logic that counts and searches
 with its flow to standard cells. The analog blocks sit in the filter's top
 in manual mode; the tuner in closed loop is still to be built.
 
-In tuning mode, C_T (three units of C1, 13.2 pF) joins X1. Each trial
+In tuning mode, C_T (three units of C1, 24.6 pF) joins X1. Each trial
 first settles with the loop closed while a hold capacitor tracks X2, which
 the loop holds at the null point V_Z where X1's net current is zero. Then
 the hold opens and YREF1 moves from X2 to a tap of a short floating
