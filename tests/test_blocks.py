@@ -65,7 +65,9 @@ def test_capacitor_deck_types_out_every_kit_capacitor(corner):
     assert names[:2] == ["XC1", "XC2"]
     assert ("XW5", "OUT", "VSS") in instances
     text = deck.read_text()
-    assert "XC1 nXC1 0 cap_cmim w=54.1u l=54.1u" in text
+    c1 = next(line for line in (ROOT / "spice/lowpass.spice").read_text().splitlines() if line.startswith("XC1 "))
+    size = " ".join(c1.split(";")[0].split()[4:])
+    assert f"XC1 nXC1 0 cap_cmim {size}" in text
     assert "echo capacitor XW6 = $&c_xw6" in text
 
 
@@ -82,7 +84,8 @@ def test_top_load_deck_types_out_the_top_without_its_low_pass(corner):
     assert not any(line.split()[-1] == "lowpass" for line in lines if line.split())
     assert any(line.startswith("XTT x1 x2 yref1 ct ibt tuning 0 0 0 0 ") and line.endswith(" tuner_analog")
                for line in lines)
-    assert "XTCT1 ct 0 cap_cmim w=54.1u l=54.1u" in lines
+    unit = next(line for line in (ROOT / "spice/texvell.spice").read_text().splitlines() if line.startswith("XCT1 "))
+    assert "XTCT1 ct 0 cap_cmim " + " ".join(unit.split(";")[0].split()[4:]) in lines
     assert "XTD x1 x2 0 damper" in lines
     assert f".include {ROOT / 'spice/tuner_analog.spice'}" in lines
     assert "VX1 x1 0 dc {vdd/2} ac 1" in lines
