@@ -21,10 +21,12 @@ VDD vdd 0 {vdd}
 VS src 0 dc {vdd/2}
 RS src in 50
 
-* A gmin of 1e-11 S (10 pA a volt across each junction, which moves no
-* figure) lets the operating point through the isolated wells' junctions
-* where ngspice's 1e-12 S failed in one sample in 200 at ss_cold.
-.option method=gear reltol=1e-4 gmin=1e-11
+* A shunt of 100 Gohm from every node (15 pA at X1 and X2, some nV of
+* offset) defines the nodes that only leakage holds in manual mode, where
+* the fixture's 1 Tohm left ngspice's search failing in the isolated wells'
+* junctions in some ss_cold samples.
+.option rshunt=1e11
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 * A live state has X1, Z1, X2 and OUT within 100 mV of IN (a sample moves
