@@ -133,8 +133,11 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from ``signoff run signoff/texvell.toml`` in
-the CI run on a clean clone of commit 2c36dd2 (2026-12-25, from 19:30
-UTC), whose benches simulate the filter's top in manual mode with the
+the CI run on a clean clone of commit f6b4040 (2026-12-26, spec stage
+ended 02:28 UTC), except the two offset rows, which that run did not
+measure (one ss_cold sample found no operating point) and which come from
+``signoff sim`` of the offset bench of commit 1ad3bf4 at the four corners
+(2026-12-26 02:37 UTC). The benches simulate the filter's top in manual mode with the
 conveyor as extracted from its layout (by Magic) in both instances and the
 schematic netlists of the DAC, the bias block, the followers, the damper,
 the tuner's blocks and the capacitors, with estimated wire loads. The four
@@ -145,9 +148,10 @@ fixed-seed mismatch samples at each corner. Least and greatest are taken
 over the four corners (and over every code, where the row says so), and
 typical is the tt corner. Where a row holds several values at tt (every
 code, or the offset's mean less and plus 3 sigma), typical gives their
-range. The run ended in SIGNOFF OPEN, because the logic's cell count, a
-row of the project's own that no figure here depends on, stays on the
-pending list. The overload and band-pass rows are the project's own.
+range. The logic's cell count, a row of the project's own that no figure
+here depends on, stays on the pending list. The model's plots and table
+further down are from the design before the conveyor's revision (see
+``datasheet/runs.txt``). The overload and band-pass rows are the project's own.
 
 .. include:: datasheet/characteristics.rst
 
@@ -165,11 +169,11 @@ same run (extracted conveyor):
 .. image:: datasheet/tuning.png
 
 The corner follows the DAC current, (0.5 + code) LSB, to a power of about
-0.6. At code 8 it spreads over the corners from 0.73 times typical (ss_hot,
+0.6. At code 8 it spreads over the corners from 0.76 times typical (ss_hot,
 where gm at a fixed current is lowest and the capacitors are largest) to
-1.36 times (ff_cold), and at code 0 from 0.70 to 1.49 times. Adjacent
-codes lie 2.63 % or more apart. Between 6 and 15 MHz, every frequency lies
-within 21.0 % of some code's corner at every corner. At ff_cold the
+1.30 times (ff_cold), and at code 0 from 0.72 to 1.41 times. Adjacent
+codes lie 2.53 % or more apart. Between 6 and 15 MHz, every frequency lies
+within 18.2 % of some code's corner at every corner. At ff_cold the
 largest distance is from 6 MHz up to code 1.
 
 .. image:: datasheet/response.png
@@ -190,8 +194,8 @@ is a second-order band-pass with the low-pass's Q::
 
 It peaks near the low-pass corner, at a gain of about (C2/C1)(R_Y2/Ra),
 where C1 and C2 count the X nodes' own capacitance. In the sign-off run the
-peak lies at 0.86 to 0.96 times the low-pass corner of the same code and
-corner, at -6.91 to -5.03 dB, over codes 0, 8 and 15 and the four corners.
+peak lies at 0.86 to 0.94 times the low-pass corner of the same code and
+corner, at -7.07 to -5.70 dB, over codes 0, 8 and 15 and the four corners.
 Below about a tenth of the corner the response flattens at -35 to -38 dB,
 where the small difference between z1's and X2's gains from IN shows.
 
@@ -199,9 +203,11 @@ where the small difference between z1's and X2's gains from IN shows.
 
 At DC, BPP - BPN holds the second conveyor's Y-referred offset, since the
 loop forces every DC current into X2 through R_Y2. Over 30 fixed-seed
-samples at code 8 it reads -17.7 to +12.0 mV at typical and -21.0 to
-+8.7 mV at ss_cold (mean less and plus 3 sigma), inside the band-pass
-offset row of +-25 mV. An ADC that needs a tighter offset
+samples at code 8 it reads -11.9 to +12.8 mV at typical and -13.5 to
++11.6 mV at ss_cold (mean less and plus 3 sigma, the offset bench's
+``signoff sim`` of 2026-12-26 02:37 UTC), inside the band-pass offset row
+of +-25 mV; ``doc/runs/offset_spread.txt`` gives its spread over 200
+samples. An ADC that needs a tighter offset
 should trim it or take the band-pass output AC-coupled. The followers load
 z1 and X2 with about 58 fF each. Their input currents flow into z1 and X2,
 whose DC currents the loop absorbs, so by the loop's equations they add no
@@ -353,8 +359,9 @@ What is not covered
   transient operating point.
 - Mismatch is run for the two offset rows alone. The corner, peaking and
   band-pass response are judged at nominal devices.
-- PSRR is a stretch row, shown at 100 kHz only. The input noise misses its
-  stretch target of 100 uVrms at ss_hot (118.2 uVrms).
+- PSRR is a stretch row, shown at 100 kHz only.
+- The model's response, noise and THD plots and its table were not made
+  again for the revised conveyor; they show the design before it.
 - At ss_cold, at the edges of a 0.6 Vpp swing, M2 of the current follower
   keeps 36.7 mV of headroom and the voltage follower's bias sink and source
   35.9 and 39.0 mV, against the 50 mV that the design aims at (``make

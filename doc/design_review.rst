@@ -277,11 +277,14 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
    * - The low-pass and band-pass offsets sit at their limit in one
        30-sample draw (review finding 27)
      - serious
-     - Not built yet: the offsets' true spread over 200 samples and the
-       conveyor revised for 3 sigma within +-20 mV come with the next step
-       of the plan's section Margins before the tuner closes its loop.
+     - ``make offset-spread`` runs 200 fixed-seed samples at every corner
+       on the extracted conveyor. On the design before the revision it
+       read +21.9 and -22.9 mV at ss_cold (``doc/runs/offset_spread_e803f80.txt``).
+       The conveyor was revised and drawn again (finding 36), and the
+       offset bench's operating point was made more robust (design
+       failures, Offset on its true spread).
      - offset and bp_offset rows (30 samples, every corner); ``make
-       offset-spread`` is not built yet
+       offset-spread`` of 2026-12-26 03:03 UTC (``doc/runs/offset_spread.txt``: 3 sigma within +-14.5 mV at every corner, 7 ss_cold samples without a figure under the bench of that run, found with the bench of 1ad3bf4)
    * - At ff_cold and code 0 an input overload or a late reference leaves a
        sustained limit cycle (review finding 28)
      - serious
@@ -292,8 +295,10 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
        X2) gives the second integrator a path that grows with the amplitude
        (design failures, Overload limit cycle at code 0).
      - overload_distance and overload_ripple rows at every corner, code 0;
-       the no_damper fault; ``make overload-cases``
-       (``doc/runs/overload_cases.txt``), ``make damping``
+       the no_damper fault, which the revised conveyor no longer fails
+       (pending: texvell:faults:no_damper); ``make overload-cases``
+       (``doc/runs/overload_cases.txt``, on the design before the
+       revision), ``make damping``
        (``doc/runs/damping.txt``), ``make startup-cases``
        (``doc/runs/startup_cases.txt``)
    * - The logic's and the flow's rows ran at all four corners (review
@@ -346,9 +351,15 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
    * - More area in M1 to M4 alone cannot bring the offsets within +-20 mV
        (review finding 36)
      - serious
-     - Not built yet: comes with the offset's split by device group and
-       the conveyor revised, the next step.
-     - offset rows; ``make offset-spread`` is not built yet
+     - Split by simulation at ss_cold (``doc/runs/offset_split_e803f80.txt``):
+       M1 to M4 about 30 % of the variance, the signal mirrors about half.
+       The systematic part came from M2 running 13 % short at its lower
+       drain voltage. The current follower now runs at twice its current
+       and width, M1 and M2 at a 0.9 um channel with M2 6 % wider, and
+       IB2 at five times the DAC current (design failures, Offset on its
+       true spread). Power and area grew, and M2 and the quarter-IB2 sink
+       and source lost headroom (pending: headroom).
+     - offset rows; ``make offset-spread`` of 2026-12-26 03:03 UTC (``doc/runs/offset_spread.txt``: 3 sigma within +-14.5 mV at every corner, 7 ss_cold samples without a figure under the bench of that run, found with the bench of 1ad3bf4)
    * - The closed loop's and CI's CPU time are underestimated (review
        finding 37)
      - moderate

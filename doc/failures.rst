@@ -1110,6 +1110,10 @@ band-pass benches (2026-12-25 and 26, not kept):
   the band-pass gain -7.07 to -5.70 dB (``signoff sim signoff/texvell.toml
   sweep bandpass --samples 0``, 2026-12-26 01:00 UTC, not kept).
 
+On the revised design ``make offset-spread`` of 2026-12-26 03:03 UTC
+(``doc/runs/offset_spread.txt``) puts mean less and plus 3 sigma within
++-14.5 mV at every corner for both offsets, with sigma 3.4 to 4.2 mV.
+
 This costs power and area. IB1 doubled and IB2 grew by two thirds, so the
 supply power rises by about 0.9 mW (the README gives the closing CI run's
 figure against the 3.6 mW limit). The conveyor is now 113.1 x 96.9 um
@@ -1128,6 +1132,22 @@ ss_cold the schematic's plain operating point fails at code 7 and falls
 back to the transient search, in the design before this change too (a
 probe deck of the offset bench at code 7, not kept). The sign-off runs the
 extracted conveyor, whose sweep at ss_cold found every operating point
-directly. The offset bench now runs with a gmin of 1e-11 S, with which
-ngspice found the state of the failed sample above, and takes its settled
-offset and its state from one transient.
+directly. The offset bench first took a gmin of 1e-11 S, with which
+ngspice found the state of the failed sample above, but in the CI run of
+commit f6b4040 (2026-12-26 from 01:26 UTC) ss_cold sample 3 then failed
+instead, so neither offset row was measured. Both samples, and the ss_cold
+samples that had needed the transient search, converge with a shunt of
+100 Gohm from every node in place of the larger gmin (probe decks of the
+failed runs, not kept), so the bench now sets rshunt to 1e11, which moves
+X1 and X2 by some nV. The 200-sample record above still ran with the
+larger gmin, and lost seven ss_cold samples, which the new bench found. It also takes its settled offset and its state from
+one transient, which halves its time.
+
+In the same CI run the planted fault without the damper was not caught.
+With the revised conveyor the filter without its damper returns to within
+1.76 to 2.77 mV of IN at code 0 after the overload bench's square burst
+at every corner, where the design before it kept a limit cycle at
+ff_cold. The larger class-AB currents and the lower R_Z change the loop's
+large-signal damping, but this was not traced, and the 100 cases of ``make
+overload-cases`` were not run on the revised design. The damper stays in,
+and the fault stays on the pending list as a miss.

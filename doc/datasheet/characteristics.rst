@@ -1,4 +1,4 @@
-.. Typed out by scripts/datasheet_plots.py from signoff run signoff/texvell.toml of 2026-12-25 20:58 UTC, OPEN.
+.. Typed out by scripts/datasheet_plots.py from signoff run signoff/texvell.toml in the .ci/run of commit f6b4040 (spec stage ended 2026-12-26 02:28 UTC), with the offset rows from signoff sim of the offset bench of commit 1ad3bf4 (2026-12-26 02:37 UTC).
 
 .. list-table::
    :header-rows: 1
@@ -12,141 +12,141 @@
      - Unit
    * - -3 dB corner at code 0
      - at most 6
-     - 1.507
-     - 2.155
-     - 3.203
+     - 1.618
+     - 2.247
+     - 3.172
      - MHz
    * - -3 dB corner at code 15
      - at least 15
-     - 16.66
-     - 23.53
-     - 31.77
+     - 16.95
+     - 23.1
+     - 29.8
      - MHz
    * - smallest rise of the corner from one code to the next (a rise is at least 1%, above the sweep's resolution)
      - at least 1
-     - 2.625
-     - 3.677
-     - 3.683
+     - 2.531
+     - 3.574
+     - 3.708
      - %
    * - largest distance from any frequency in 6 to 15 MHz to the nearest code's corner
      - at most 25
-     - 11.8
-     - 18.28
-     - 21.04
+     - 11.49
+     - 17.73
+     - 18.17
      - %
    * - gain at 100 kHz, at every code
      - at least -0.5, at most 0.5
-     - 0.04979
-     - 0.0564 to 0.072
-     - 0.1145
+     - -0.02866
+     - -0.01585 to 0.002039
+     - 0.09141
      - dB
    * - peaking above the 100 kHz gain, at every code
      - at most 1
-     - 0.04049
-     - 0.08089 to 0.4124
-     - 0.5966
+     - 0.1147
+     - 0.1843 to 0.5666
+     - 0.7041
      - dB
    * - input-referred noise from 10 kHz to 10 MHz at code 8, from .noise
      - at most 200
-     - 70.51
-     - 88.53
-     - 118.4
+     - 58.42
+     - 72.18
+     - 94.98
      - uVrms
    * - input-referred noise from 10 kHz to 10 MHz at code 8 (stretch)
      - at most 100
-     - 70.51
-     - 88.53
-     - 118.4
+     - 58.42
+     - 72.18
+     - 94.98
      - uVrms
    * - THD for 0.5 Vpp at 1 MHz, code 8
      - at most -40
-     - -57.85
-     - -55.33
-     - -50.22
+     - -63.95
+     - -60.63
+     - -51.47
      - dBc
    * - output offset at code 8, 3 sigma of a fixed-seed mismatch run at each corner, no trim
      - at least -25, at most 25
-     - -17.93
-     - -15.41 to 21.69
-     - 24.75
+     - -9.767
+     - -9.727 to 8.394
+     - 9.646
      - mV
    * - supply power at typical and code 8
      - at most 3.6
-     - 2.201
-     - 2.201
-     - 2.201
+     - 3.319
+     - 3.319
+     - 3.319
      - mW
    * - PSRR at 100 kHz from VDD to the output, code 8 (stretch)
      - at least 40
-     - 43.23
-     - 44.61
-     - 44.61
+     - 53.72
+     - 54.28
+     - 62.97
      - dB
    * - a 100 MHz tone rejected against a 1 MHz tone of equal size, code 8, typical
      - at least 20
-     - 38.88
-     - 38.88
-     - 38.88
+     - 32.81
+     - 32.81
+     - 32.81
      - dB
    * - a 100 MHz tone rejected against a 1 MHz tone of equal size, code 8
      - at least 20
-     - 35
-     - 38.88
-     - 41.95
+     - 31.37
+     - 32.81
+     - 34.59
      - dB
    * - overshoot of the loop for a 100 mV input step at code 15
      - at most 15
-     - 8.181
-     - 9.945
-     - 11.33
+     - 10.57
+     - 11.69
+     - 12.77
      - %
    * - output against input 20 us after a 1 us supply ramp, code 8
      - at most 25
-     - 0.111
-     - 1.42
-     - 4.185
+     - 0.081
+     - 0.493
+     - 0.81
      - mV
    * - model against transistors on the -3 dB corner at code 8
      - at most 5
-     - 0.02855
-     - 0.1865
-     - 0.7529
+     - 3.104
+     - 3.431
+     - 3.865
      - %
    * - OUT from IN 20 us after a 20 us square overload between VSS and VDD through 50 ohm at code 0, from a dead chip
      - at most 25
-     - 0.701
-     - 0.701
-     - 2.072
+     - 1.76
+     - 1.76
+     - 2.772
      - mV
    * - OUT's peak-to-peak over the last 5 us of the same run
      - at most 10
      - 0
-     - 0.001
-     - 0.004
+     - 0
+     - 0
      - mV
    * - band-pass peak against the low-pass corner of the same code, codes 0, 8 and 15
      - at least 0.8, at most 1.25
-     - 0.8625
-     - 0.8818 to 0.9496
-     - 0.9636
+     - 0.8597
+     - 0.8708 to 0.9224
+     - 0.9385
      - 
    * - band-pass peak gain, BPP - BPN against IN, codes 0, 8 and 15
      - at least -7.5, at most -4.5
-     - -6.91
-     - -6.574 to -5.567
-     - -5.029
+     - -7.067
+     - -6.726 to -6.103
+     - -5.703
      - dB
    * - BPP - BPN at DC, code 8, 3 sigma of a fixed-seed mismatch run at each corner, no trim
      - at least -25, at most 25
-     - -21.02
-     - -17.67 to 11.98
-     - 15.49
+     - -13.53
+     - -11.91 to 12.85
+     - 14.14
      - mV
    * - f3 times the harmonic ramp time in tuning mode against the target table, IN's DC at VDD/2 and 0.1 V either side
      - at least -4, at most 4
-     - -3.645
+     - -1.655
      - 
-     - 3.618
+     - 2.899
      - %
    * - supply current while tuning, more than in manual mode at the same code
      - at most 200
@@ -235,8 +235,8 @@
    * - capacitance left on X2 with YREF1 in manual mode
      - at most 110
      - 89.27
-     - 92.25
-     - 94.79
+     - 92.24
+     - 94.78
      - fF
    * - gap between X2's switch opening and a tap's closing
      - at least 0.1
@@ -258,9 +258,9 @@
      - mV
    * - static supply current
      - at most 0.1
-     - 4.383e-05
-     - 5.12e-05
-     - 6.28e-05
+     - 4.397e-05
+     - 5.158e-05
+     - 6.286e-05
      - uA
    * - delay at the slowest ramp, a tenth of the shortest ramp; its spread is judged by the tuning rows
      - at most 13
@@ -420,9 +420,9 @@
      - 
    * - error beyond the nearest code in ratio, worst of 1512 drawn cases at CLK 24, 40 and 60 MHz against the ramp model
      - at most 1
-     - 0.241
-     - 0.241
-     - 0.241
+     - 0.714
+     - 0.714
+     - 0.714
      - %
    * - searches that end in ERR or without DONE, or leave DONE, CODE, TUNE or RAMP wrong, while every ramp turns
      - at most 0
@@ -444,9 +444,9 @@
      - 
    * - longest search from AUTO to DONE at CLK 24, 40 and 60 MHz
      - at most 200
-     - 178.4
-     - 178.4
-     - 178.4
+     - 175.3
+     - 175.3
+     - 175.3
      - us
    * - wrong outputs or failed restarts with AUTO or RST_N low during a search, a stopped clock, and a ramp that never turns
      - at most 0
@@ -456,21 +456,21 @@
      - 
    * - standard cells of the routed logic, fill left out
      - at most 499
-     - 1270
-     - 1270
-     - 1270
+     - 1275
+     - 1275
+     - 1275
      - 
    * - worst setup slack of the routed logic at CLK 60 MHz with a 5 % derate, slow and fast Liberty
      - at least 0
-     - 1.623
-     - 1.623
-     - 1.623
+     - 1.631
+     - 1.631
+     - 1.631
      - ns
    * - worst hold slack of the routed logic, slow and fast Liberty
      - at least 0
-     - 0.115
-     - 0.115
-     - 0.115
+     - 0.102
+     - 0.102
+     - 0.102
      - ns
    * - violations left by detailed routing
      - at most 0

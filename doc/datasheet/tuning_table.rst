@@ -1,4 +1,4 @@
-.. Typed out by scripts/datasheet_plots.py from the sweep bench of signoff run signoff/texvell.toml of 2026-12-25 20:58 UTC, OPEN.
+.. Typed out by scripts/datasheet_plots.py from the sweep bench of signoff run signoff/texvell.toml in the .ci/run of commit f6b4040 (spec stage ended 2026-12-26 02:28 UTC), with the offset rows from signoff sim of the offset bench of commit 1ad3bf4 (2026-12-26 02:37 UTC).
 
 .. list-table::
    :header-rows: 1
@@ -9,82 +9,82 @@
      - ss_cold
      - ff_cold
    * - 0
-     - 2.15
-     - 1.51
-     - 1.98
-     - 3.20
+     - 2.25
+     - 1.62
+     - 2.17
+     - 3.17
    * - 1
-     - 5.27
-     - 3.73
-     - 4.81
-     - 7.60
+     - 5.36
+     - 3.93
+     - 5.04
+     - 7.33
    * - 2
-     - 7.63
-     - 5.45
-     - 6.97
-     - 10.81
+     - 7.67
+     - 5.69
+     - 7.14
+     - 10.31
    * - 3
-     - 9.60
-     - 6.91
-     - 8.77
-     - 13.44
+     - 9.58
+     - 7.17
+     - 8.87
+     - 12.74
    * - 4
-     - 11.32
-     - 8.19
-     - 10.33
-     - 15.71
+     - 11.25
+     - 8.47
+     - 10.36
+     - 14.83
    * - 5
-     - 12.85
-     - 9.34
-     - 11.74
-     - 17.74
+     - 12.74
+     - 9.62
+     - 11.69
+     - 16.70
    * - 6
-     - 14.26
-     - 10.39
-     - 13.01
-     - 19.56
+     - 14.10
+     - 10.68
+     - 12.91
+     - 18.39
    * - 7
-     - 15.55
-     - 11.35
-     - 14.19
-     - 21.26
-   * - 8
-     - 16.76
-     - 12.24
-     - 15.27
-     - 22.83
-   * - 9
-     - 17.89
-     - 13.06
-     - 16.28
-     - 24.31
-   * - 10
-     - 18.96
-     - 13.82
-     - 17.22
-     - 25.70
-   * - 11
+     - 15.34
+     - 11.64
+     - 14.03
      - 19.97
-     - 14.52
-     - 18.11
-     - 27.03
+   * - 8
+     - 16.51
+     - 12.54
+     - 15.06
+     - 21.42
+   * - 9
+     - 17.61
+     - 13.36
+     - 16.02
+     - 22.80
+   * - 10
+     - 18.65
+     - 14.13
+     - 16.92
+     - 24.10
+   * - 11
+     - 19.62
+     - 14.82
+     - 17.76
+     - 25.34
    * - 12
-     - 20.92
-     - 15.16
-     - 18.94
-     - 28.30
+     - 20.55
+     - 15.46
+     - 18.53
+     - 26.53
    * - 13
-     - 21.82
-     - 15.74
-     - 19.70
-     - 29.50
+     - 21.44
+     - 16.03
+     - 19.25
+     - 27.65
    * - 14
-     - 22.70
-     - 16.24
-     - 20.41
-     - 30.65
+     - 22.30
+     - 16.53
+     - 19.91
+     - 28.73
    * - 15
-     - 23.53
-     - 16.66
-     - 21.06
-     - 31.77
+     - 23.10
+     - 16.95
+     - 20.48
+     - 29.80

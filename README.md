@@ -71,93 +71,98 @@ integrator reads before placing the IP.
 ## Results
 
 Every row below comes from `signoff run signoff/texvell.toml` in the CI
-run on a clean clone of commit 2c36dd2 with an empty HOME (2026-12-25,
-19:30 to 20:58 UTC), with the extracted conveyor in both instances and the schematic
-netlists of the DAC, the bias block, the followers, the damper, the tuner's
-blocks and the capacitors, every filter bench on the filter's top in manual
-mode. Every row holds but the logic's cell count, which is on the pending
-list, and the run ended in SIGNOFF OPEN for that row alone (the conveyor's own configuration in SIGNOFF PASS). Its spec table is kept as
-`doc/runs/signoff.md`.
+run on a clean clone of commit f6b4040 with an empty HOME (2026-12-26,
+from 01:26 UTC; its spec stage ended at 02:28 UTC), with the revised
+conveyor as extracted in both instances and the schematic netlists of the
+DAC, the bias block, the followers, the damper, the tuner's blocks and the
+capacitors, every filter bench on the filter's top in manual mode. Every
+row held but two. The logic's cell count stays on the pending list. The
+two offset rows were not measured, because ss_cold sample 3 found no
+operating point with the offset bench's gmin of 1e-11 S, so the run ended
+in an error. Commit 1ad3bf4 shunts every node of that bench with 100 Gohm
+instead, which found sample 3 directly, and a `signoff sim` of the offset
+bench at the four corners (30 samples each, 2026-12-26 02:37 UTC) then
+read the rows below. A whole CI run of 1ad3bf4 was not made in this
+session. The conveyor's own configuration ended in SIGNOFF PASS. The spec
+table is kept as `doc/runs/signoff.md`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| -3 dB corner at code 0 | at most 6 MHz | 3.20 MHz | ff_cold | met |
-| -3 dB corner at code 15 | at least 15 MHz | 16.67 MHz | ss_hot | met |
-| smallest rise between codes | at least 1 % | 2.63 % | ss_hot | met |
-| coverage gap, 6 to 15 MHz | at most 25 % | 21.0 % | ff_cold | met |
-| gain at 100 kHz, every code | 0 +- 0.5 dB | +0.114 dB | ss_hot | met |
-| peaking, every code | at most 1 dB | 0.60 dB | ff_cold | met |
-| input noise, 10 kHz to 10 MHz, code 8 | at most 200 uVrms | 118.4 uVrms | ss_hot | met |
-| input noise (stretch) | at most 100 uVrms | 118.4 uVrms | ss_hot | missed |
-| THD, 0.5 Vpp at 1 MHz, code 8 | at most -40 dBc | -50.2 dBc | ss_cold | met |
-| output offset, 3 sigma of 30 samples, each corner | +-25 mV | -17.9 to +24.7 mV | ss_cold | met |
-| supply power, code 8 | at most 3.6 mW | 2.20 mW | tt | met |
-| PSRR at 100 kHz (stretch) | at least 40 dB | 43.2 dB | ss_cold | met |
-| 100 MHz rejected against 1 MHz, typical | at least 20 dB | 38.9 dB | tt | met |
-| 100 MHz rejected against 1 MHz | at least 20 dB | 35.0 dB | ff_cold | met |
-| step overshoot, code 15 | at most 15 % | 11.3 % | ff_cold | met |
-| output error after start-up | at most 25 mV | 4.2 mV | ss_cold | met |
-| model against transistors, code-8 corner | at most 5 % | 0.75 % | ss_cold | met |
-| overload: OUT from IN 20 us after a 20 us square burst, code 0 | at most 25 mV | 2.07 mV | ff_cold | met |
-| overload: OUT's peak-to-peak over the last 5 us | at most 10 mV | 0.004 mV | ff_cold | met |
-| band-pass peak against the low-pass corner, codes 0, 8, 15 | 0.8 to 1.25 | 0.863 to 0.964 | ff_cold, ss_hot | met |
-| band-pass peak gain, codes 0, 8, 15 | -7.5 to -4.5 dB | -6.91 to -5.03 dB | ss_hot, ff_cold | met |
-| band-pass offset BPP - BPN, 3 sigma of 30 samples, each corner | +-25 mV | -21.0 to +15.5 mV | ss_cold | met |
-| tuning: f3 T_h against the target table, codes 2, 8, 14, IN at VDD/2 and +-0.1 V | +-4 % | -3.64 to +3.62 % | ss_hot, ff_cold | met |
+| -3 dB corner at code 0 | at most 6 MHz | 3.17 MHz | ff_cold | met |
+| -3 dB corner at code 15 | at least 15 MHz | 16.95 MHz | ss_hot | met |
+| smallest rise between codes | at least 1 % | 2.53 % | ss_hot | met |
+| coverage gap, 6 to 15 MHz | at most 25 % | 18.2 % | ff_cold | met |
+| gain at 100 kHz, every code | 0 +- 0.5 dB | +0.091 dB | ss_hot | met |
+| peaking, every code | at most 1 dB | 0.70 dB | ff_cold | met |
+| input noise, 10 kHz to 10 MHz, code 8 | at most 200 uVrms | 95.0 uVrms | ss_hot | met |
+| input noise (stretch) | at most 100 uVrms | 95.0 uVrms | ss_hot | met |
+| THD, 0.5 Vpp at 1 MHz, code 8 | at most -40 dBc | -51.5 dBc | ss_cold | met |
+| output offset, 3 sigma of 30 samples, each corner | +-25 mV | -9.8 to +9.6 mV (signoff sim of 02:37 UTC) | ff_cold | met; not measured in the CI run |
+| supply power, code 8 | at most 3.6 mW | 3.32 mW | tt | met |
+| PSRR at 100 kHz (stretch) | at least 40 dB | 53.7 dB | ff_cold | met |
+| 100 MHz rejected against 1 MHz, typical | at least 20 dB | 32.8 dB | tt | met |
+| 100 MHz rejected against 1 MHz | at least 20 dB | 31.4 dB | ff_cold | met |
+| step overshoot, code 15 | at most 15 % | 12.8 % | ff_cold | met |
+| output error after start-up | at most 25 mV | 0.81 mV | ss_hot | met |
+| model against transistors, code-8 corner | at most 5 % | 3.86 % | ff_cold | met |
+| overload: OUT from IN 20 us after a 20 us square burst, code 0 | at most 25 mV | 2.77 mV | ss_cold | met |
+| overload: OUT's peak-to-peak over the last 5 us | at most 10 mV | 0 mV | tt | met |
+| band-pass peak against the low-pass corner, codes 0, 8, 15 | 0.8 to 1.25 | 0.860 to 0.939 | ff_cold, ss_hot | met |
+| band-pass peak gain, codes 0, 8, 15 | -7.5 to -4.5 dB | -7.07 to -5.70 dB | ss_hot, ff_cold | met |
+| band-pass offset BPP - BPN, 3 sigma of 30 samples, each corner | +-25 mV | -13.5 to +14.1 mV (signoff sim of 02:37 UTC) | ff_cold | met; not measured in the CI run |
+| tuning: f3 T_h against the target table, codes 2, 8, 14, IN at VDD/2 and +-0.1 V | +-4 % | -1.66 to +2.90 % | ss_cold | met |
 | tuning: supply current more than manual mode | at most 200 uA | 130 uA | ff_cold | met |
 | tuner's idle current, VDD and VDDL, AUTO low | at most 1 uA | 0.018 uA | ff_cold | met |
 | tuner's blocks: the rows on tref, tune_switch, comparator, level_up, level_down and code_select | the project's own | see doc/runs/signoff.md | | all met |
-| logic: error beyond the nearest code, 1512 drawn cases | at most 1 % | 0.241 % | | met |
+| logic: error beyond the nearest code, 1512 drawn cases | at most 1 % | 0.714 % | | met |
 | logic: failed searches, trials, unknown outputs after reset, mode cases | none | none | | met |
-| logic: longest search | at most 200 us | 178.4 us | CLK 24 MHz | met |
-| flow: standard cells of the routed logic | fewer than 500 | 1270 | | missed, pending |
-| flow: worst setup and hold slack, 60 MHz, 5 % derate | at least 0 | 1.623 and 0.115 ns | slow, fast | met |
+| logic: longest search | at most 200 us | 175.3 us | CLK 24 MHz | met |
+| flow: standard cells of the routed logic | fewer than 500 | 1275 | | missed, pending |
+| flow: worst setup and hold slack, 60 MHz, 5 % derate | at least 0 | 1.631 and 0.102 ns | slow, fast | met |
 | flow: routing and antenna violations | none | none | | met |
 
-Against the margins of review finding 20, taken on the top: code 15 at
-ss_hot sits 1.0 % above its 16.5 MHz target, the coverage gap 1.5 points
-under its 22.5 %, the peaking 0.20 dB under its 0.8 dB, and the band-pass
-gain inside -7.2 to -4.8 dB by 0.29 and 0.23 dB. Three rows sit close to
-their limits: the low-pass offset at +24.7 mV and the band-pass offset at
--21.0 mV at ss_cold (review finding 27, whose 200-sample spread and fix
-come with the next step), and f3 T_h at -3.64 % at ss_hot against +-4 %
-(review finding 33, with the closed loop). In at least one
-run of the offset bench the operating point converged only through
-ngspice's transient fallback, which signoff notes; that bench reads DC
-alone.
+Against the margins of review finding 20, taken on the top with the
+revised conveyor: code 15 at ss_hot sits 2.7 % above its 16.5 MHz target,
+the coverage gap 4.3 points under its 22.5 %, the peaking 0.10 dB under
+its 0.8 dB, and the band-pass gain inside -7.2 to -4.8 dB by 0.13 and
+0.90 dB. The supply power, at 3.32 mW against 3.6 mW, and the model's
+agreement, at 3.86 % against 5 %, are now the rows nearest their limits.
 
-That CI run took 88 minutes, far past the 30 to 45 that the project aims
-at. Its first 22 minutes ran beside `make overload-cases` (4 jobs), and
-its first 13 beside `make model-tuning` (2 jobs), on the same 8 cores, so
-its times are upper bounds. The target table's check took 11 minutes, the tests 1, the
-conveyor's sign-off 1, the filter's rows 54 (3226 s) and its five faults
-21 (1271 s). The longest run of each filter bench, from the file times of
-its run folders: two_tone 16.3 minutes, sweep 10.0, distortion 8.1, step
-6.8, overload 6.3, tuning 4.1 (36 runs, 114 minutes of runs in all),
-bandpass 2.7, startup and offset 2.0 (offset 120 runs, 55 minutes in all),
-model 1.5, PSRR 1.1, noise 0.9 and power 0.8; the flow 4.2 and the logic
-0.8; the tuner's block benches at most 1.6 each. Among the faults, the
-swapped capacitors' sweep took up to 9.4 minutes and the run without the
-damper, which oscillates, 6.9. The top's devices and the tuning bench's 36
-runs set most of the time; the closed loop will add its own, and the CI
-budget is taken up again with it (review finding 37).
+The offsets' true spread comes from `make offset-spread`, 200 fixed-seed
+samples at each corner on the extracted conveyor (`doc/runs/offset_spread.txt`,
+which names its run and bench). On the revised design (`make
+offset-spread` of 2026-12-26 03:03 UTC) the mean less and plus 3 sigma
+lies within +-14.5 mV at every corner for both offsets (sigma 3.4 to
+4.2 mV, means within 2.1 mV). Seven of the 200 ss_cold samples found no
+operating point with the bench of that run and are left out there; the
+bench of commit 1ad3bf4 found all seven, whose figures the record gives.
+The design before the revision read +21.9 and -22.9 mV at ss_cold
+(`doc/runs/offset_spread_e803f80.txt`). The
+revision is described in `doc/failures.rst`, Offset on its true spread.
 
+That CI run's texvell sign-off took 53 minutes for the filter's rows
+(3151 s) while `make offset-spread` ran beside it on the same 8 cores at a
+lower priority, so its times are upper bounds. The CI length stays far past
+the 30 to 45 minutes that the project aims at (review finding 37).
 
 The overload, band-pass, tuning, idle, block, logic and flow rows are the
 project's own, in `signoff/texvell.toml`; the others are the locked rows
-of the specification. The five faults were caught in the same run: the
-swapped integrating capacitors by the peaking row, the second conveyor's
-IB2 copy at the IB1 copies' size by the model's agreement row, the BPN
-follower on X1 by the band-pass gain row, the filter without its damper by
-the overload row, and the logic's nearest-choice fault by its excess row.
+of the specification. Four of the five faults were caught in the same
+run: the swapped integrating capacitors by the peaking row, the second
+conveyor's IB2 copy at the IB1 copies' size by the model's agreement row,
+the BPN follower on X1 by the band-pass gain row, and the logic's
+nearest-choice fault by its excess row. The filter without its damper now
+recovers from the overload bench's burst at every corner (1.76 to 2.77 mV),
+so that fault was not caught and stands on the pending list; the damper
+stays in (`doc/failures.rst`, Offset on its true spread). With the offset
+rows unmeasured and that fault missed, the run ended in SIGNOFF FAIL.
 None of the 124 small-signal analyses of that run (the sweep, band-pass,
 noise, PSRR, tuning and model benches) started from a transient operating
 point, by `scripts/approximate.awk` run on its logs as .ci/run runs it.
 
 The offset rows are a 30-sample estimate whose 3 sigma scatters by about
-13 % between draws (review finding 27; `doc/failures.rst`, Offset figures
-after the bias block grew); the low-pass offset reads +24.7 mV at ss_cold
-here, against +24.8 mV in the CI run of 12:17 UTC before the top.
+13 % between draws (review finding 27), which is why the 200-sample record
+above is the figure the design is judged by.
 
 The conveyor alone (`signoff run signoff/cvcii.toml` of 2026-12-26 00:34 UTC,
 on the revised conveyor): DRC clean, LVS 44 devices and 8 ports matched,

@@ -1,30 +1,30 @@
-<!-- copied from the spec table of signoff run signoff/texvell.toml in the CI run on a clean clone of commit 2c36dd2 with an empty HOME, 2026-12-25 19:30 to 20:58 UTC (SIGNOFF OPEN, the logic's cell count pending), on the filter's top with the extracted conveyor and schematic netlists of the other blocks; signoff labels every row 'on the schematic' for a configuration of kind models, and the logic and flow rows come from command benches -->
+<!-- copied from the spec table of signoff run signoff/texvell.toml in the .ci/run of commit f6b4040 on a clean clone, 2026-12-26 from 01:26 UTC (spec stage ended 02:28 UTC), extracted conveyor and schematic netlists of the other blocks; the offset rows were not measured because ss_cold sample 3 found no operating point, which commit 1ad3bf4 mends -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB corner at code 0 | at most 6 | 3.2033 | MHz | ff_cold | 1.5074 | 3.2033 | met on the schematic |
-| -3 dB corner at code 15 | at least 15 | 16.665 | MHz | ss_hot | 16.665 | 31.775 | met on the schematic |
-| smallest rise of the corner from one code to the next (a rise is at least 1%, above the sweep's resolution) | at least 1 | 2.6253 | % | ss_hot | 2.6253 | 3.683 | met on the schematic |
-| largest distance from any frequency in 6 to 15 MHz to the nearest code's corner | at most 25 | 21.042 | % | ff_cold | 11.799 | 21.042 | met on the schematic |
-| gain at 100 kHz, at every code | at least -0.5, at most 0.5 | 0.11446 | dB | ss_hot | 0.049788 | 0.11446 | met on the schematic |
-| peaking above the 100 kHz gain, at every code | at most 1 | 0.5966 | dB | ff_cold | 0.040492 | 0.5966 | met on the schematic |
-| input-referred noise from 10 kHz to 10 MHz at code 8, from .noise | at most 200 | 118.45 | uVrms | ss_hot | 70.51 | 118.45 | met on the schematic |
-| input-referred noise from 10 kHz to 10 MHz at code 8 (stretch) | at most 100 | 118.45 | uVrms | ss_hot | 70.51 | 118.45 | missed on the schematic (stretch) |
-| THD for 0.5 Vpp at 1 MHz, code 8 | at most -40 | -50.217 | dBc | ss_cold | -57.849 | -50.217 | met on the schematic |
-| output offset at code 8, 3 sigma of a fixed-seed mismatch run at each corner, no trim | at least -25, at most 25 | 24.748 | mV | ss_cold, 3sigma of 30 samples | -17.929 | 24.748 | met on the schematic |
-| supply power at typical and code 8 | at most 3.6 | 2.2006 | mW | tt | 2.2006 | 2.2006 | met on the schematic |
-| PSRR at 100 kHz from VDD to the output, code 8 (stretch) | at least 40 | 43.228 | dB | ss_cold | 43.228 | 44.607 | met on the schematic (stretch) |
-| a 100 MHz tone rejected against a 1 MHz tone of equal size, code 8, typical | at least 20 | 38.876 | dB | tt | 38.876 | 38.876 | met on the schematic |
-| a 100 MHz tone rejected against a 1 MHz tone of equal size, code 8 | at least 20 | 34.998 | dB | ff_cold | 34.998 | 41.946 | met on the schematic |
-| overshoot of the loop for a 100 mV input step at code 15 | at most 15 | 11.326 | % | ff_cold | 8.181 | 11.326 | met on the schematic |
-| output against input 20 us after a 1 us supply ramp, code 8 | at most 25 | 4.185 | mV | ss_cold | 0.111 | 4.185 | met on the schematic |
-| model against transistors on the -3 dB corner at code 8 | at most 5 | 0.75294 | % | ss_cold | 0.028548 | 0.75294 | met on the schematic |
-| OUT from IN 20 us after a 20 us square overload between VSS and VDD through 50 ohm at code 0, from a dead chip | at most 25 | 2.072 | mV | ff_cold | 0.701 | 2.072 | met on the schematic |
-| OUT's peak-to-peak over the last 5 us of the same run | at most 10 | 0.004 | mV | ff_cold | 0 | 0.004 | met on the schematic |
-| band-pass peak against the low-pass corner of the same code, codes 0, 8 and 15 | at least 0.8, at most 1.25 | 0.86252 |  | ff_cold | 0.86252 | 0.96364 | met on the schematic |
-| band-pass peak gain, BPP - BPN against IN, codes 0, 8 and 15 | at least -7.5, at most -4.5 | -5.0294 | dB | ff_cold | -6.9102 | -5.0294 | met on the schematic |
-| BPP - BPN at DC, code 8, 3 sigma of a fixed-seed mismatch run at each corner, no trim | at least -25, at most 25 | -21.023 | mV | ss_cold, 3sigma of 30 samples | -21.023 | 15.49 | met on the schematic |
-| f3 times the harmonic ramp time in tuning mode against the target table, IN's DC at VDD/2 and 0.1 V either side | at least -4, at most 4 | -3.6448 | % | ss_hot code=14 offset=0.1 | -3.6448 | 3.6181 | met on the schematic |
-| supply current while tuning, more than in manual mode at the same code | at most 200 | 130.34 | uA | ff_cold code=2 offset=0.1 | 105.78 | 130.34 | met on the schematic |
+| -3 dB corner at code 0 | at most 6 | 3.1724 | MHz | ff_cold | 1.6178 | 3.1724 | met on the schematic |
+| -3 dB corner at code 15 | at least 15 | 16.947 | MHz | ss_hot | 16.947 | 29.8 | met on the schematic |
+| smallest rise of the corner from one code to the next (a rise is at least 1%, above the sweep's resolution) | at least 1 | 2.5308 | % | ss_hot | 2.5308 | 3.7076 | met on the schematic |
+| largest distance from any frequency in 6 to 15 MHz to the nearest code's corner | at most 25 | 18.172 | % | ff_cold | 11.495 | 18.172 | met on the schematic |
+| gain at 100 kHz, at every code | at least -0.5, at most 0.5 | 0.091406 | dB | ss_hot | -0.028665 | 0.091406 | met on the schematic |
+| peaking above the 100 kHz gain, at every code | at most 1 | 0.7041 | dB | ff_cold | 0.1147 | 0.7041 | met on the schematic |
+| input-referred noise from 10 kHz to 10 MHz at code 8, from .noise | at most 200 | 94.976 | uVrms | ss_hot | 58.416 | 94.976 | met on the schematic |
+| input-referred noise from 10 kHz to 10 MHz at code 8 (stretch) | at most 100 | 94.976 | uVrms | ss_hot | 58.416 | 94.976 | met on the schematic (stretch) |
+| THD for 0.5 Vpp at 1 MHz, code 8 | at most -40 | -51.473 | dBc | ss_cold | -63.95 | -51.473 | met on the schematic |
+| output offset at code 8, 3 sigma of a fixed-seed mismatch run at each corner, no trim | at least -25, at most 25 |  | mV |  |  |  | not measured |
+| supply power at typical and code 8 | at most 3.6 | 3.3195 | mW | tt | 3.3195 | 3.3195 | met on the schematic |
+| PSRR at 100 kHz from VDD to the output, code 8 (stretch) | at least 40 | 53.72 | dB | ff_cold | 53.72 | 62.967 | met on the schematic (stretch) |
+| a 100 MHz tone rejected against a 1 MHz tone of equal size, code 8, typical | at least 20 | 32.806 | dB | tt | 32.806 | 32.806 | met on the schematic |
+| a 100 MHz tone rejected against a 1 MHz tone of equal size, code 8 | at least 20 | 31.369 | dB | ff_cold | 31.369 | 34.594 | met on the schematic |
+| overshoot of the loop for a 100 mV input step at code 15 | at most 15 | 12.774 | % | ff_cold | 10.574 | 12.774 | met on the schematic |
+| output against input 20 us after a 1 us supply ramp, code 8 | at most 25 | 0.81 | mV | ss_hot | 0.081 | 0.81 | met on the schematic |
+| model against transistors on the -3 dB corner at code 8 | at most 5 | 3.8646 | % | ff_cold | 3.1044 | 3.8646 | met on the schematic |
+| OUT from IN 20 us after a 20 us square overload between VSS and VDD through 50 ohm at code 0, from a dead chip | at most 25 | 2.772 | mV | ss_cold | 1.76 | 2.772 | met on the schematic |
+| OUT's peak-to-peak over the last 5 us of the same run | at most 10 | 0 | mV | tt | 0 | 0 | met on the schematic |
+| band-pass peak against the low-pass corner of the same code, codes 0, 8 and 15 | at least 0.8, at most 1.25 | 0.85973 |  | ff_cold | 0.85973 | 0.93852 | met on the schematic |
+| band-pass peak gain, BPP - BPN against IN, codes 0, 8 and 15 | at least -7.5, at most -4.5 | -7.0671 | dB | ss_hot | -7.0671 | -5.7035 | met on the schematic |
+| BPP - BPN at DC, code 8, 3 sigma of a fixed-seed mismatch run at each corner, no trim | at least -25, at most 25 |  | mV |  |  |  | not measured |
+| f3 times the harmonic ramp time in tuning mode against the target table, IN's DC at VDD/2 and 0.1 V either side | at least -4, at most 4 | 2.8991 | % | ss_cold code=14 offset=0.1 | -1.6554 | 2.8991 | met on the schematic |
+| supply current while tuning, more than in manual mode at the same code | at most 200 | 130.33 | uA | ff_cold code=2 offset=0.1 | 105.78 | 130.33 | met on the schematic |
 | buffer offset, V_Z against the held voltage, nominal devices | at least -5, at most 5 | -0.112 | mV | ss_hot | -0.112 | -0.1 | met on the schematic |
 | buffer offset, 3 sigma of 30 fixed-seed samples | at least -4, at most 4 | -3.3697 | mV | tt, 3sigma of 30 samples | -3.3697 | 3.1053 | met on the schematic |
 | ratio of the upper to the lower tap step, which sets V_H against dV | at least 0.98, at most 1.02 | 1.011 |  | ff_cold | 1.0054 | 1.011 | met on the schematic |
@@ -38,11 +38,11 @@
 | drop of the YREF1 path from X2 at 2 uA in manual mode, over VDD/2 +- 0.15 V | at most 1 | 0.66992 | mV | ss_hot | 0.21378 | 0.66992 | met on the schematic |
 | C_T's switch at VDD/2 + 0.15 V, its worst point | at most 300 | 291.48 | ohm | ss_hot | 85.852 | 291.48 | met on the schematic |
 | capacitance left on X1 in manual mode | at most 20 | 13.993 | fF | ss_hot | 13.115 | 13.993 | met on the schematic |
-| capacitance left on X2 with YREF1 in manual mode | at most 110 | 94.794 | fF | ff_cold | 89.266 | 94.794 | met on the schematic |
+| capacitance left on X2 with YREF1 in manual mode | at most 110 | 94.778 | fF | ff_cold | 89.265 | 94.778 | met on the schematic |
 | gap between X2's switch opening and a tap's closing | at least 0.1 | 0.259 | ns | ff_cold | 0.259 | 0.515 | met on the schematic |
 | gap between a tap's switch opening and X2's closing | at least 0.1 | 0.307 | ns | ff_cold | 0.307 | 0.598 | met on the schematic |
 | YREF1 and REF on the right net in every state of AUTO, TUNE, RAMP and SEL | at most 2 | 0.005 | mV | ss_cold | 0.001 | 0.005 | met on the schematic |
-| static supply current | at most 0.1 | 6.2804e-05 | uA | ss_hot | 4.3833e-05 | 6.2804e-05 | met on the schematic |
+| static supply current | at most 0.1 | 6.2858e-05 | uA | ss_hot | 4.3971e-05 | 6.2858e-05 | met on the schematic |
 | delay at the slowest ramp, a tenth of the shortest ramp; its spread is judged by the tuning rows | at most 13 | 9.1 | ns | ss_hot | 7.045 | 9.1 | met on the schematic |
 | with EN high | at most 60 | 52.669 | uA | ff_cold | 34.977 | 52.669 | met on the schematic |
 | with EN low | at most 0.1 | 1.8805e-05 | uA | ss_cold | 6.3338e-06 | 1.8805e-05 | met on the schematic |
@@ -69,14 +69,14 @@
 | static current | at most 100 | 0.23491 | nA | ss_hot | 0.0004124 | 0.23491 | met on the schematic |
 | VDD and VDDL current of the tuner's analog blocks and shifters with AUTO low and the logic's pins low, from a transient | at most 1 | 0.018107 | uA | ff_cold | 0.0023097 | 0.018107 | met on the schematic |
 | DAC bits other than D0 to D3 with AUTO low | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| error beyond the nearest code in ratio, worst of 1512 drawn cases at CLK 24, 40 and 60 MHz against the ramp model | at most 1 | 0.241 | % | tt | 0.241 | 0.241 | met |
+| error beyond the nearest code in ratio, worst of 1512 drawn cases at CLK 24, 40 and 60 MHz against the ramp model | at most 1 | 0.714 | % | tt | 0.714 | 0.714 | met |
 | searches that end in ERR or without DONE, or leave DONE, CODE, TUNE or RAMP wrong, while every ramp turns | at most 0 | 0 |  | tt | 0 | 0 | met |
 | trials that settle for fewer than SETTLE cycles, change the code while RAMP is high, or raise RAMP without TUNE | at most 0 | 0 |  | tt | 0 | 0 | met |
 | output bits unknown during and after reset from unknown registers | at most 0 | 0 |  | tt | 0 | 0 | met |
-| longest search from AUTO to DONE at CLK 24, 40 and 60 MHz | at most 200 | 178.41 | us | tt | 178.41 | 178.41 | met |
+| longest search from AUTO to DONE at CLK 24, 40 and 60 MHz | at most 200 | 175.33 | us | tt | 175.33 | 175.33 | met |
 | wrong outputs or failed restarts with AUTO or RST_N low during a search, a stopped clock, and a ramp that never turns | at most 0 | 0 |  | tt | 0 | 0 | met |
-| standard cells of the routed logic, fill left out | at most 499 | 1270 |  | tt | 1270 | 1270 | missed |
-| worst setup slack of the routed logic at CLK 60 MHz with a 5 % derate, slow and fast Liberty | at least 0 | 1.623 | ns | tt | 1.623 | 1.623 | met |
-| worst hold slack of the routed logic, slow and fast Liberty | at least 0 | 0.115 | ns | tt | 0.115 | 0.115 | met |
+| standard cells of the routed logic, fill left out | at most 499 | 1275 |  | tt | 1275 | 1275 | missed |
+| worst setup slack of the routed logic at CLK 60 MHz with a 5 % derate, slow and fast Liberty | at least 0 | 1.631 | ns | tt | 1.631 | 1.631 | met |
+| worst hold slack of the routed logic, slow and fast Liberty | at least 0 | 0.102 | ns | tt | 0.102 | 0.102 | met |
 | violations left by detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | antenna violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
