@@ -304,7 +304,7 @@ offset-spread: layout
 	exit $$status
 
 # Where the offsets' variance lies at ss_cold: each device's threshold and
-# current factor moved by one mismatch sigma in turn, on the schematic with
+# current factor moved by plus and minus one mismatch sigma in turn, on the schematic with
 # nominal devices (scripts/offset_split.py)
 SPLIT_JOBS = 4
 
