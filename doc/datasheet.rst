@@ -5,9 +5,9 @@ Texvell is a second-order continuous-time low-pass filter for IHP SG13G2,
 built from sg13_hv MOS and cap_cmim for a 3.0 to 3.6 V supply and -20 to
 85 C. A 4-bit code tunes its -3 dB corner from about 2 MHz to 24 MHz at
 typical by bias current alone, so no resistor sits in the signal path. The
-response is close to Butterworth, with at most 0.60 dB of peaking at any
-code and corner. A differential band-pass output with the same Q peaks
-near the corner.
+response is close to Butterworth, with at most 0.70 dB of peaking at any
+code at the four sign-off corners, driven from 50 ohm. A differential
+band-pass output with the same Q peaks near the corner.
 
 Two identical current-controlled voltage conveyors (CVCII) form a
 two-integrator loop. Each integrates on a grounded cap_cmim at its X node
@@ -60,15 +60,17 @@ Pins
      - Level and load
    * - VDD, VSS
      - supply
-     - 3.0 to 3.6 V. The filter draws about 0.67 mA at typical and code 8,
-       the two band-pass followers 0.22 mA of it.
+     - 3.0 to 3.6 V. The filter draws about 1.0 mA at typical and code 8
+       (the power row's 3.319 mW).
    * - IN
      - input
      - Signal around VDD/2, 0.5 Vpp full scale. Drive it from 50 ohm or
        less. At low frequency the loop holds the first follower's input
        current near zero, so the input draws almost nothing. Above the
        corner the input impedance falls to about R_Y1 (3.4 kohm at
-       typical, code 8).
+       typical, code 8). The response figures are for a 50 ohm
+       source. A lower source impedance damps the loop less and raises
+       the peaking.
    * - OUT
      - output
      - Drives 2 pF. Its DC level equals the input's within the offset.
@@ -144,8 +146,15 @@ the tuner's blocks and the capacitors, with estimated wire loads. The four
 corners are typical (tt, 3.3 V, 27 C), ss_hot (ss, 3.0 V, 85 C, slow
 passives), ss_cold (ss, 3.0 V, -20 C, slow passives) and ff_cold (ff,
 3.6 V, -20 C, fast passives). The offset rows are the 3-sigma figures of 30
-fixed-seed mismatch samples at each corner. Least and greatest are taken
-over the four corners (and over every code, where the row says so), and
+fixed-seed mismatch samples at each corner. Over 200 samples at each corner
+(``make offset-spread`` of 2026-12-26 03:03 UTC,
+``doc/runs/offset_spread.txt``) the output offset's mean less and plus 3
+sigma lies within -11.1 to +11.5 mV over the corners, and BPP - BPN within
+-14.5 to +12.7 mV. At ss_cold 193 of the 200 samples are in those figures:
+seven found no operating point with that run's bench, and found it with the
+bench of commit 1ad3bf4, each within 6 mV. The 30-sample rows below read
+lower, and the design is judged by the 200-sample spread. Least and
+greatest are taken over the four corners (and over every code, where the row says so), and
 typical is the tt corner. Where a row holds several values at tt (every
 code, or the offset's mean less and plus 3 sigma), typical gives their
 range. The logic's cell count, a row of the project's own that no figure
@@ -309,26 +318,49 @@ fail, land dead with a follower cut off, or converge to a false state of
 the kit's junction models that no chip holds, in which the isolated p-well
 junctions carry amperes while every node sits inside the rails and OUT may
 lie within a few mV of IN. Check the supply current and the loop nets of
-any top-level .op: a live filter draws 0.05 to 1.2 mA over the codes, and
-X1 and X2 sit within a few mV of IN's DC. ``make op-check`` runs a plain
-.op with no nodeset at every code, at the four corners and eight crossings,
-with the bits driven directly and through 10 kohm
-(``doc/runs/op_check.txt``). 371 of the 384 cases pass in ``make op-check``
-of 2026-12-25 04:32 UTC. Three converge without any fallback to false
-states (ff_cold and ff_slow_passives_cold at code 8 through 10 kohm, with
--7.5 A at VDD, and fs_hot at code 10 driven directly), three reach the live
-state only through the transient fallback, and in seven neither Newton,
-stepping nor the transient search converges. With ``.option reltol=1e-4``
-all 384 cases find the live state by a plain .op
-(``doc/runs/op_check_reltol.txt``), so set it in the top level. Where a .op
-still fails or fails the check, start from a power-up transient instead:
-ramp VDD from 0 V with every node at ground (``uic`` in ngspice) and take
-the state 20 us after the ramp, or let ngspice's ``optran`` run a transient
-before its .op. A nodeset of VDD/2 on the loop nets x1, x2, z1 and OUT of
-the lowpass instance also helps, and is what the benches use besides their
-check of the state. An .ac or .noise that starts from a transient operating
-point reads low in ngspice, because ngspice keeps the transient's last time
-step in the small-signal matrix.
+any top-level .op: a live filter draws under 2 mA at every code at the four
+corners, and a false state draws amperes or a negative current (every code
+of the sweep bench passed that check at the four corners in the CI run of
+commit f6b4040). X1 and X2 sit within a few mV of IN's DC.
+``make op-check`` runs a plain .op with no nodeset at every code, at the
+four corners and eight crossings, with the bits driven directly and through
+10 kohm (``doc/runs/op_check.txt``). The 384 cases of that record ran on
+the low-pass alone, without the damper and the tuner's blocks, and on the
+conveyor before its revision. 371 of them pass in ``make op-check`` of
+2026-12-25 04:32 UTC. Three converge without any fallback to false states
+(ff_cold and ff_slow_passives_cold at code 8 through 10 kohm, with -7.5 A
+at VDD, and fs_hot at code 10 driven directly), three reach the live state
+only through the transient fallback, and in seven neither Newton, stepping
+nor the transient search converges. With ``.option reltol=1e-4`` all 384
+cases find the live state by a plain .op
+(``doc/runs/op_check_reltol.txt``).
+
+On the filter's top, a plain .op with ``.option reltol=1e-4`` fails to
+converge at typical and code 8: Newton, gmin stepping, source stepping and
+the transient search all fail (the power bench at tt in manual mode with
+the schematic netlists, IREF 10 uA, a 50 ohm source, 2 pF loads and the
+bits through 10 kohm, without the nodeset and shunt below, run by
+``signoff sim`` on 2026-12-26 11:43 UTC and not kept). The benches' fixture
+gives the cause: with the tuner's blocks idle, Newton met a singular matrix
+at tref's compensation node. The benches therefore do this, and a top level
+that holds the filter should do the same:
+
+1. Set ``.option rshunt=1e12``, 1 Tohm from every node to ground, which
+   lets gmin stepping find the state.
+2. Set a nodeset of VDD/2 on the filter's loop nets, named as the benches'
+   fixture names them: ``v(xf.x1)``, ``v(xf.x2)``, ``v(xf.xlp.z1)`` and
+   ``v(out)``, where ``xf`` is the texvell instance and ``xlp`` its
+   low-pass.
+3. Check the state as above: X1, Z1, X2 and OUT within 25 mV of IN and
+   the supply current between 0 and 2 mA.
+4. Where the state is not live, start from a power-up transient: ramp VDD
+   from 0 V with every node at ground (``uic`` in ngspice) and take the
+   state 20 us after the ramp, or let ngspice's ``optran`` run a 100 us
+   transient before its .op, as the benches do.
+
+An .ac or .noise that starts from a transient operating point reads low
+in ngspice, because ngspice keeps the transient's last time step in the
+small-signal matrix.
 
 Layout
 ------

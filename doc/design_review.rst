@@ -381,3 +381,9 @@ and the test or run that covers it. Run records are kept in ``doc/runs``.
      - moderate
      - Not built yet: comes with the macro.
      - not built yet (pending: macro)
+   * - Documents gave older supply current, peaking and offset figures, and
+       reltol advice that fails on the top
+     - minor
+     - Restated from the power row, the characteristics table, make
+       offset-spread and the benches' fixture.
+     - power, peaking and offset rows; ``benches/fixture.spice``

@@ -437,47 +437,64 @@ with a 2 to 3 mV slope on the p-well to n-well junction, and Newton can
 stop there (doc/failures.rst, False operating points).
 
 A false state is easy to see once you look for it. Check the supply current
-of the top-level .op: the filter draws 0.05 to 1.2 mA from VDD over the
-codes (0.67 mA at typical and code 8), and a false state draws amperes or a
-negative current. Check X1 and X2 against IN as well: in a live state both
+of the top-level .op: a live filter draws under 2 mA at every code at the
+four corners, and a false state draws amperes or a negative current (every
+code of the sweep bench passed that check at the four corners in the CI run
+of commit f6b4040). At typical and code 8 it draws about 1.0 mA (the power
+row's 3.319 mW). Check X1 and X2 against IN as well: in a live state both
 sit within a few mV of IN's DC. `make op-check` runs a plain .op with no
 nodeset at every code, at the four corners and eight crossings, with the
 bits driven directly and through 10 kohm, and judges each case by that
-criterion (`doc/runs/op_check.txt`). 371 of the 384 cases pass in `make
-op-check` of 2026-12-25 04:32 UTC. Three converge without any fallback to
-false states (ff_cold and ff_slow_passives_cold at code 8 through 10 kohm,
-with -7.5 A at VDD, and fs_hot at code 10 driven directly), three reach the
-live state only through the transient fallback, and in seven neither
-Newton, stepping nor the transient search converges.
-
-Every bench deck judges its operating point the same way. X1, Z1, X2 and
-OUT must lie within 25 mV of IN (100 mV in the offset bench, where each
-mismatch sample moves them by its offsets) and the supply current between 0
-and 2 mA. Otherwise the deck searches again from a 100 us power-up transient
-(`optran 0 0 0 100n 100u 0` in ngspice), and a deck whose state is still
-not live prints no figure, so its row fails. The benches also set a nodeset
-of VDD/2 on the loop nets X1, X2, Z1 and OUT of the filter's top. An
-.ac or .noise is exact only from a DC operating point: after a transient
-one, ngspice keeps its last time step h in the small-signal matrix, which
-loads every capacitance by about C/h (doc/failures.rst, Small-signal runs
-after a transient search). `scripts/approximate.awk` lists the benches'
-analyses that started from a transient operating point; none did in the
-sign-off run or in `make crossings` of 2026-12-25.
-
-In your own top level, set `.option reltol=1e-4`: with it the same 384
-cases of `make op-check` all find the live state by a plain .op (make
+criterion (`doc/runs/op_check.txt`). The 384 cases of that record ran on
+the low-pass alone, without the damper and the tuner's blocks, and on the
+conveyor before its revision. Its bench now holds the damper, and
+`make op-check` and `make op-kick` were not run again since. 371 of the 384
+cases pass in `make op-check` of 2026-12-25 04:32 UTC. Three converge
+without any fallback to false states (ff_cold and ff_slow_passives_cold at
+code 8 through 10 kohm, with -7.5 A at VDD, and fs_hot at code 10 driven
+directly), three reach the live state only through the transient fallback,
+and in seven neither Newton, stepping nor the transient search converges.
+With `.option reltol=1e-4` all 384 find the live state by a plain .op (make
 op-check with OP_OPTIONS=reltol=1e-4 of 2026-12-25 04:56 UTC,
-`doc/runs/op_check_reltol.txt`). Where a .op still fails or fails the
-check above, start from a power-up transient instead. That uses no net inside the IP: ramp VDD from 0 V with every node
-at ground (`uic` in ngspice) and take the state 20 us after the ramp, or
-let ngspice's `optran` do the same before its .op. `make startup-cases`
-of 2026-12-25 18:34 UTC (`doc/runs/startup_cases.txt`) reaches the live
+`doc/runs/op_check_reltol.txt`).
+
+On the filter's top, `spice/texvell.spice`, a plain .op with
+`.option reltol=1e-4` fails to converge at typical and code 8: Newton, gmin
+stepping, source stepping and the transient search all fail (the power
+bench at tt in manual mode with the schematic netlists, IREF 10 uA, a 50
+ohm source, 2 pF loads and the bits through 10 kohm, without the fixture's
+nodeset and shunt, run by `signoff sim` on 2026-12-26 11:43 UTC and not
+kept). The fixture gives the cause: with the tuner's blocks idle, Newton
+met a singular matrix at tref's compensation node. Every bench deck
+therefore does this, through `benches/fixture.spice`, and your own top
+level should do the same:
+
+1. `.option rshunt=1e12`, 1 Tohm from every node to ground, which lets
+   gmin stepping find the state.
+2. A nodeset of VDD/2 on the filter's loop nets, `v(xf.x1)`, `v(xf.x2)`,
+   `v(xf.xlp.z1)` and `v(out)`, where `xf` is the texvell instance and
+   `xlp` its low-pass.
+3. A check of the state: X1, Z1, X2 and OUT within 25 mV of IN (100 mV in
+   the offset bench, where each mismatch sample moves them by its offsets)
+   and the supply current between 0 and 2 mA.
+4. Where the state is not live, a search again from a 100 us power-up
+   transient (`optran 0 0 0 100n 100u 0` in ngspice). A deck whose state
+   is still not live prints no figure, so its row fails.
+
+In your own top level, a power-up transient also serves: ramp VDD from 0 V
+with every node at ground (`uic` in ngspice) and take the state 20 us
+after the ramp. That uses no net inside the IP. `make startup-cases` of
+2026-12-25 18:34 UTC (`doc/runs/startup_cases.txt`) reaches the live
 state that way in all 36 of its cases (codes 0, 8 and 15, a 1 us and a
-100 us ramp and IREF 10 us late, at all four corners, on the filter's top),
-within 5.1 mV of the input 20 us after the supply or IREF. `make op-check`
-and `make op-kick` run the low-pass with its damper but without the
-tuner's blocks, and were not run again since the tuner's blocks and the
-damper went in.
+100 us ramp and IREF 10 us late, at all four corners, on the filter's
+top), within 5.1 mV of the input 20 us after the supply or IREF.
+
+An .ac or .noise is exact only from a DC operating point: after a
+transient one, ngspice keeps its last time step h in the small-signal
+matrix, which loads every capacitance by about C/h (doc/failures.rst,
+Small-signal runs after a transient search). `scripts/approximate.awk`
+lists the benches' analyses that started from a transient operating
+point; none did in the sign-off run or in `make crossings` of 2026-12-25.
 
 ## Commands
 
