@@ -147,15 +147,15 @@ corners are typical (tt, 3.3 V, 27 C), ss_hot (ss, 3.0 V, 85 C, slow
 passives), ss_cold (ss, 3.0 V, -20 C, slow passives) and ff_cold (ff,
 3.6 V, -20 C, fast passives). The offset rows are the 3-sigma figures of 30
 fixed-seed mismatch samples at each corner. Over 200 samples at each corner
-(``make offset-spread`` of 2026-12-26 03:03 UTC,
+on the extracted conveyor (``make offset-spread`` of 2026-12-26 03:03 UTC,
 ``doc/runs/offset_spread.txt``) the output offset's mean less and plus 3
 sigma lies within -11.1 to +11.5 mV over the corners, and BPP - BPN within
 -14.5 to +12.7 mV. At ss_cold 193 of the 200 samples are in those figures:
 seven found no operating point with that run's bench, and found it with the
 bench of commit 1ad3bf4, each within 6 mV. The 30-sample rows below read
 lower, and the design is judged by the 200-sample spread. Least and
-greatest are taken over the four corners (and over every code, where the row says so), and
-typical is the tt corner. Where a row holds several values at tt (every
+greatest are taken over the four corners (and over every code, where the
+row says so), and typical is the tt corner. Where a row holds several values at tt (every
 code, or the offset's mean less and plus 3 sigma), typical gives their
 range. The logic's cell count, a row of the project's own that no figure
 here depends on, stays on the pending list. The model's plots and table

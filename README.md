@@ -441,7 +441,7 @@ of the top-level .op: a live filter draws under 2 mA at every code at the
 four corners, and a false state draws amperes or a negative current (every
 code of the sweep bench passed that check at the four corners in the CI run
 of commit f6b4040). At typical and code 8 it draws about 1.0 mA (the power
-row's 3.319 mW). Check X1 and X2 against IN as well: in a live state both
+row's 3.319 mW in the same run, with the extracted conveyor). Check X1 and X2 against IN as well: in a live state both
 sit within a few mV of IN's DC. `make op-check` runs a plain .op with no
 nodeset at every code, at the four corners and eight crossings, with the
 bits driven directly and through 10 kohm, and judges each case by that
